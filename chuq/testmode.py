@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------
+# testmode.py  detector readings of the testmode bench
+# ----------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import readout, sparam
+
+READINGS = ("off_i", "off_q", "off_s", "on_i", "on_q", "on_s")
+RIPPLES = tuple("ripple_" + name for name in READINGS)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def measures(text, names):
+    """The value of each named meas in an ngspice log, each exactly once."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
+        if len(lines) != 1:
+            raise ValueError(f"measure {name} found {len(lines)} times in the log")
+        if not re.fullmatch(NUMBER, lines[0]):
+            raise ValueError(f"measure {name} has no value: {lines[0]}")
+        found[name] = float(lines[0])
+    return found
+
+
+def figures(folder):
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise FileNotFoundError(f"{log}: no log")
+    values = measures(log.read_text(errors="replace"), READINGS + RIPPLES)
+    freq, volts = sparam.read_wrdata(folder / "sp6.dat", 2)
+    if len(freq) != 1:
+        raise ValueError("sp6.dat: expected one frequency")
+    s21, s31 = 2.0 * volts[0, 0], 2.0 * volts[0, 1]
+
+    offsets = [values["off_i"], values["off_q"], values["off_s"]]
+    readings = [values["on_i"], values["on_q"], values["on_s"]]
+    amp_db, phase_deg = readout.imbalance(offsets, readings)
+    amp_error, phase_error = readout.errors(amp_db, phase_deg, s21, s31)
+    return {
+        "amp_error_db": amp_error,
+        "phase_error_deg": phase_error,
+        "det_amp_db": amp_db,
+        "det_phase_deg": phase_deg,
+        "sp_amp_db": float(sparam.db(s21) - sparam.db(s31)),
+        "sp_angle_deg": float(np.degrees(np.angle(s21 / s31))),
+        "settle_mv": 1e3 * max(values[name] for name in RIPPLES),
+    }

@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------------
+* chuq_core.spice  both channels, bias, detectors and mux
+* ----------------------------------------------------------------------
+.include chuq_amp.spice
+.include chuq_bias.spice
+.include chuq_detnet.spice
+.include chuq_det.spice
+.include chuq_mux.spice
+
+.subckt chuq_core hyb_i hyb_q iout qout det vcc vtest gnd iref igc sel0 sel1
++ en_i en_ib en_q en_qb en_s en_sb
+
+* bias
+xbias   iref igc vtest vcc gnd bias1 bias2 vdet  chuq_bias
+
+* channels
+xamp_i  hyb_i amp_i vcc gnd bias1 bias2  chuq_amp
+xamp_q  hyb_q amp_q vcc gnd bias1 bias2  chuq_amp
+xcout_i amp_i iout  cap_cmim w=44.7u l=44.7u     $ 3 pF, 13 ohm at 4 GHz, 0.07 dB into 50 ohm
+xcout_q amp_q qout  cap_cmim w=44.7u l=44.7u     $ same as I
+
+* detectors and mux
+xdetnet iout qout det_i det_q det_s vdet gnd  chuq_detnet
+xdet_i  det_i out_i vtest gnd vdet  chuq_det
+xdet_q  det_q out_q vtest gnd vdet  chuq_det
+xdet_s  det_s out_s vtest gnd vdet  chuq_det
+xmux    out_i out_q out_s en_i en_ib en_q en_qb en_s en_sb sel0 sel1 det vtest gnd  chuq_mux
+
+* ======================================================================
+* Estimated wire loads
+* ======================================================================
+* Output runs from each amplifier to its pad, and the detector taps.
+xcw_amp_i  amp_i gnd  cparasitic c=20f
+xcw_amp_q  amp_q gnd  cparasitic c=20f
+xcw_iout   iout  gnd  cparasitic c=30f
+xcw_qout   qout  gnd  cparasitic c=30f
+xcw_det    det   gnd  cparasitic c=15f
+.ends chuq_core
