@@ -19,10 +19,8 @@ rl_q qout 0 50 noisy=0
 
 .control
 noise v(iout) vp1 lin 1 6e9 6e9
-setplot noise1
 wrdata noise_iout.dat inoise_spectrum
 noise v(qout) vp1 lin 1 6e9 6e9
-setplot noise3
 wrdata noise_qout.dat inoise_spectrum
 .endc
 .end

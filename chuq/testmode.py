@@ -4,8 +4,6 @@
 import re
 from pathlib import Path
 
-import numpy as np
-
 from . import readout, sparam
 
 READINGS = ("off_i", "off_q", "off_s", "on_i", "on_q", "on_s")
@@ -37,16 +35,18 @@ def figures(folder):
         raise ValueError("sp6.dat: expected one frequency")
     s21, s31 = 2.0 * volts[0, 0], 2.0 * volts[0, 1]
 
-    offsets = [values["off_i"], values["off_q"], values["off_s"]]
-    readings = [values["on_i"], values["on_q"], values["on_s"]]
+    offsets = {code: values["off_" + code] for code in readout.CODES}
+    readings = {code: values["on_" + code] for code in readout.CODES}
+    sp_amp_db = float(sparam.db(s21) - sparam.db(s31))
+    sp_phase_deg = float(sparam.quadrature_angle_deg(s21, s31)) - 90.0
     amp_db, phase_deg = readout.imbalance(offsets, readings)
-    amp_error, phase_error = readout.errors(amp_db, phase_deg, s21, s31)
+    amp_error, phase_error = readout.errors(offsets, readings, sp_amp_db, sp_phase_deg)
     return {
         "amp_error_db": amp_error,
         "phase_error_deg": phase_error,
         "det_amp_db": amp_db,
         "det_phase_deg": phase_deg,
-        "sp_amp_db": float(sparam.db(s21) - sparam.db(s31)),
-        "sp_angle_deg": float(np.degrees(np.angle(s21 / s31))),
+        "sp_amp_db": sp_amp_db,
+        "sp_phase_deg": sp_phase_deg,
         "settle_mv": 1e3 * max(values[name] for name in RIPPLES),
     }
