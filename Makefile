@@ -17,10 +17,11 @@ all: sparams gain-control readout
 
 ctrl: $(CTRL)
 
-$(CTRL): rtl/chuq_ctrl.sv rtl/synth_ctrl.ys rtl/ctrl_spice.py
+# abc can hang where TMPDIR is long, so it is set short
+$(CTRL): rtl/chuq_ctrl.sv rtl/synth_ctrl.tcl rtl/ctrl_spice.py
 	mkdir -p $(BUILD)/ctrl
-	TMPDIR=/tmp yosys -q -s rtl/synth_ctrl.ys
-	$(PYTHON) rtl/ctrl_spice.py $(BUILD)/ctrl/chuq_ctrl_cells.v $@
+	TMPDIR=/tmp yosys -q -l $(BUILD)/ctrl/yosys.log -c rtl/synth_ctrl.tcl
+	$(PYTHON) rtl/ctrl_spice.py $(BUILD)/ctrl/chuq_ctrl.json $@
 
 # ======================================================================
 # Typical-corner records

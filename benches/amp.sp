@@ -85,6 +85,7 @@ let zin_off_re_8g = real(zin[80])
 let zin_off_im_8g = imag(zin[80])
 print s11_max_off
 print zin_off_re_4g zin_off_im_4g zin_off_re_6g zin_off_im_6g zin_off_re_8g zin_off_im_8g
+rusage totalcputime
 .endc
 
 .end

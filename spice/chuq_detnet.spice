@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------
+* chuq_detnet.spice  matched I, Q and sum detector feed network
+* ----------------------------------------------------------------------
+* Every node has one branch from each of two sources (IOUT, QOUT or AC
+* ground), each an rppd resistor behind a cmim coupling cap, and one
+* rppd feed from vbias. All six branches and all three feeds are drawn
+* alike, so the nodes carry I/2, Q/2 and (I+Q)/2 with one attenuation.
+* The feed is kept at 25 k so the gate DC recovers within a few ns from
+* the kick that a detector takes when it is switched onto the 10 pF DET
+* load. At 100 k the first reading after SEL 00 stayed 20 uV high.
+* The coupling caps sit on the source side to keep the detector nodes
+* light, since the node cap against R/2 sets the 6 GHz attenuation.
+
+.subckt chuq_detnet iout qout det_i det_q det_s vbias gnd
+
+* I node
+XCI1  iout  ci1  cap_cmim w=8.1u l=8.1u      ; 100 fF, 6 % of R at 6 GHz
+XRI1  ci1  det_i  gnd rppd w=1u l=17u         ; 4.5 k, 4.05 k at the low corner
+XCI2  gnd  ci2  cap_cmim w=8.1u l=8.1u
+XRI2  ci2  det_i  gnd rppd w=1u l=17u
+XRBI  vbias  det_i  gnd rppd w=0.5u l=48u     ; 25 k, gate DC recovers in 6 ns
+
+* Q node
+XCQ1  qout  cq1  cap_cmim w=8.1u l=8.1u
+XRQ1  cq1  det_q  gnd rppd w=1u l=17u
+XCQ2  gnd  cq2  cap_cmim w=8.1u l=8.1u
+XRQ2  cq2  det_q  gnd rppd w=1u l=17u
+XRBQ  vbias  det_q  gnd rppd w=0.5u l=48u
+
+* sum node
+XCS1  iout  cs1  cap_cmim w=8.1u l=8.1u
+XRS1  cs1  det_s  gnd rppd w=1u l=17u
+XCS2  qout  cs2  cap_cmim w=8.1u l=8.1u
+XRS2  cs2  det_s  gnd rppd w=1u l=17u
+XRBS  vbias  det_s  gnd rppd w=0.5u l=48u
+
+* estimated wire loads
+XCW1  iout   gnd  cparasitic c=8f
+XCW2  qout   gnd  cparasitic c=8f
+XCW3  ci1    gnd  cparasitic c=3f
+XCW4  ci2    gnd  cparasitic c=3f
+XCW5  cq1    gnd  cparasitic c=3f
+XCW6  cq2    gnd  cparasitic c=3f
+XCW7  cs1    gnd  cparasitic c=3f
+XCW8  cs2    gnd  cparasitic c=3f
+XCW9  det_i  gnd  cparasitic c=3f
+XCW10 det_q  gnd  cparasitic c=3f
+XCW11 det_s  gnd  cparasitic c=3f
+.ends chuq_detnet
