@@ -17,12 +17,42 @@ XCIN   n1     b1          cap_cmim w=70u   l=70u         $ 7.4 pF DC block
 * ======================================================================
 * Stage 1, 3.0 mA at IGC 100 uA
 * ======================================================================
-* Three Nx=10 devices against the Nx=1 reference make the 1:30 mirror,
-* at 0.1 mA a unit (fT about 120 GHz).
+* Thirty Nx=1 units against the Nx=1 reference make the 1:30 mirror,
+* at 0.1 mA a unit (fT about 120 GHz). The kit draws a 10 % area spread
+* for each device whatever its Nx, so the stage is built of separate
+* units, and the I to Q current mismatch falls as one over the root of
+* their count.
 XRB1   bias1  b1     gnd  rppd     w=1u    l=7.5u        $ 2.0 kohm base feed
-XQ1A   c1     b1     gnd  gnd      npn13G2 Nx=10
-XQ1B   c1     b1     gnd  gnd      npn13G2 Nx=10
-XQ1C   c1     b1     gnd  gnd      npn13G2 Nx=10
+XQ1_01 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_02 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_03 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_04 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_05 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_06 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_07 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_08 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_09 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_10 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_11 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_12 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_13 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_14 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_15 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_16 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_17 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_18 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_19 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_20 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_21 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_22 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_23 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_24 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_25 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_26 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_27 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_28 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_29 c1     b1     gnd  gnd      npn13G2 Nx=1
+XQ1_30 c1     b1     gnd  gnd      npn13G2 Nx=1
 XRC1   vcc    c1     gnd  rppd     w=8u    l=3.27u       $ 115 ohm, 0.38 V at slow_cold
 XRF1   c1     f1     gnd  rppd     w=2u    l=1.5u        $ 230 ohm feedback
 XCF1   f1     b1          cap_cmim w=40u   l=40u         $ 2.4 pF feedback DC block
@@ -36,10 +66,47 @@ XCC    c1     b2          cap_cmim w=50u   l=50u         $ 3.8 pF DC block
 * Stage 2, 4.0 mA
 * ======================================================================
 XRB2   bias2  b2     gnd  rppd     w=1u    l=7.5u        $ 2.0 kohm base feed
-XQ2A   out    b2     gnd  gnd      npn13G2 Nx=10
-XQ2B   out    b2     gnd  gnd      npn13G2 Nx=10
-XQ2C   out    b2     gnd  gnd      npn13G2 Nx=10
-XQ2D   out    b2     gnd  gnd      npn13G2 Nx=10
+* forty units, 1:40 as in stage 1
+XQ2_01 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_02 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_03 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_04 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_05 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_06 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_07 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_08 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_09 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_10 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_11 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_12 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_13 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_14 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_15 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_16 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_17 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_18 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_19 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_20 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_21 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_22 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_23 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_24 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_25 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_26 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_27 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_28 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_29 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_30 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_31 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_32 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_33 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_34 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_35 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_36 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_37 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_38 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_39 out    b2     gnd  gnd      npn13G2 Nx=1
+XQ2_40 out    b2     gnd  gnd      npn13G2 Nx=1
 XRC2   vcc    out    gnd  rppd     w=10u   l=3.04u       $ 86 ohm, 0.38 V at slow_cold
 XRF2   out    f2     gnd  rppd     w=2u    l=3.59u       $ 500 ohm feedback
 XCF2   f2     b2          cap_cmim w=26u   l=26u         $ 1.0 pF feedback DC block

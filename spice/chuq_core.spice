@@ -16,8 +16,8 @@ xbias   iref igc vtest vcc gnd bias1 bias2 vdet  chuq_bias
 * channels
 xamp_i  hyb_i amp_i vcc gnd bias1 bias2  chuq_amp
 xamp_q  hyb_q amp_q vcc gnd bias1 bias2  chuq_amp
-xcout_i amp_i iout  cap_cmim w=44.7u l=44.7u     $ 3 pF, 13 ohm at 4 GHz, 0.07 dB into 50 ohm
-xcout_q amp_q qout  cap_cmim w=44.7u l=44.7u     $ same as I
+xcout_i amp_i iout  cap_cmim w=45u l=45u         $ 3 pF, 13 ohm at 4 GHz
+xcout_q amp_q qout  cap_cmim w=45u l=45u         $ same as I
 
 * detectors and mux
 xdetnet iout qout det_i det_q det_s vdet gnd  chuq_detnet
