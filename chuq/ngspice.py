@@ -72,7 +72,7 @@ def spiceinit(folder):
 def run(deck, corner_name, folder, seed=None, post=None, extra=()):
     """Run deck at a corner in folder; returns the log text and the post's output."""
     corner = corners()[corner_name]
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     body = flatten(deck)
     params = [f".param {name}={value}" for name, value in extra]

@@ -14,7 +14,11 @@ FIGURES = ROOT / "doc" / "figures"
 
 
 def touchstone(folder, count, name, out):
-    freq, s = sparam.read_ports(folder, count)
+    return touchstone_stem(folder, "port", count, name, out)
+
+
+def touchstone_stem(folder, stem, count, name, out):
+    freq, s = sparam.read_ports(folder, count, stem)
     sparam.network(freq, s, name).write_touchstone(str(out / name))
     return freq, s
 
@@ -28,7 +32,7 @@ def sparams(corner):
     out.mkdir(parents=True, exist_ok=True)
     freq, s = touchstone(MAKE / "sparam" / corner, 3, f"chuq_{corner}", out)
     touchstone(MAKE / "hybrid" / corner, 3, f"chuq_hybrid_{corner}", out)
-    touchstone(MAKE / "stability" / corner / "igc100", 2, f"chuq_amp_{corner}", out)
+    touchstone_stem(MAKE / "stability" / corner, "igc100_port", 2, f"chuq_amp_{corner}", out)
 
     s21, s31 = s[:, 1, 0], s[:, 2, 0]
     ghz = freq / 1e9
@@ -53,7 +57,7 @@ def sparams(corner):
     figure.tight_layout()
     FIGURES.mkdir(parents=True, exist_ok=True)
     figure.savefig(FIGURES / f"sparams_{corner}.png", dpi=90)
-    print(f"wrote {out}/chuq_{corner}.s3p, chuq_hybrid_{corner}.s3p, chuq_amp_{corner}.s2p and doc/figures/sparams_{corner}.png")
+    print(f"wrote {out}/chuq_{corner}.s3p, chuq_hybrid_{corner}.s3p, chuq_amp_{corner}.s2p (10 MHz to 100 GHz) and doc/figures/sparams_{corner}.png")
 
 
 def main(argv):
