@@ -4,10 +4,9 @@ CHUQ design review findings
 1 Plan review
 -------------
 
-The plan was reviewed before design work by readers who had only the
-specification and the plan. The table below keeps each finding with its
-failing case, its severity, the fix taken into the design (or the reason
-for none), and the run that covers it. The figures are schematic results
+The table below keeps each finding of the plan review with its failing
+case, its severity, the fix taken into the design (or the reason for
+none), and the run that covers it. The figures are schematic results
 of the first transistor build, from `signoff run signoff/chuq.toml` and
 from the block benches named, at the corners given.
 
@@ -69,7 +68,8 @@ from the block benches named, at the corners given.
 2 Second review
 ---------------
 
-Three further cases were found by reading the plan and the specification.
+Three further cases of a second reading of the plan and the
+specification are kept below in the same form.
 
 .. list-table::
    :header-rows: 1

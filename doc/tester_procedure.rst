@@ -1,0 +1,46 @@
+CHUQ wafer test procedure
+=========================
+
+1 Set-up
+--------
+
+The die is tested with a CW source on RFIN behind 50 ohm, 50-ohm loads on
+IOUT and QOUT, and a DC meter on DET (10 Mohm and 10 pF with its probe).
+VCC is 1.5 V, VTEST 1.2 V, IREF 100 uA and IGC 100 uA.
+
+2 Readings
+----------
+
+Each SEL code is held for at least 100 ns, ten DET time constants, before
+DET is read. The readings are taken in the order of the following table.
+
+===== ==================== ======= =============
+Step  RF                   SEL     Reading
+===== ==================== ======= =============
+1     off                  01      offset of I
+2     off                  10      offset of Q
+3     off                  11      offset of I+Q
+4     6 GHz, -20 dBm       01      I
+5     6 GHz, -20 dBm       10      Q
+6     6 GHz, -20 dBm       11      I+Q
+===== ==================== ======= =============
+
+With P the offset-corrected readings, which rise with power, the
+imbalance is computed as follows.
+
+::
+
+    amplitude imbalance (dB) = 10 log10(P_I / P_Q)
+    phi                      = acos((P_S - P_I - P_Q) / (2 sqrt(P_I P_Q)))
+    phase imbalance (deg)    = phi - 90
+
+A corrected reading that is not positive, or an acos argument outside
+-1 to 1, fails the die. The detectors return only the magnitude of the
+I to Q angle, so the sign of the quadrature is not screened here.
+`python3 -m chuq.readout --off I Q S --on I Q S` makes the computation,
+and `make readout` runs the whole procedure on the schematic at tt.
+
+Two more readings at IGC 10 uA (SEL 01 and 10) give the gain-control
+range as the ratio of the I and Q readings. The VCC current gives the
+rail power, and stepping the CW frequency from 4 to 8 GHz screens the
+imbalance over the band.
