@@ -58,7 +58,7 @@ from the block benches named, at the corners given.
      - The CI time budget did not add up.
      - medium
      - Runs are counted per bench and corner, faults are aimed at short rows.
-     - CPU seconds of one run of each bench at tt, taken with `signoff sim signoff/chuq.toml BENCH --corner tt -j 1`, are listed in section 3. The whole `signoff run` on 8 cores took 618 s for the specification rows.
+     - CPU seconds of one run of each bench at tt, taken with `signoff sim signoff/chuq.toml BENCH --corner tt -j 1`, are listed in section 3. The whole `signoff run` on 8 cores took 788 s of wall time, 618 s for the specification rows and 169 s for the two planted faults.
    * - R9
      - With the amplifiers off each collector reaches vce_max of 1.6 V at fast_cold.
      - low
