@@ -2,13 +2,13 @@
 # hybrid.py  figures of the hybrid bench
 # ----------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from chuq import sparam
+from chuq.post import run_folder
 
 LOADS = {0: "50 ohm", 1: "open", 2: "short", 3: "50 ohm and 8 kohm sum path"}
 FULL_PORTS = (0, 3)
@@ -45,11 +45,8 @@ def hybrid_figures(s, loads=0):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("hybrid: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
     try:
+        folder = run_folder()
         loads = read_loads(folder)
         _freq, s = sparam.read_ports(folder, 3)
         sparam.print_figures(hybrid_figures(s, loads))

@@ -46,7 +46,7 @@ def header(corner, seed=None):
     return lines
 
 
-def flatten(path, seen=()):
+def flatten(path):
     """The deck's lines with project includes resolved to absolute paths."""
     path = Path(path).resolve()
     out = []

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # post.py  reductions of the front-end benches
 # ----------------------------------------------------------------------
-import math
 import os
 import sys
 from pathlib import Path
@@ -17,7 +16,7 @@ KELVIN = 273.15
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not Path(folder).is_dir():
-        raise RuntimeError("SIGNOFF_DIR does not name the run folder")
+        raise FileNotFoundError("SIGNOFF_DIR does not name the run folder")
     return Path(folder)
 
 

@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from chuq import sparam
+from chuq.post import run_folder
 
 LEVELS = ("igc100", "igc10")
 
@@ -39,12 +38,8 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("stability: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
     try:
-        result = figures(Path(folder))
+        result = figures(run_folder())
         if not all(math.isfinite(value) for value in result.values()):
             raise ValueError("a figure is not finite")
         sparam.print_figures(result)
