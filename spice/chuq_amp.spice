@@ -10,7 +10,7 @@
 * The shunt keeps the input near 0.45 reflection with the amplifier off.
 * The series resistor lifts the real part of the active input, which the
 * Miller capacitance of the 30-unit first stage pulls down to about 40 ohm.
-XRSER  in     n1     gnd  rppd     w=40u   l=0.4u        $ 4.4 ohm
+XRSER  in     n1     gnd  rppd     w=45u   l=0.5u        $ 4.4 ohm, the kit's shortest rppd
 XRSH   n1     gnd    gnd  rppd     w=2u    l=1.04u       $ 170 ohm off-state path
 XCIN   n1     b1          cap_cmim w=70u   l=70u         $ 7.4 pF DC block
 
@@ -110,14 +110,5 @@ XQ2_40 out    b2     gnd  gnd      npn13G2 Nx=1
 XRC2   vcc    out    gnd  rppd     w=10u   l=3.04u       $ 86 ohm, 0.38 V at slow_cold
 XRF2   out    f2     gnd  rppd     w=2u    l=3.59u       $ 500 ohm feedback
 XCF2   f2     b2          cap_cmim w=26u   l=26u         $ 1.0 pF feedback DC block
-
-* ======================================================================
-* Estimated wire loads
-* ======================================================================
-XCW1   in     gnd    cparasitic c=5f
-XCW2   b1     gnd    cparasitic c=5f
-XCW3   c1     gnd    cparasitic c=8f
-XCW4   b2     gnd    cparasitic c=5f
-XCW5   out    gnd    cparasitic c=8f
 
 .ends chuq_amp

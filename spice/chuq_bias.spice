@@ -51,12 +51,4 @@ XMP2   vdet   nd     vtest vtest   sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.3
 XMN1   vdet   vdet   gnd  gnd      sg13_lv_nmos w=1u l=2.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long replica, sets the detector gates near 0.77 V
 XCV    vdet   gnd         cap_cmim w=40u   l=40u         $ 2.4 pF gate bias hold
 
-* ======================================================================
-* Estimated wire loads
-* ======================================================================
-XCW1   bias1  gnd    cparasitic c=10f
-XCW2   bias2  gnd    cparasitic c=10f
-XCW3   vdet   gnd    cparasitic c=10f
-XCW4   nd     gnd    cparasitic c=5f
-
 .ends chuq_bias

@@ -26,13 +26,4 @@ xdet_q  det_q out_q vtest gnd vdet  chuq_det
 xdet_s  det_s out_s vtest gnd vdet  chuq_det
 xmux    out_i out_q out_s en_i en_ib en_q en_qb en_s en_sb sel0 sel1 det vtest gnd  chuq_mux
 
-* ======================================================================
-* Estimated wire loads
-* ======================================================================
-* Output runs from each amplifier to its pad, and the detector taps.
-xcw_amp_i  amp_i gnd  cparasitic c=20f
-xcw_amp_q  amp_q gnd  cparasitic c=20f
-xcw_iout   iout  gnd  cparasitic c=30f
-xcw_qout   qout  gnd  cparasitic c=30f
-xcw_det    det   gnd  cparasitic c=15f
 .ends chuq_core

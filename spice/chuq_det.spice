@@ -18,7 +18,4 @@ XM1  vtest  in  out  gnd  sg13_lv_nmos w=6u l=0.13u ng=1
 XR1  out  gnd  gnd  rppd w=2u l=6.65u         ; 900 ohm, sets about 180 uA at 0.16 V
 XC1  out  gnd  cap_cmim w=36.5u l=36.5u       ; 2 pF, keeps 6 GHz at DET under 20 uV
 
-* estimated wire loads
-XCW1 in   gnd  cparasitic c=2f
-XCW2 out  gnd  cparasitic c=5f
 .ends chuq_det

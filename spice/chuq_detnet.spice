@@ -34,16 +34,4 @@ XCS2  qout  cs2  cap_cmim w=8.1u l=8.1u
 XRS2  cs2  det_s  gnd rppd w=1u l=17u
 XRBS  vbias  det_s  gnd rppd w=0.5u l=48u
 
-* estimated wire loads
-XCW1  iout   gnd  cparasitic c=8f
-XCW2  qout   gnd  cparasitic c=8f
-XCW3  ci1    gnd  cparasitic c=3f
-XCW4  ci2    gnd  cparasitic c=3f
-XCW5  cq1    gnd  cparasitic c=3f
-XCW6  cq2    gnd  cparasitic c=3f
-XCW7  cs1    gnd  cparasitic c=3f
-XCW8  cs2    gnd  cparasitic c=3f
-XCW9  det_i  gnd  cparasitic c=3f
-XCW10 det_q  gnd  cparasitic c=3f
-XCW11 det_s  gnd  cparasitic c=3f
 .ends chuq_detnet

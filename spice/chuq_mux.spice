@@ -29,11 +29,4 @@ XMPS  in_s  en_sb  out  vtest  sg13_lv_pmos w=6u l=0.13u ng=1
 XRP0  sel0  gnd  gnd  rhigh w=0.5u l=50u      ; 136 k, 10 uA at 1.32 V
 XRP1  sel1  gnd  gnd  rhigh w=0.5u l=50u
 
-* estimated wire loads
-XCW1  out   gnd  cparasitic c=20f
-XCW2  in_i  gnd  cparasitic c=5f
-XCW3  in_q  gnd  cparasitic c=5f
-XCW4  in_s  gnd  cparasitic c=5f
-XCW5  sel0  gnd  cparasitic c=10f
-XCW6  sel1  gnd  cparasitic c=10f
 .ends chuq_mux

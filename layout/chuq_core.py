@@ -1,0 +1,776 @@
+# ----------------------------------------------------------------------
+# chuq_core.py  drawn CHUQ core from the kit's PCells
+# ----------------------------------------------------------------------
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import Drawing, db  # noqa: E402
+
+# ======================================================================
+# Fixed dimensions, um
+# ======================================================================
+HBT_PITCH_X = 6.7        # npn13G2 pSD edges abut
+HBT_PITCH_Y = 7.11
+HBT_BASE = (-1.8, -1.02)        # base line, widened below the cell's own strip
+HBT_COLLECTOR = (1.01, 1.8)     # collector line, widened above the cell's own strip
+HBT_EMITTER = 0.5               # half width of the emitter bus on Metal2
+STRAP = 1.0                     # width of Metal1 straps
+SPINE = 3.0                     # width of the Metal3 ground spines
+WIRE = 0.4                      # ordinary Metal2 to Metal4 wires
+RAIL_TM1 = 8.0                  # VCC rail on TopMetal1
+RAIL_TM2 = 10.0                 # GND rail on TopMetal2
+
+CHANNEL_WIDTH = 112.0    # amplifier column, inner spine to outer spine
+GND_INNER = 4.0          # inner ground spine, from the column edge
+GND_OUTER = 114.0        # outer ground spine
+VCC_RAIL = 122.0         # centre of the VCC rail
+
+
+METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# bias block tracks and exits
+TRACK = {name: 37.0 + index for index, name in enumerate(
+    ["igc", "cr1", "br1", "bias1", "br2", "bias2", "iref", "cr2", "nd", "vdet", "vcc", "vtest", "gnd"])}
+BIAS_GND_REACH = 79.0    # inner ground spines of both channels
+BIAS1_Y = 91.72          # bias1 run to both channels, on Metal4
+BIAS2_Y = 176.5          # bias2 run, on Metal4
+VCC_DROP_X = 64.0
+VCC_BAR_Y = -17.0
+VTEST_TOP = 160.0
+VDET_Y = 168.72
+PIN_Y = 0.0
+
+# detector cells, local to a cell whose origin is at DET_BASE
+DET_BASE = 190.0
+DET_PITCH = 44.0
+DET_A_Y = -5.2           # iout or qout enters on Metal4 here
+DET_B_Y = -8.0
+NODE_Y = 28.6
+MUX_Y = 95.0             # transmission gate, local
+MUX_N_X = -4.0
+MUX_P_X = 2.0
+VTEST_LINE = -4.5        # Metal2 lines across the three gates, from MUX_Y
+DET_LINE = -3.0
+MUX_GND_LINE = 10.0
+TOP_PIN_Y = 113.0
+GND_TOP_LOCAL = 121.0    # middle of the top ground bar, from DET_BASE
+OUT_DROP_U = 51.0        # coupling-cap plate drop to the detector taps
+OUT_DROP_Y = 219.5
+MUX_GND_REACH = 66.0
+DET_PIN_X = 0.5
+
+
+def cap_size(um):
+    return {"w": f"{um}u", "l": f"{um}u"}
+
+
+class Core:
+    """chuq_core drawn as its Q half, the mirrored I half and the centre."""
+
+    def __init__(self, drawing):
+        self.d = drawing
+
+    # ------------------------------------------------------------------
+    # building blocks
+    # ------------------------------------------------------------------
+    def hbt_array(self, cell, u0, y0, columns, rows, base_side):
+        """Unit npn13G2 array with base, collector and emitter lines.
+
+        Returns the u of the base and collector straps and the y of the
+        top row.
+        """
+        d = self.d
+        npn = d.fixed("npn13G2")
+        last = u0 + (columns - 1) * HBT_PITCH_X
+        left_strap = u0 - 5.5
+        right_strap = last + 5.5
+        base_strap, collector_strap = ((left_strap, right_strap) if base_side == "left"
+                                       else (right_strap, left_strap))
+        for row in range(rows):
+            y = y0 + row * HBT_PITCH_Y
+            for column in range(columns):
+                d.place(cell, npn, u0 + column * HBT_PITCH_X, y)
+
+            # base and collector lines run to their straps
+            base_from = min(base_strap, u0 - 0.975)
+            base_to = max(base_strap, last + 0.975)
+            d.box(cell, "Metal1", base_from, y + HBT_BASE[0], base_to, y + HBT_BASE[1])
+            collector_from = min(collector_strap, u0 - 0.925)
+            collector_to = max(collector_strap, last + 0.925)
+            d.box(cell, "Metal1", collector_from, y + HBT_COLLECTOR[0], collector_to,
+                  y + HBT_COLLECTOR[1])
+
+            # emitters to the inner ground spine
+            d.box(cell, "Metal2", GND_INNER, y - HBT_EMITTER, last + 0.925, y + HBT_EMITTER)
+            d.via(cell, GND_INNER, y, "Metal2", "Metal3", columns=2, rows=2)
+
+        top = y0 + (rows - 1) * HBT_PITCH_Y
+        for y_strap in (base_strap, collector_strap):
+            d.vline(cell, "Metal1", y_strap, y0 + HBT_BASE[0], top + HBT_COLLECTOR[1], STRAP)
+
+        # substrate ties below and above, tied to the inner spine
+        width = round(last - u0 + 2.0, 2)
+        tap = d.pcell("ptap1", w=f"{width}u", l="1u")
+        for y_tap in (y0 - 5.2, top + 4.7):
+            d.place(cell, tap, u0 - 1.0, y_tap)
+            d.via(cell, u0 - 0.4, y_tap + 0.5, "Metal1", "Metal2")
+            d.hline(cell, "Metal2", GND_INNER, u0 - 0.4, y_tap + 0.5, WIRE)
+            d.via(cell, GND_INNER, y_tap + 0.5, "Metal2", "Metal3")
+        return base_strap, collector_strap, top
+
+    def cap(self, cell, u, y, size):
+        """cap_cmim with its MIM corner at (u, y); returns the MIM box."""
+        self.d.place(cell, self.d.pcell("cmim", **cap_size(size)), u, y)
+        return (u, y, u + size, y + size)
+
+    def top_tab(self, cell, x1, y1, x2, y2, via_x, via_y, bottom="Metal1"):
+        """TopMetal1 tab from a top plate to a via stack down to bottom."""
+        self.d.box(cell, "TopMetal1", x1, y1, x2, y2)
+        self.d.via(cell, via_x, via_y, bottom, "TopMetal1")
+
+    def plate_tab(self, cell, x1, y1, x2, y2, via_x, via_y, bottom="Metal1"):
+        """Metal5 tab from a bottom plate to a via stack down to bottom."""
+        self.d.box(cell, "Metal5", x1, y1, x2, y2)
+        self.d.via(cell, via_x, via_y, bottom, "Metal5")
+
+    def rppd(self, cell, u, y, w, l, rotation=0):
+        return self.d.place(cell, self.d.pcell("rppd", w=f"{w}u", l=f"{l}u"), u, y, rotation)["Metal1"]
+
+    # ------------------------------------------------------------------
+    # amplifier channel, Q orientation (u grows away from the centre)
+    # ------------------------------------------------------------------
+    def channel(self, cell, output_cap=True):
+        d = self.d
+        pins = {}
+
+        # ground spines
+        for y in (-1.0, 274.0):
+            d.hline(cell, "Metal4", GND_INNER, GND_OUTER, y, 2.0)
+            for u in (GND_INNER, GND_OUTER):
+                d.vline(cell, "Metal3", u, -2.0, 275.0, SPINE)
+                d.via(cell, u, y, "Metal3", "Metal4", columns=3, rows=3)
+
+        # --------------------------------------------------------------
+        # input: series resistor, off-state shunt, 7.4 pF DC block
+        # --------------------------------------------------------------
+        rser = self.rppd(cell, 32.5, 4.0, 45, 0.5)
+        rser_in, rser_n1 = rser[0], rser[1]
+        pins["in"] = ("Metal1", rser_in.center().x, rser_in.center().y)
+        rsh = self.rppd(cell, 85.0, 6.0, 2, 1.04)
+        d.box(cell, "Metal1", rser_n1.left, rser_n1.bottom, 86.0, rser_n1.top)
+        d.vline(cell, "Metal1", 85.6, rser_n1.bottom, rsh[0].top, 0.6)
+        d.via(cell, 86.0, rsh[1].center().y, "Metal1", "Metal2")
+        d.hline(cell, "Metal2", 86.0, GND_OUTER, rsh[1].center().y, WIRE)
+        d.via(cell, GND_OUTER, rsh[1].center().y, "Metal2", "Metal3")
+
+        cin = self.cap(cell, 20.0, 12.0, 70)
+        self.top_tab(cell, 58.5, 5.6, 61.5, cin[1] + 1.0, 60.0, 6.8)
+        d.vline(cell, "Metal1", 60.0, rser_n1.top - 0.1, 6.8, 0.6)
+
+        # --------------------------------------------------------------
+        # stage 1, 30 units
+        # --------------------------------------------------------------
+        base1, coll1, span1 = self.hbt_array(cell, 22.0, 95.0, 10, 3, "left")
+        self.plate_tab(cell, base1 - 0.7, cin[3] - 0.3, cin[0] + 1.0, 86.0, base1, 85.2)
+        d.vline(cell, "Metal1", base1, 84.8, 95.0, STRAP)
+
+        # base feed from bias1
+        rb1 = self.rppd(cell, 7.0, 92.0, 1, 7.5)
+        pins["bias1"] = ("Metal1", rb1[0].center().x, rb1[0].center().y)
+        d.hline(cell, "Metal1", rb1[1].left, base1, rb1[1].center().y, 0.3)
+
+        # collector load to VCC
+        rc1 = self.rppd(cell, 94.0, 100.0, 8, 3.27)
+        d.hline(cell, "Metal1", coll1, rc1[0].right, rc1[0].center().y, 0.3)
+        self.to_vcc(cell, rc1[1].center().x, rc1[1].center().y)
+
+        # --------------------------------------------------------------
+        # stage-1 feedback (230 ohm, 2.4 pF) and 3.8 pF interstage
+        # --------------------------------------------------------------
+        cf1 = self.cap(cell, 14.0, 122.0, 40)
+        cc = self.cap(cell, 58.0, 122.0, 50)
+        d.vline(cell, "Metal1", base1, span1, 121.0, STRAP)
+        self.plate_tab(cell, base1 - 0.7, 119.0, base1 + 1.2, cf1[1] + 1.0, base1, 119.8)
+
+        rf1 = self.rppd(cell, 52.0, 117.0, 2, 1.5, rotation=90)
+        left_end, right_end = sorted(rf1, key=lambda box: box.center().x)
+        self.top_tab(cell, 45.2, 116.6, 48.0, cf1[1] + 1.0, 46.6, 117.6)
+        d.hline(cell, "Metal1", 46.6, left_end.right, 117.6, 0.3)
+        d.vline(cell, "Metal1", coll1, span1, 118.0, STRAP)
+        d.hline(cell, "Metal1", right_end.left, coll1 + 0.5, 117.6, 0.3)
+        self.top_tab(cell, coll1 - 1.4, 116.4, coll1 + 1.4, cc[1] + 1.0, coll1, 116.4 + 0.9)
+
+        # --------------------------------------------------------------
+        # stage 2, 40 units
+        # --------------------------------------------------------------
+        base2, coll2, span2 = self.hbt_array(cell, 22.0, 183.0, 10, 4, "right")
+        self.plate_tab(cell, base2 - 0.7, cc[3] - 0.3, base2 + 1.2, 176.0, base2, 175.2)
+        d.vline(cell, "Metal1", base2, 175.0, 183.0, STRAP)
+
+        # base feed from bias2
+        rb2 = self.rppd(cell, 93.0, 183.0, 1, 7.5)
+        pins["bias2"] = ("Metal1", rb2[0].center().x, rb2[0].center().y)
+        d.hline(cell, "Metal1", base2, rb2[1].right, rb2[1].center().y, 0.3)
+
+        # collector load to VCC over the array on Metal4
+        rc2 = self.rppd(cell, 5.0, 183.0, 10, 3.04)
+        d.hline(cell, "Metal1", rc2[0].left, coll2, rc2[0].center().y, 0.3)
+        vcc_y = rc2[1].center().y
+        d.via(cell, 10.0, vcc_y, "Metal1", "Metal4")
+        d.hline(cell, "Metal4", 10.0, VCC_RAIL, vcc_y, 1.0)
+        d.via(cell, VCC_RAIL, vcc_y, "Metal4", "TopMetal1", columns=2, rows=2)
+
+        # --------------------------------------------------------------
+        # stage-2 feedback, 500 ohm and 1.0 pF
+        # --------------------------------------------------------------
+        cf2 = self.cap(cell, 70.0, 219.0, 26)
+        d.vline(cell, "Metal1", base2, span2, 218.0, STRAP)
+        self.plate_tab(cell, base2 - 0.7, 216.5, base2 + 1.2, cf2[1], base2, 217.2)
+        rf2 = self.rppd(cell, 66.0, 212.0, 2, 3.59, rotation=90)
+        left_end, right_end = sorted(rf2, key=lambda box: box.center().x)
+        self.top_tab(cell, 70.5, 212.0, 73.5, cf2[1] + 1.0, 72.0, 213.0)
+        d.hline(cell, "Metal1", right_end.right - 0.1, 72.0, 213.0, 0.3)
+        d.vline(cell, "Metal1", coll2, span2, 219.0, STRAP)
+        d.hline(cell, "Metal1", coll2, left_end.left + 0.1, 213.0, 0.3)
+        pins["out"] = ("Metal1", coll2, 215.0)
+
+        # --------------------------------------------------------------
+        # 3 pF output coupling
+        # --------------------------------------------------------------
+        if output_cap:
+            cout = self.cap(cell, 14.0, 222.0, 45)
+            self.top_tab(cell, coll2 - 1.4, 218.2, coll2 + 1.4, cout[1] + 1.0, coll2, 219.0)
+            d.box(cell, "Metal5", 34.0, cout[3], 38.0, DET_BASE + TOP_PIN_Y + 0.5)
+            pins["pad"] = ("Metal5", 36.0, DET_BASE + TOP_PIN_Y)
+            d.box(cell, "Metal5", OUT_DROP_U - 0.7, OUT_DROP_Y - 0.5, OUT_DROP_U + 0.7, cout[1])
+
+        return pins
+
+    # ------------------------------------------------------------------
+    # MOS devices with their three terminals brought to via points
+    # ------------------------------------------------------------------
+    def mos(self, cell, kind, x, y, w, l, jog=1.2):
+        """sg13_lv MOS, one finger, gate contact below.
+
+        Returns via points on Metal1: left strip (up and left), right
+        strip (up and right) and gate (below).
+        """
+        d = self.d
+        child = d.pcell(kind, w=f"{w}u", l=f"{l}u", ng="1")
+        trans = d.trans(x, y)
+        cell.insert(db.DCellInstArray(child.cell_index(), trans))
+        left, right = d.metal1_strips(child, trans)
+        gate = d.poly_boxes(child, trans)[0]
+        top = left.top
+        bottom = left.bottom
+        gx = gate.center().x
+
+        # gate contact on a poly pad below the channel
+        d.box(cell, "GatPoly", gx - 0.15, bottom - 0.62, gx + 0.15, bottom - 0.18)
+        d.box(cell, "Cont", gx - 0.08, bottom - 0.54, gx + 0.08, bottom - 0.38)
+        d.box(cell, "Metal1", gx - 0.13, bottom - 0.59, gx + 0.13, bottom - 0.33)
+        gate_point = (gx, bottom - 1.4)
+        d.path(cell, "Metal1", [(gx, bottom - 0.46), gate_point], 0.26)
+
+        # source and drain jogs above the channel
+        lx, rx = left.center().x, right.center().x
+        left_point = (lx - jog, top + 0.65)
+        right_point = (rx + jog, top + 1.3)
+        d.path(cell, "Metal1", [(lx, top - 0.1), (lx, top + 0.65), left_point], 0.26)
+        d.path(cell, "Metal1", [(rx, top - 0.1), (rx, top + 1.3), right_point], 0.26)
+        return left_point, right_point, gate_point
+
+    def comb(self, cell, points, track_y, extra=()):
+        """Metal3 drops from via points to one Metal2 track.
+
+        Each point is (x, y, layer) with layer the metal at the point; a
+        drop runs straight in y, so the points of one track need
+        distinct x from every other drop that crosses their span.
+        """
+        d = self.d
+        xs = [x for x, _, _ in points] + list(extra)
+        for x, y, layer in points:
+            if layer != "Metal3":
+                low, high = sorted((layer, "Metal3"), key=lambda name: METAL_ORDER.index(name))
+                d.via(cell, x, y, low, high)
+            if abs(y - track_y) > 1e-6:
+                d.vline(cell, "Metal3", x, min(y, track_y), max(y, track_y), WIRE)
+            d.via(cell, x, track_y, "Metal2", "Metal3")
+        d.hline(cell, "Metal2", min(xs), max(xs), track_y, WIRE)
+
+    def npn(self, cell, x, y):
+        """Single npn13G2 with base, collector and emitter points."""
+        d = self.d
+        d.place(cell, d.fixed("npn13G2"), x, y)
+        d.box(cell, "Metal1", x - 2.4, y - 1.26, x - 0.9, y - 1.02)
+        d.box(cell, "Metal1", x + 0.9, y + 1.01, x + 2.4, y + 1.25)
+        return (x - 2.2, y - 1.14), (x + 2.2, y + 1.13), (x, y)
+
+    def rppd_points(self, cell, x, y, w, l, side=-1.0, kind="rppd"):
+        """Vertical poly resistor; the bottom contact is jogged sideways
+        so that a drop from it clears the top contact."""
+        d = self.d
+        ends = d.place(cell, d.pcell(kind, w=f"{w}u", l=f"{l}u"), x, y)["Metal1"]
+        bottom, top = ends[0], ends[1]
+        jog_x = (bottom.left - 0.9) if side < 0 else (bottom.right + 0.9)
+        by = bottom.center().y
+        d.box(cell, "Metal1", min(jog_x, bottom.left) - 0.21, by - 0.15,
+              max(jog_x, bottom.right) + 0.21, by + 0.15)
+        return (jog_x, by), (top.center().x, top.center().y)
+
+    def cap_tabs(self, cell, u, y, size, top_x, bottom_x, via_y, low="Metal3"):
+        """cap_cmim with top- and bottom-plate tabs down to via points below it."""
+        d = self.d
+        self.cap(cell, u, y, size)
+        self.top_tab(cell, top_x - 1.4, via_y - 1.0, top_x + 1.4, y + 1.5, top_x, via_y, low)
+        self.plate_tab(cell, bottom_x - 0.7, via_y - 0.6, bottom_x + 0.7, y, bottom_x, via_y, low)
+        return (top_x, via_y, "Metal3"), (bottom_x, via_y, "Metal3")
+
+    # ------------------------------------------------------------------
+    # bias, centred on x = 0
+    # ------------------------------------------------------------------
+    def bias(self, cell):
+        d = self.d
+        pins = {}
+
+        # substrate tie row and its ground line
+        tap = d.pcell("ptap1", w="136u", l="1u")
+        d.place(cell, tap, -68.0, 14.0)
+        d.hline(cell, "Metal2", -BIAS_GND_REACH, BIAS_GND_REACH, 14.5, 1.0)
+        for x in (-66.0, -30.0, 0.0, 30.0, 66.0):
+            d.via(cell, x, 14.5, "Metal1", "Metal2", columns=2)
+
+        # long mirror base resistors, horizontal below the tie row
+        xrr1 = d.place(cell, d.pcell("rppd", w="0.5u", l="116u"), 58.0, 5.0, rotation=90)["Metal1"]
+        rr1_left, rr1_right = sorted(xrr1, key=lambda box: box.center().x)
+        xrr2 = d.place(cell, d.pcell("rppd", w="0.5u", l="48.4u"), 24.2, 9.0, rotation=90)["Metal1"]
+        rr2_left, rr2_right = sorted(xrr2, key=lambda box: box.center().x)
+        rr1_a = (-62.5, rr1_left.center().y)
+        rr1_b = (61.0, rr1_right.center().y)
+        rr2_a = (-29.0, rr2_left.center().y)
+        rr2_b = (26.0, rr2_right.center().y)
+        d.hline(cell, "Metal1", rr1_a[0] - 0.21, rr1_left.right, rr1_a[1], 0.3)
+        d.hline(cell, "Metal1", rr1_right.left, rr1_b[0] + 0.21, rr1_b[1], 0.3)
+        d.hline(cell, "Metal1", rr2_a[0] - 0.21, rr2_left.right, rr2_a[1], 0.3)
+        d.hline(cell, "Metal1", rr2_right.left, rr2_b[0] + 0.21, rr2_b[1], 0.3)
+
+        # device row
+        rk1_bottom, rk1_top = self.rppd_points(cell, -66.0, 18.0, 1, 15.2, side=-1)
+        qr1_b, qr1_c, qr1_e = self.npn(cell, -58.0, 26.0)
+        qb1_b, qb1_c, qb1_e = self.npn(cell, -48.0, 26.0)
+        mf1_s, mf1_d, mf1_g = self.mos(cell, "nmos", -42.0, 21.0, 10, 0.13)
+        mp1_s, mp1_d, mp1_g = self.mos(cell, "pmos", -36.0, 24.0, 4, 0.5)
+        mp2_s, mp2_d, mp2_g = self.mos(cell, "pmos", -26.0, 24.0, 4, 0.5)
+        mn1_s, mn1_d, mn1_g = self.mos(cell, "nmos", -18.0, 24.0, 1, 2.5)
+        rd_bottom, rd_top = self.rppd_points(cell, 8.0, 20.0, 1, 7.8, side=+1)
+        qd_b, qd_c, qd_e = self.npn(cell, 20.0, 26.0)
+        qr2_b, qr2_c, qr2_e = self.npn(cell, 30.0, 26.0)
+        qb2_b, qb2_c, qb2_e = self.npn(cell, 40.0, 26.0)
+        mf2_s, mf2_d, mf2_g = self.mos(cell, "nmos", 48.0, 21.0, 10, 0.13)
+        rk2_bottom, rk2_top = self.rppd_points(cell, 56.0, 18.0, 1, 15.2, side=+1)
+
+        # n-well of the detector-bias mirror with its tie
+        ntap = d.pcell("ntap1", w="1u", l="1u")
+        d.place(cell, ntap, -39.5, 25.0)
+        d.box(cell, "NWell", -39.8, 23.69, -24.51, 28.31)
+        ntap_point = (-39.0, 25.5)
+
+        # grounded emitters and the degeneration resistor on the tie row
+        for x_e, _ in (qr1_e, qb1_e, qr2_e, qb2_e):
+            d.vline(cell, "Metal2", x_e, 14.5, 26.0, 0.6)
+        d.via(cell, mn1_s[0], mn1_s[1], "Metal1", "Metal2")
+        d.vline(cell, "Metal2", mn1_s[0], 14.5, mn1_s[1], WIRE)
+        d.vline(cell, "Metal1", rd_bottom[0], 14.5, rd_bottom[1], 0.3)
+
+        # XQD emitter to the degeneration resistor
+        d.via(cell, rd_top[0], rd_top[1], "Metal1", "Metal2")
+        d.path(cell, "Metal2", [rd_top, (12.0, rd_top[1]), (12.0, 26.0), (20.0, 26.0)], WIRE)
+
+        # capacitors, two rows above the tracks
+        cc1_top, cc1_bottom = self.cap_tabs(cell, -68.0, 56.0, 36, -64.0, -53.0, 53.3)
+        cd1_top, cd1_bottom = self.cap_tabs(cell, -28.0, 56.0, 26, -21.5, -7.0, 53.3)
+        cd2_top, cd2_bottom = self.cap_tabs(cell, 2.0, 56.0, 26, 24.0, 7.0, 53.3)
+        cc2_top, cc2_bottom = self.cap_tabs(cell, 32.0, 56.0, 36, 53.0, 35.0, 53.3)
+        cb1_top, cb1_bottom = self.cap_tabs(cell, -44.0, 100.0, 18, -31.5, -44.0, 97.3)
+        cv_top, cv_bottom = self.cap_tabs(cell, -20.0, 100.0, 40, -10.0, 14.0, 97.3)
+        cb2_top, cb2_bottom = self.cap_tabs(cell, 26.0, 100.0, 18, 29.0, 43.5, 97.3)
+
+        def m1(point):
+            return (point[0], point[1], "Metal1")
+
+        # tracks
+        self.comb(cell, [m1(rk1_bottom), m1(mf1_g), cc1_top], TRACK["igc"])
+        self.comb(cell, [m1(rk1_top), m1(qr1_c)], TRACK["cr1"])
+        self.comb(cell, [m1(qr1_b), m1(rr1_a), cb1_bottom], TRACK["br1"])
+        self.comb(cell, [m1(qb1_c), m1(mf1_s), m1(rr1_b), cb1_top, cd1_top], TRACK["bias1"], extra=(0.0,))
+        self.comb(cell, [m1(qb1_b), m1(qd_b), m1(qr2_b), m1(qb2_b), m1(rr2_a), cb2_bottom], TRACK["br2"])
+        self.comb(cell, [m1(qb2_c), m1(mf2_s), m1(rr2_b), cb2_top, cd2_top], TRACK["bias2"],
+                  extra=(-2.0, 2.0))
+        self.comb(cell, [m1(rk2_bottom), m1(mf2_g), cc2_top], TRACK["iref"])
+        self.comb(cell, [m1(rk2_top), m1(qr2_c)], TRACK["cr2"])
+        self.comb(cell, [m1(qd_c), m1(mp1_d), m1(mp1_g), m1(mp2_g)], TRACK["nd"])
+        self.comb(cell, [m1(mp2_d), m1(mn1_d), m1(mn1_g), cv_top], TRACK["vdet"])
+        self.comb(cell, [m1(mf1_d), m1(mf2_d)], TRACK["vcc"], extra=(VCC_DROP_X,))
+        self.comb(cell, [m1(mp1_s), m1(mp2_s), m1(ntap_point)], TRACK["vtest"], extra=(10.0,))
+        self.comb(cell, [cc1_bottom, cd1_bottom, cd2_bottom, cc2_bottom, cv_bottom], TRACK["gnd"],
+                  extra=(-BIAS_GND_REACH, BIAS_GND_REACH))
+
+        # outputs and inputs leave on Metal3
+        d.via(cell, 0.0, TRACK["bias1"], "Metal2", "Metal3")
+        d.vline(cell, "Metal3", 0.0, TRACK["bias1"], BIAS1_Y, WIRE)
+        for x in (-2.0, 2.0):
+            d.via(cell, x, TRACK["bias2"], "Metal2", "Metal3")
+            d.vline(cell, "Metal3", x, TRACK["bias2"], BIAS2_Y, WIRE)
+        d.via(cell, VCC_DROP_X, TRACK["vcc"], "Metal2", "Metal3")
+        d.vline(cell, "Metal3", VCC_DROP_X, VCC_BAR_Y, TRACK["vcc"], WIRE)
+        d.via(cell, 10.0, TRACK["vtest"], "Metal2", "Metal3")
+        d.vline(cell, "Metal3", 10.0, TRACK["vtest"], VTEST_TOP, WIRE)
+        d.vline(cell, "Metal3", -10.0, TRACK["vdet"], VDET_Y, WIRE)
+        d.vline(cell, "Metal3", rk1_bottom[0], PIN_Y, rk1_bottom[1], WIRE)
+        d.vline(cell, "Metal3", rk2_bottom[0], PIN_Y, rk2_bottom[1], WIRE)
+        for x in (-BIAS_GND_REACH, BIAS_GND_REACH):
+            d.via(cell, x, TRACK["gnd"], "Metal2", "Metal3")
+            d.via(cell, x, 14.5, "Metal2", "Metal3", rows=2)
+            d.vline(cell, "Metal3", x, 14.5, TRACK["gnd"], SPINE)
+
+        pins["igc"] = ("Metal3", rk1_bottom[0], PIN_Y + 0.5)
+        pins["iref"] = ("Metal3", rk2_bottom[0], PIN_Y + 0.5)
+        pins["bias1"] = ("Metal3", 0.0, BIAS1_Y - 0.5)
+        pins["bias2"] = ("Metal3", 2.0, BIAS2_Y - 0.5)
+        pins["vcc"] = ("Metal3", VCC_DROP_X, VCC_BAR_Y + 0.5)
+        pins["vtest"] = ("Metal3", 10.0, VTEST_TOP - 0.5)
+        pins["vdet"] = ("Metal3", -10.0, VDET_Y - 0.5)
+        return pins
+
+    # ------------------------------------------------------------------
+    # detector with its node, load, filter and transmission gate
+    # ------------------------------------------------------------------
+    def mos2(self, cell, kind, x, y, w, l):
+        """Two-finger MOS: outer strips joined above, middle strip below,
+        both gates joined by a poly bar with its contact on the left."""
+        d = self.d
+        child = d.pcell(kind, w=f"{w}u", l=f"{l}u", ng="2")
+        trans = d.trans(x, y)
+        cell.insert(db.DCellInstArray(child.cell_index(), trans))
+        left, middle, right = d.metal1_strips(child, trans)
+        gates = d.poly_boxes(child, trans)
+        top, bottom = left.top, left.bottom
+
+        d.box(cell, "GatPoly", left.left - 0.77, bottom - 0.62, gates[-1].right, bottom - 0.18)
+        gx = left.left - 0.47
+        d.box(cell, "Cont", gx - 0.08, bottom - 0.54, gx + 0.08, bottom - 0.38)
+        d.box(cell, "Metal1", gx - 0.13, bottom - 0.59, gx + 0.13, bottom - 0.33)
+        gate_point = (gx, bottom - 1.4)
+        d.path(cell, "Metal1", [(gx, bottom - 0.46), gate_point], 0.26)
+
+        lx, mx, rx = left.center().x, middle.center().x, right.center().x
+        d.path(cell, "Metal1", [(lx, top - 0.1), (lx, top + 0.6), (rx, top + 0.6), (rx, top - 0.1)], 0.26)
+        outer_point = (lx - 1.2, top + 0.6)
+        d.path(cell, "Metal1", [(lx, top + 0.6), outer_point], 0.26)
+        middle_point = (mx, bottom - 1.6)
+        d.path(cell, "Metal1", [(mx, bottom + 0.1), middle_point], 0.26)
+        return outer_point, middle_point, gate_point
+
+    def detector(self):
+        """One detector cell in the I orientation: input A on the left,
+        B on the right, its node, detector, load, filter and gate."""
+        d = self.d
+        cell = d.cell("chuq_detector")
+        points = {}
+
+        # coupling caps and network resistors
+        self.cap(cell, -12.5, 0.0, 8.1)
+        self.cap(cell, 4.4, 0.0, 8.1)
+        ra = self.rppd(cell, -8.0, 10.0, 1, 17)
+        rb = self.rppd(cell, 7.0, 10.0, 1, 17)
+        for rend, x in ((ra, -7.5), (rb, 7.5)):
+            self.plate_tab(cell, x - 0.7, 8.0, x + 0.7, 10.3, x, rend[0].center().y)
+        self.top_tab(cell, -9.9, DET_A_Y - 1.1, -7.1, 1.5, -8.5, DET_A_Y, bottom="Metal4")
+        self.top_tab(cell, 7.1, DET_B_Y - 1.1, 9.9, 1.5, 8.5, DET_B_Y, bottom="Metal4")
+        points["a"] = (-8.5, DET_A_Y)
+        points["b"] = (8.5, DET_B_Y)
+
+        # bias feed from vdet
+        rf = self.rppd(cell, -0.25, -21.0, 0.5, 48)
+        d.via(cell, 0.0, rf[0].center().y, "Metal1", "Metal2")
+        points["vbias"] = (0.0, rf[0].center().y)
+
+        # the node: three resistor ends and the gate on one Metal1 line
+        d.box(cell, "Metal1", -7.98, NODE_Y - 0.15, 7.98, NODE_Y + 0.15)
+        for rend in (ra[1], rb[1], rf[1]):
+            d.box(cell, "Metal1", rend.left, rend.bottom, rend.right, NODE_Y)
+        points["node"] = (-4.0, NODE_Y)
+        out_point, vtest_point, _ = self.mos(cell, "nmos", -0.405, NODE_Y + 1.4, 6, 0.13)
+
+        # grounded shield over the node, tied to the local substrate tie
+        d.box(cell, "Metal2", -9.0, NODE_Y - 2.6, 9.0, NODE_Y + 1.3)
+        d.box(cell, "Metal3", -9.0, NODE_Y - 2.6, 9.0, NODE_Y + 1.3)
+        d.via(cell, -6.0, NODE_Y - 0.8, "Metal2", "Metal3", columns=4)
+        d.via(cell, 6.0, NODE_Y - 0.8, "Metal2", "Metal3", columns=4)
+        d.place(cell, d.pcell("ptap1", w="2u", l="2u"), 3.0, NODE_Y + 2.6)
+        d.via(cell, 4.0, NODE_Y + 3.6, "Metal1", "Metal2")
+        gnd_y = NODE_Y + 17.3
+        d.vline(cell, "Metal2", 4.0, NODE_Y + 1.0, gnd_y, WIRE)
+
+        # load and 2 pF filter
+        load = self.rppd(cell, -7.0, NODE_Y + 10.4, 2, 6.65)
+        d.path(cell, "Metal1", [out_point, (out_point[0], load[0].center().y), (-6.0, load[0].center().y)], 0.26)
+        d.vline(cell, "Metal1", out_point[0], out_point[1], NODE_Y + 18.7, 0.26)
+        self.cap(cell, -18.25, NODE_Y + 20.4, 36.5)
+        self.top_tab(cell, out_point[0] - 1.4, NODE_Y + 17.9, out_point[0] + 1.4, NODE_Y + 22.0,
+                     out_point[0], NODE_Y + 18.7)
+        d.via(cell, -6.0, load[1].center().y, "Metal1", "Metal2")
+        d.hline(cell, "Metal2", -6.0, 11.0, gnd_y, WIRE)
+        self.plate_tab(cell, 10.3, gnd_y - 0.6, 11.7, NODE_Y + 20.4, 11.0, gnd_y, bottom="Metal2")
+        d.vline(cell, "Metal4", 11.0, gnd_y, GND_TOP_LOCAL, 1.0)
+        d.via(cell, 11.0, GND_TOP_LOCAL, "Metal4", "TopMetal2", columns=2, rows=2)
+
+        # output and test-rail drops to the gate above
+        d.via(cell, vtest_point[0], vtest_point[1], "Metal1", "Metal3")
+        d.vline(cell, "Metal3", vtest_point[0], vtest_point[1], MUX_Y + VTEST_LINE, WIRE)
+        d.via(cell, vtest_point[0], MUX_Y + VTEST_LINE, "Metal2", "Metal3")
+        d.vline(cell, "Metal3", out_point[0], NODE_Y + 18.7, MUX_Y + 7.5, WIRE)
+        points["out"] = (out_point[0], NODE_Y + 30.0)
+
+        # transmission gate
+        n_in, n_det, n_gate = self.mos2(cell, "nmos", MUX_N_X, MUX_Y, 10, 0.13)
+        p_in, p_det, p_gate = self.mos(cell, "pmos", MUX_P_X, MUX_Y - 0.5, 6, 0.13)
+        d.box(cell, "NWell", MUX_P_X - 0.31, MUX_Y - 0.81, MUX_P_X + 4.4, MUX_Y + 5.81)
+        d.place(cell, d.pcell("ntap1", w="1u", l="1u"), MUX_P_X + 2.9, MUX_Y + 1.0)
+        ntap = (MUX_P_X + 3.4, MUX_Y + 1.5)
+        d.via(cell, ntap[0], ntap[1], "Metal1", "Metal3")
+        d.vline(cell, "Metal3", ntap[0], MUX_Y + VTEST_LINE, ntap[1], WIRE)
+        d.via(cell, ntap[0], MUX_Y + VTEST_LINE, "Metal2", "Metal3")
+
+        # gate input, on Metal2 above the devices
+        for point in (n_in, p_in):
+            d.via(cell, point[0], point[1], "Metal1", "Metal2")
+        d.via(cell, out_point[0], MUX_Y + 7.5, "Metal2", "Metal3")
+        d.path(cell, "Metal2", [(n_in[0], n_in[1]), (n_in[0], MUX_Y + 7.5), (p_in[0], MUX_Y + 7.5),
+                                (p_in[0], p_in[1])], WIRE)
+
+        # gate output to the DET line below
+        d.via(cell, n_det[0], n_det[1], "Metal1", "Metal2")
+        d.vline(cell, "Metal2", n_det[0], MUX_Y + DET_LINE, n_det[1], WIRE)
+        d.via(cell, p_det[0], p_det[1], "Metal1", "Metal3")
+        d.vline(cell, "Metal3", p_det[0], MUX_Y + DET_LINE, p_det[1], WIRE)
+        d.via(cell, p_det[0], MUX_Y + DET_LINE, "Metal2", "Metal3")
+
+        # enables rise to the top edge
+        for point in (n_gate, p_gate):
+            d.via(cell, point[0], point[1], "Metal1", "Metal3")
+            d.vline(cell, "Metal3", point[0], point[1], TOP_PIN_Y + 0.5, WIRE)
+        points["en"] = (n_gate[0], TOP_PIN_Y)
+        points["enb"] = (p_gate[0], TOP_PIN_Y)
+
+        # substrate tie beside the gate's n device
+        d.place(cell, d.pcell("ptap1", w="1u", l="5u"), MUX_N_X - 7.0, MUX_Y)
+        d.via(cell, MUX_N_X - 6.5, MUX_Y + 2.5, "Metal1", "Metal2")
+        d.vline(cell, "Metal2", MUX_N_X - 6.5, MUX_Y + 2.5, MUX_Y + MUX_GND_LINE, WIRE)
+        return cell, points
+
+    def to_vcc(self, cell, x, y):
+        """Metal2 run from a Metal1 contact out to the VCC rail."""
+        d = self.d
+        d.via(cell, x, y, "Metal1", "Metal2")
+        d.hline(cell, "Metal2", x, VCC_RAIL, y, WIRE)
+        d.via(cell, VCC_RAIL, y, "Metal2", "TopMetal1")
+
+
+# ======================================================================
+# Core assembly
+# ======================================================================
+CHANNEL_X = 75.0         # inner edge of each amplifier column
+VCC_BAR = (-20.0, -14.0)
+GND_BAR_BOTTOM = (-12.0, -2.0)
+GND_BAR_TOP = (306.0, 316.0)
+CORE_HALF_WIDTH = 205.0
+SEL_Y = 298.0
+PORTS = ("hyb_i hyb_q iout qout det vcc vtest gnd iref igc sel0 sel1 "
+         "en_i en_ib en_q en_qb en_s en_sb").split()
+
+
+def draw_core(path):
+    drawing = Drawing("chuq_core")
+    d = drawing
+    core = Core(drawing)
+    top = drawing.top
+    labels = []
+
+    # amplifier channels, Q drawn and I mirrored about x = 0
+    channel = d.cell("chuq_channel")
+    pins = core.channel(channel)
+    d.place(top, channel, CHANNEL_X, 0.0)
+    d.place(top, channel, -CHANNEL_X, 0.0, rotation=180, mirror=True)
+
+    def both(u, y):
+        return (-(CHANNEL_X + u), y), (CHANNEL_X + u, y)
+
+    (in_i, in_q) = both(pins["in"][1], pins["in"][2])
+    labels += [("Metal1", in_i, "hyb_i"), ("Metal1", in_q, "hyb_q")]
+
+    # spines to the ground bars, VCC rails
+    # the outer spine's bottom via would crowd the VCC rail, so it ties
+    # to the bottom bar through the inner spine and the channel's Metal4
+    for u in (GND_INNER, GND_OUTER):
+        for x, _ in both(u, 0.0):
+            d.vline(top, "Metal3", x, -7.0, GND_BAR_TOP[0] + 5.0, SPINE)
+            for y in (-7.0, GND_BAR_TOP[0] + 5.0):
+                if u == GND_OUTER and y < 0:
+                    continue
+                d.via(top, x, y, "Metal3", "TopMetal2", columns=3, rows=3)
+    for x, _ in both(VCC_RAIL, 0.0):
+        d.vline(top, "TopMetal1", x, VCC_BAR[0], TOP_PIN_Y + DET_BASE, RAIL_TM1)
+    d.box(top, "TopMetal1", -(CHANNEL_X + VCC_RAIL + RAIL_TM1 / 2), VCC_BAR[0],
+          CHANNEL_X + VCC_RAIL + RAIL_TM1 / 2, VCC_BAR[1])
+    for bar in (GND_BAR_BOTTOM, GND_BAR_TOP):
+        d.box(top, "TopMetal2", -CORE_HALF_WIDTH, bar[0], CORE_HALF_WIDTH, bar[1])
+    labels += [("TopMetal1", (CHANNEL_X + VCC_RAIL, 150.0), "vcc"),
+               ("TopMetal2", (0.0, sum(GND_BAR_BOTTOM) / 2), "gnd")]
+
+    # bias at the bottom centre
+    bias = core.bias(top)
+    d.via(top, VCC_DROP_X, VCC_BAR_Y, "Metal3", "TopMetal1")
+    labels += [("Metal3", bias["igc"][1:], "igc"), ("Metal3", bias["iref"][1:], "iref")]
+
+    # bias1 and bias2 runs of equal length to both channels
+    u_b1, y_b1 = pins["bias1"][1:]
+    u_b2, y_b2 = pins["bias2"][1:]
+    d.via(top, 0.0, BIAS1_Y, "Metal3", "Metal4")
+    d.hline(top, "Metal4", -(CHANNEL_X + u_b1), CHANNEL_X + u_b1, BIAS1_Y, WIRE)
+    for x in (-2.0, 2.0):
+        d.via(top, x, BIAS2_Y, "Metal3", "Metal4")
+    d.hline(top, "Metal4", -(CHANNEL_X + u_b2), CHANNEL_X + u_b2, BIAS2_Y, WIRE)
+    for side in both(u_b1, y_b1):
+        d.via(top, side[0], y_b1, "Metal1", "Metal4")
+    for side in both(u_b2, y_b2):
+        d.via(top, side[0], y_b2, "Metal1", "Metal4")
+        d.vline(top, "Metal4", side[0], BIAS2_Y, y_b2, WIRE)
+    labels += [("Metal4", (0.0, BIAS1_Y), "bias1"), ("Metal4", (0.0, BIAS2_Y), "bias2")]
+
+    # detectors, placed I, S, Q with Q mirrored
+    detector, det = core.detector()
+    places = {"i": (-DET_PITCH, False), "s": (0.0, False), "q": (DET_PITCH, True)}
+
+    def at(name, point):
+        x0, mirrored = places[name]
+        x = x0 - point[0] if mirrored else x0 + point[0]
+        return (x, DET_BASE + point[1])
+
+    for name, (x0, mirrored) in places.items():
+        d.place(top, detector, x0, DET_BASE, rotation=180 if mirrored else 0, mirror=mirrored)
+        labels += [("Metal1", at(name, det["node"]), f"det_{name}")]
+
+    # vdet feed
+    vdet_y = DET_BASE + det["vbias"][1]
+    d.hline(top, "Metal2", -DET_PITCH, DET_PITCH, vdet_y, WIRE)
+    d.vline(top, "Metal3", -10.0, VDET_Y, vdet_y, WIRE)
+    d.via(top, -10.0, vdet_y, "Metal2", "Metal3")
+    labels += [("Metal2", (-20.0, vdet_y), "vdet")]
+
+    # outputs: the coupling cap's plate drops to Metal4 and runs to the taps
+    tap_y = DET_BASE + DET_A_Y
+    for side, sign, name in ((0, -1, "iout"), (1, 1, "qout")):
+        u_drop = OUT_DROP_U
+        x_drop = sign * (CHANNEL_X + u_drop)
+        d.via(top, x_drop, OUT_DROP_Y, "Metal3", "Metal5")
+        d.vline(top, "Metal3", x_drop, tap_y, OUT_DROP_Y, WIRE)
+        d.via(top, x_drop, tap_y, "Metal3", "Metal4")
+        a_x = at("i" if sign < 0 else "q", det["a"])[0]
+        s_x = at("s", det["a"] if sign < 0 else (det["b"][0], det["a"][1]))[0]
+        d.hline(top, "Metal4", min(x_drop, s_x), max(x_drop, s_x), tap_y, WIRE)
+        x_pin = sign * (CHANNEL_X + pins["pad"][1])
+        labels += [("Metal5", (x_pin, TOP_PIN_Y + DET_BASE - 1.0), name)]
+    s_b = at("s", det["b"])
+    d.vline(top, "Metal4", s_b[0], s_b[1], tap_y, WIRE)
+
+    # grounded B inputs of the I and Q detectors
+    for name, sign in (("i", -1), ("q", 1)):
+        b = at(name, det["b"])
+        spine = sign * (CHANNEL_X + GND_INNER)
+        d.hline(top, "Metal4", min(b[0], spine), max(b[0], spine), b[1], WIRE)
+        d.via(top, spine, b[1], "Metal3", "Metal4")
+
+    # lines across the three gates
+    vtest_y = DET_BASE + MUX_Y + VTEST_LINE
+    det_y = DET_BASE + MUX_Y + DET_LINE
+    gnd_y = DET_BASE + MUX_Y + MUX_GND_LINE
+    d.hline(top, "Metal2", -DET_PITCH - 6.0, DET_PITCH + 6.0, vtest_y, WIRE)
+    d.hline(top, "Metal2", -DET_PITCH - 4.0, DET_PITCH + 4.0, det_y, WIRE)
+    d.hline(top, "Metal2", -MUX_GND_REACH, MUX_GND_REACH, gnd_y, WIRE)
+    d.vline(top, "Metal3", 10.0, VTEST_TOP, vtest_y, WIRE)
+    d.via(top, 10.0, vtest_y, "Metal2", "Metal3")
+    d.vline(top, "Metal3", 10.0, vtest_y, TOP_PIN_Y + DET_BASE + 0.5, WIRE)
+    d.via(top, DET_PIN_X, det_y, "Metal2", "Metal3")
+    d.vline(top, "Metal3", DET_PIN_X, det_y, TOP_PIN_Y + DET_BASE + 0.5, WIRE)
+    for x in (-MUX_GND_REACH, MUX_GND_REACH):
+        d.via(top, x, gnd_y, "Metal2", "TopMetal2")
+        d.vline(top, "TopMetal2", x, gnd_y, GND_BAR_TOP[0] + 1.0, 2.0)
+    pin_y = TOP_PIN_Y + DET_BASE
+    labels += [("Metal3", (10.0, pin_y), "vtest"), ("Metal3", (DET_PIN_X, pin_y), "det")]
+    for name in places:
+        labels += [("Metal3", at(name, det["out"]), f"out_{name}"),
+                   ("Metal3", (at(name, det["en"])[0], pin_y), f"en_{name}"),
+                   ("Metal3", (at(name, det["enb"])[0], pin_y), f"en_{name}b")]
+
+    # SEL pull-downs
+    for name, sign in (("sel0", -1), ("sel1", 1)):
+        origin = (65.0, SEL_Y, 90) if sign > 0 else (-65.0, SEL_Y + 0.5, 270)
+        ends = d.place(top, d.pcell("rhigh", w="0.5u", l="50u"), origin[0], origin[1],
+                       rotation=origin[2])["Metal1"]
+        inner, outer = sorted(ends, key=lambda box: abs(box.center().x))
+        d.via(top, inner.center().x, inner.center().y, "Metal1", "Metal2")
+        d.vline(top, "Metal2", inner.center().x, gnd_y, inner.center().y, WIRE)
+        d.via(top, outer.center().x, outer.center().y, "Metal1", "Metal3")
+        d.vline(top, "Metal3", outer.center().x, outer.center().y, pin_y + 0.5, WIRE)
+        labels += [("Metal3", (outer.center().x, pin_y), name)]
+
+    for metal, (x, y), text in labels:
+        d.label(top, metal, x, y, text, pin=text in PORTS, size=0.2)
+    drawing.write(path)
+    return labels
+
+
+def amp_block(path):
+    """The Q channel alone, for matching against chuq_amp while drawing."""
+    drawing = Drawing("chuq_amp")
+    core = Core(drawing)
+    top = drawing.top
+    pins = core.channel(top, output_cap=False)
+    drawing.vline(top, "TopMetal1", VCC_RAIL, -2.0, 262.0, RAIL_TM1)
+    for name, (metal, x, y) in pins.items():
+        drawing.label(top, metal, x, y, name, pin=True, size=0.2)
+    drawing.label(top, "TopMetal1", VCC_RAIL, 250.0, "vcc", pin=True)
+    drawing.label(top, "Metal3", GND_INNER, 250.0, "gnd", pin=True)
+    drawing.write(path)
+
+
+def bias_block(path):
+    """chuq_bias alone, for matching while drawing."""
+    drawing = Drawing("chuq_bias")
+    core = Core(drawing)
+    top = drawing.top
+    pins = core.bias(top)
+    for name, (metal, x, y) in pins.items():
+        drawing.label(top, metal, x, y, name, pin=True, size=0.2)
+    drawing.label(top, "Metal2", 0.0, TRACK["gnd"], "gnd", pin=True, size=0.2)
+    drawing.write(path)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--block", choices=["amp", "bias"], default=None)
+    parser.add_argument("out")
+    args = parser.parse_args()
+    if args.block is None:
+        draw_core(args.out)
+    elif args.block == "amp":
+        amp_block(args.out)
+    elif args.block == "bias":
+        bias_block(args.out)
+
+
+if __name__ == "__main__":
+    main()
