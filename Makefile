@@ -5,9 +5,13 @@ PYTHON  ?= python3
 CORNER  ?= tt
 BUILD   := build
 CTRL    := $(BUILD)/ctrl/chuq_ctrl.spice
-RUN     := $(PYTHON) -m chuq.ngspice
 
-.PHONY: all ctrl sparams gain-control readout test signoff check clean
+# Runs go through signoff so that make and sign-off share one header.
+# signoff keeps each run in OUT/spec/BENCH/CORNER.
+SIM     := signoff sim signoff/chuq.toml
+NOMINAL := --samples 0 -j 1
+
+.PHONY: all ctrl layout rules layout-plot sparams gain-control readout crossings test signoff check clean
 
 all: sparams gain-control readout
 
@@ -24,20 +28,73 @@ $(CTRL): rtl/chuq_ctrl.sv rtl/synth_ctrl.tcl rtl/ctrl_spice.py
 	$(PYTHON) rtl/ctrl_spice.py $(BUILD)/ctrl/chuq_ctrl.json $@
 
 # ======================================================================
+# Drawn core
+# ======================================================================
+# KLayout's own Python draws the core from the kit's PCells.
+
+LAYOUT  := $(BUILD)/layout/chuq_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/chuq_core.py layout/kit.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name KLayout's Python"; exit 1; }
+	mkdir -p $(BUILD)/layout
+	"$(PYTHON_EXE)" layout/chuq_core.py $@
+
+rules: $(LAYOUT)
+	"$(PYTHON_EXE)" layout/rules.py --strict $(LAYOUT) chuq_core
+
+layout-plot: $(LAYOUT)
+	"$(PYTHON_EXE)" layout/plot.py $(LAYOUT) doc/figures/chuq_core_layout.png
+
+# ======================================================================
 # Typical-corner records
 # ======================================================================
 
 sparams: $(CTRL)
-	$(RUN) benches/sparam.sp $(CORNER) $(BUILD)/make/sparam/$(CORNER) "python3 -m chuq.post sparam"
-	$(RUN) benches/hybrid.sp $(CORNER) $(BUILD)/make/hybrid/$(CORNER) "python3 -m chuq.hybrid"
-	$(RUN) benches/stability.sp $(CORNER) $(BUILD)/make/stability/$(CORNER) "python3 -m chuq.stability"
+	$(SIM) sparam --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/sparam/$(CORNER)
+	$(SIM) hybrid --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/hybrid/$(CORNER)
+	$(SIM) stability --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/stability/$(CORNER)
 	$(PYTHON) -m chuq.plots sparams $(CORNER)
 
 gain-control: $(CTRL)
-	$(RUN) benches/gain_control.sp $(CORNER) $(BUILD)/make/gain_control/$(CORNER) "python3 -m chuq.post gain_control"
+	$(SIM) gain_control --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/gain_control/$(CORNER)
 
 readout: $(CTRL)
-	$(RUN) benches/testmode.sp $(CORNER) $(BUILD)/make/testmode/$(CORNER) "python3 -m chuq.post testmode"
+	$(SIM) testmode --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/testmode/$(CORNER)
+
+# ======================================================================
+# Crossings, outside CI
+# ======================================================================
+# Each block's shortest bench at the crossings of the specification's
+# ranges, one run folder each, and the amplifiers-off transient of -20 dBm
+# at fast_cold. Every run is made even when one fails, and the target
+# fails at the end if any did.
+
+CROSS       := signoff sim benches/crossings.toml --schematic
+CROSSED     := $(BUILD)/crossings
+PROCESS     := fast_hot_low slow_hot_high cap_fast_hbt_slow cap_slow_hbt_fast
+CROSSINGS   := $(foreach corner,$(PROCESS),hybrid@$(corner) sparam@$(corner) sparam_off@$(corner) \
+               bias_op@$(corner) det@$(corner) gate_sweep@$(corner)) \
+               sparam@vtest_off bias_op@vtest_off power@vtest_off \
+               sparam@vtest_off_cold bias_op@vtest_off_cold \
+               sparam_off@vcc_off bias_op@vcc_off sparam_off@fast_cold
+AMPS_OFF    := --at iref_on=0 --at igc_on=0
+TIMED       := /usr/bin/time -a -f "cpu %U s user, %S s system"
+
+crossings: $(CTRL)
+	@failed=""; \
+	for run in $(CROSSINGS) function@fast_cold; do \
+	    bench=$${run%@*}; corner=$${run#*@}; extra=""; \
+	    if [ $$bench = function ]; then extra="$(AMPS_OFF)"; fi; \
+	    mkdir -p $(CROSSED)/$$bench; \
+	    echo "$(CROSS) $$bench --corner $$corner $(NOMINAL) $$extra --out $(CROSSED)/$$bench/$$corner"; \
+	    $(TIMED) -o $(CROSSED)/$$bench/$$corner.log \
+	        $(CROSS) $$bench --corner $$corner $(NOMINAL) $$extra --out $(CROSSED)/$$bench/$$corner \
+	        > $(CROSSED)/$$bench/$$corner.log 2>&1 || failed="$$failed $$run"; \
+	    cat $(CROSSED)/$$bench/$$corner.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings missed or failed:$$failed"; exit 1; fi
 
 # ======================================================================
 # Check
@@ -46,10 +103,11 @@ readout: $(CTRL)
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(CTRL)
+signoff: $(CTRL) $(LAYOUT)
 	signoff run signoff/chuq.toml
+	signoff run signoff/chuq_core.toml
 
-check: $(CTRL) test signoff
+check: $(CTRL) $(LAYOUT) test rules signoff
 
 clean:
 	rm -rf $(BUILD)

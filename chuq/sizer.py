@@ -289,16 +289,70 @@ def ideal_figures(s):
 
 
 # ======================================================================
+# Plate and wire loads
+# ======================================================================
+# Metal to substrate figures of the kit's Magic extraction deck (aF/um2
+# and aF/um). The cap_cmim model leaves its plates to extraction, and the
+# hybrid is never drawn, so its bottom plates are estimated here.
+
+METAL5_AREA = 7.136e-18
+METAL5_EDGE = 27.527e-18
+TOPMETAL2_AREA = 3.233e-18
+TOPMETAL2_EDGE = 31.175e-18
+MIM_ENCLOSURE = 0.6
+
+
+def metal_load(width_um, length_um, area=METAL5_AREA, edge=METAL5_EDGE):
+    """Capacitance to substrate of a metal rectangle, in farad."""
+    if width_um <= 0 or length_um <= 0:
+        raise ValueError(f"no metal of {width_um} x {length_um} um")
+    return area * width_um * length_um + edge * 2 * (width_um + length_um)
+
+
+def cmim_side_um(capacitance):
+    """Side of a square cap_cmim: 1.5 fF/um2 area and 0.04 fF/um edge."""
+    area, edge = 1.5e-15, 0.04e-15
+    side = (-4 * edge + math.sqrt(16 * edge**2 + 4 * area * capacitance)) / (2 * area)
+    return round(side, 2)
+
+
+def cmim_plate(width_um, length_um):
+    """Bottom plate of a cap_cmim to substrate, in farad.
+
+    The PCell draws the Metal5 plate 0.6 um beyond the MIM on every side.
+    """
+    if width_um <= 0 or length_um <= 0:
+        raise ValueError(f"no MIM of {width_um} x {length_um} um")
+    return metal_load(width_um + 2 * MIM_ENCLOSURE, length_um + 2 * MIM_ENCLOSURE)
+
+
+def plate_loads(elements):
+    """Plate loads of the series caps, one shunt C at each bottom-plate node.
+
+    A cap element (C, name, a, b) is a cap_cmim with its top plate (PLUS) on
+    a and its Metal5 plate (MINUS) on b. Shunt caps have b on ground.
+    """
+    loads = []
+    for kind, name, a, b, value in merge_wires(elements):
+        if kind == "C" and "0" not in (a, b):
+            side = cmim_side_um(value)
+            loads.append(("C", f"Cp{name}", b, "0", cmim_plate(side, side)))
+    return loads
+
+
+# ======================================================================
 # Production hybrid
 # ======================================================================
 # The ring keeps the L1C2 removal of Section III.C, and the phase units
 # are retuned against it. Capacitors move 10 % at the cap corners, the
 # rppd termination about 9 % (its heads do not move), inductors not at all.
+# Plate and wire loads are kit cparasitic, which follows the cap corner.
 
 BAND = np.arange(4.0e9, 8.0e9 + 1.0, 100e6)
 CAP_CORNERS = (0.9, 1.0, 1.1)
 RES_CORNERS = (0.9, 1.0, 1.1)
 WIRE_LOAD = 5e-15
+OUTPUT_RUN = (3.0, 100.0)
 AMP_REFLECTION = 0.18
 REFLECTION_PHASES = 8
 DETECTOR_PULL_DEG = 0.4
@@ -308,10 +362,19 @@ ITERATIONS = 300
 BUDGET = {"loss": 5.7, "amp": 0.60, "phase": 3.5, "input_rl": 12.0}
 
 
-def production_elements(alpha, ring_ghz, high_ghz, low_ghz, wire=WIRE_LOAD):
+def output_run():
+    """TopMetal2 run from a hybrid output to the core edge, in farad."""
+    return metal_load(*OUTPUT_RUN, area=TOPMETAL2_AREA, edge=TOPMETAL2_EDGE)
+
+
+def production_elements(alpha, ring_ghz, high_ghz, low_ghz, wire=WIRE_LOAD, plates=True):
     ring = ring_values(ring_ghz * 1e9, alpha)
     phase = {"p3": phase_values(high_ghz * 1e9), "p2": phase_values(low_ghz * 1e9)}
     elements = hybrid_elements(ring, phase, simplified=True, wire=wire)
+    if plates:
+        elements += plate_loads(elements)
+    for port in ("p2", "p3"):
+        elements.append(("C", f"Crun{port}", port, "0", output_run()))
     elements.append(("R", "Rterm", "p4", "0", Z0))
     return elements
 
@@ -362,6 +425,9 @@ def production_cost(params):
     table = production_corners(params).values()
     worst = lambda key, pick=max: pick(row[key] for row in table)
     cost = max(worst("loaded_amp") / BUDGET["amp"], worst("loaded_phase") / BUDGET["phase"])
+    # The loaded bound follows the output match and barely moves with the
+    # unit centres, so the phase into 50 ohm is added to centre the network.
+    cost += worst("phase") / BUDGET["phase"]
     cost += 0.5 * max(0.0, BUDGET["input_rl"] + 1.5 - worst("input_rl", min))
     cost += 2.0 * max(0.0, worst("loss") - (BUDGET["loss"] - 0.3))
     return cost
@@ -375,13 +441,6 @@ def size_production():
                       options={"maxiter": ITERATIONS, "xatol": 1e-3, "fatol": 1e-4})
     alpha, ring, high, low = result.x
     return (round(alpha, 2), round(ring, 2), round(high, 2), round(low, 2))
-
-
-def cmim_side_um(capacitance):
-    """Side of a square cap_cmim: 1.5 fF/um2 area and 0.04 fF/um edge."""
-    area, edge = 1.5e-15, 0.04e-15
-    side = (-4 * edge + math.sqrt(16 * edge**2 + 4 * area * capacitance)) / (2 * area)
-    return round(side, 2)
 
 
 def production_values(params):
@@ -413,11 +472,14 @@ def print_production(params, out):
     alpha, ring_ghz, high_ghz, low_ghz = params
     print(f"production: alpha {alpha:.2f}, ring centre {ring_ghz:.2f} GHz, high-pass T centre"
           f" {high_ghz:.2f} GHz, low-pass pi centre {low_ghz:.2f} GHz, Q {Q_INDUCTOR:g} at"
-          f" {Q_FREQ / 1e9:g} GHz, wire {WIRE_LOAD * 1e15:g} fF a node", file=out)
+          f" {Q_FREQ / 1e9:g} GHz, wire {WIRE_LOAD * 1e15:g} fF a node, output runs"
+          f" {output_run() * 1e15:.1f} fF", file=out)
     print("element   value      device", file=out)
     for name, value in production_values(params).items():
         if name.startswith(("C", "2C")):
-            print(f"{name:<8}  {value * 1e12:6.4f} pF  cap_cmim {cmim_side_um(value):.2f} um square", file=out)
+            side = cmim_side_um(value)
+            plate = f", plate {cmim_plate(side, side) * 1e15:.2f} fF" if name in ("C1", "CH") else ""
+            print(f"{name:<8}  {value * 1e12:6.4f} pF  cap_cmim {side:.2f} um square{plate}", file=out)
         else:
             print(f"{name:<8}  {value * 1e9:6.4f} nH  chuq_ind lval {value * 1e9:.3f}n", file=out)
     print("cap  rppd  loss_dB  amp_dB  phase_deg  loaded_amp_dB  loaded_phase_deg  input_rl_dB"

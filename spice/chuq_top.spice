@@ -16,7 +16,8 @@ xctrl   sel0 sel1 en_i en_ib en_q en_qb en_s en_sb vtest gnd  chuq_ctrl
 * ======================================================================
 * Estimated wire loads
 * ======================================================================
-* Hybrid outputs to the amplifier inputs, across the core edge.
-xcw_hyb_i  hyb_i gnd  cparasitic c=25f
-xcw_hyb_q  hyb_q gnd  cparasitic c=25f
+* Hybrid outputs to the core edge, 100 um of 3 um TopMetal2 each. The
+* run inside the core belongs to the core and comes with its extraction.
+xcw_hyb_i  hyb_i gnd  cparasitic c=7.4f
+xcw_hyb_q  hyb_q gnd  cparasitic c=7.4f
 .ends chuq_top

@@ -137,6 +137,61 @@ def test_ngspice_error_raises(tmp_path):
 
 
 # ======================================================================
+# Plate loads
+# ======================================================================
+
+def test_plate_of_ch_by_hand():
+    # CH of the first cut, 33.14 um square. The Metal5 plate is 0.6 um
+    # larger on each side, 34.34 um square:
+    #   area  34.34 x 34.34 = 1179.24 um2 x 7.136 aF  = 8.415 fF
+    #   edge  4 x 34.34     =  137.36 um  x 27.527 aF = 3.781 fF
+    #   total                                           12.196 fF
+    assert sizer.cmim_plate(33.14, 33.14) == pytest.approx(12.196e-15, rel=1e-4)
+
+
+def test_plate_of_rectangle():
+    # 10 x 40 um MIM, 11.2 x 41.2 um plate: 3.293 fF of area, 2.885 fF of edge
+    assert sizer.cmim_plate(10.0, 40.0) == pytest.approx(6.178e-15, rel=1e-3)
+    assert sizer.cmim_plate(40.0, 10.0) == pytest.approx(sizer.cmim_plate(10.0, 40.0))
+
+
+@pytest.mark.parametrize("width, length", [(0.0, 10.0), (10.0, -1.0)])
+def test_plate_of_no_metal(width, length):
+    with pytest.raises(ValueError):
+        sizer.cmim_plate(width, length)
+
+
+def test_plate_lands_on_second_pin():
+    elements = [("C", "Cs", "a", "b", 1.6247e-12), ("C", "Cg", "a", "0", 1.6247e-12),
+                ("L", "L1", "b", "0", 1e-9)]
+    loads = sizer.plate_loads(elements)
+    assert [(name, a, b) for _kind, name, a, b, _value in loads] == [("CpCs", "b", "0")]
+    assert loads[0][4] == pytest.approx(sizer.cmim_plate(32.86, 32.86))
+
+
+def test_production_plates_on_q_path():
+    elements = sizer.production_elements(0.88, 5.68, 4.73, 4.80)
+    plates = {a: value for kind, name, a, _b, value in elements if name.startswith("Cp")}
+    assert set(plates) == {"m4", "p1", "tp3", "p3"}
+    assert plates["p3"] == pytest.approx(12.03e-15, rel=1e-3)
+
+
+def test_plates_delay_q():
+    params = (0.88, 5.68, 4.73, 4.80)
+    angles = []
+    for plates in (False, True):
+        elements = sizer.production_elements(*params, plates=plates)
+        s = sizer.s_parameters(elements, [6e9], ["p1", "p2", "p3"], q_inductor=sizer.Q_INDUCTOR)
+        angles.append(sparam.quadrature_angle_deg(s[0, 1, 0], s[0, 2, 0]))
+    assert angles[1] - angles[0] == pytest.approx(1.14, abs=0.3)
+
+
+def test_output_run():
+    # 100 x 3 um of TopMetal2: 300 um2 x 3.233 aF + 206 um x 31.175 aF
+    assert sizer.output_run() == pytest.approx(7.392e-15, rel=1e-3)
+
+
+# ======================================================================
 # Production helpers
 # ======================================================================
 
