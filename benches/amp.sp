@@ -2,6 +2,9 @@
 * ----------------------------------------------------------------------
 * amp.sp  channel amplifier gain, match and gain control
 * ----------------------------------------------------------------------
+* Design aid. It includes child cells of chuq_core directly, so it would
+* simulate them as bare schematic once the core is drawn, and it judges no
+* row. signoff does not run it.
 
 .include ../spice/chuq_amp.spice
 .include ../spice/chuq_bias.spice

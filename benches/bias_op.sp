@@ -2,6 +2,10 @@ CHUQ bias_op: channel amplifier stage currents from a transient
 * ----------------------------------------------------------------------
 * bias_op.sp  stage currents against their mirror targets
 * ----------------------------------------------------------------------
+* Design aid. It includes child cells of chuq_core directly, so it would
+* simulate them as bare schematic once the core is drawn, and it judges no
+* row. The stage-current rows are judged by bias_step on the core.
+* signoff does not run this deck.
 
 .include ../spice/chuq_amp.spice
 .include ../spice/chuq_bias.spice

@@ -1,5 +1,9 @@
 * gate_sweep.sp  on-conductance of the detector select gates
 * ----------------------------------------------------------------------
+* Design aid. It includes child cells of chuq_core directly, so it would
+* simulate them as bare schematic once the core is drawn, and it judges no
+* row. signoff does not run it.
+*
 * Each mux copy has one gate enabled. Its input sits 0.5 mV above and
 * its output 0.5 mV below the swept level, so the input current in uA
 * is the on-conductance in mS. The sweep runs over the fraction of

@@ -3,6 +3,8 @@
 * loads selects the output terminations: 0 50 ohm, 1 open, 2 short,
 * 3 50 ohm with 8 kohm between hyb_i and hyb_q (detector sum path).
 * Only input_rl_db is meaningful for loads 1 and 2.
+* A design aid for make sparams and make crossings. It includes the
+* hybrid directly, judges no row, and signoff does not run it.
 
 .include ../spice/chuq_ind.spice
 .include ../spice/chuq_hybrid.spice

@@ -125,6 +125,9 @@ def main(argv):
     elif bench == "testmode":
         from . import testmode
         figures = testmode.figures(folder)
+    elif bench == "det":
+        from . import detgroup
+        figures = detgroup.figures(folder)
     else:
         raise SystemExit(f"post: no bench {bench}")
     sparam.print_figures(figures)

@@ -11,29 +11,48 @@ from chuq import sparam
 from chuq.post import run_folder
 
 LEVELS = ("igc100", "igc10")
+BAND_DB = -10.0
+RF_BAND = (4e9, 8e9)
 
 
 def level_mu(folder, level):
-    """Frequency and mu of one gain-control level from its two port files."""
+    """Frequency, mu and |S21| in dB of one gain-control level."""
     freq, s = sparam.read_ports(folder, 2, stem=f"{level}_port")
     mu = sparam.mu_edwards_sinsky(s)
     if not np.all(np.isfinite(mu)):
         raise ValueError(f"{level}: mu is not finite at some frequency")
-    return freq, mu
+    return freq, mu, sparam.db(s[:, 1, 0])
 
 
-def figures(folder):
-    """mu_min over both levels, each level's own least mu, and where it falls."""
-    found = {}
+def figures(folder, band_db=BAND_DB):
+    """mu_min over both levels, and the least mu where |S21| exceeds band_db.
+
+    The whole sweep is dominated below the DC blocks by the passive limit
+    1/|S22|, so the in-band figure is printed beside it with its frequency.
+    """
+    result = {}
     for level in LEVELS:
-        freq, mu = level_mu(folder, level)
+        freq, mu, gain = level_mu(folder, level)
         worst = int(np.argmin(mu))
-        found[level] = (float(mu[worst]), float(freq[worst]))
+        result[f"mu_min_{level}"] = float(mu[worst])
+        result[f"mu_min_freq_{level}_ghz"] = float(freq[worst]) / 1e9
 
-    result = {"mu_min": min(value for value, _ in found.values())}
-    for level, (value, freq) in found.items():
-        result[f"mu_min_{level}"] = value
-        result[f"mu_min_freq_{level}_ghz"] = freq / 1e9
+        active = gain > band_db
+        if not np.any(active):
+            raise ValueError(f"{level}: |S21| never exceeds {band_db:g} dB")
+        band = int(np.flatnonzero(active)[np.argmin(mu[active])])
+        result[f"mu_band_{level}"] = float(mu[band])
+        result[f"mu_band_freq_{level}_ghz"] = float(freq[band]) / 1e9
+        result[f"gain_peak_{level}_db"] = float(np.max(gain))
+
+        rf = (freq >= RF_BAND[0]) & (freq <= RF_BAND[1])
+        if not np.any(rf):
+            raise ValueError(f"{level}: no point from 4 to 8 GHz")
+        result[f"mu_rf_{level}"] = float(np.min(mu[rf]))
+
+    result["mu_min"] = min(result[f"mu_min_{level}"] for level in LEVELS)
+    result["mu_band_min"] = min(result[f"mu_band_{level}"] for level in LEVELS)
+    result["mu_rf_min"] = min(result[f"mu_rf_{level}"] for level in LEVELS)
     return result
 
 

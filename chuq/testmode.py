@@ -8,6 +8,7 @@ from . import readout, sparam
 
 READINGS = ("off_i", "off_q", "off_s", "on_i", "on_q", "on_s")
 RIPPLES = tuple("ripple_" + name for name in READINGS)
+HALVES = tuple(half + "_" + code for half in ("first", "second") for code in readout.CODES)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -29,7 +30,7 @@ def figures(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise FileNotFoundError(f"{log}: no log")
-    values = measures(log.read_text(errors="replace"), READINGS + RIPPLES)
+    values = measures(log.read_text(errors="replace"), READINGS + RIPPLES + HALVES)
     freq, volts = sparam.read_wrdata(folder / "sp6.dat", 2)
     if len(freq) != 1:
         raise ValueError("sp6.dat: expected one frequency")
@@ -41,7 +42,7 @@ def figures(folder):
     sp_phase_deg = float(sparam.quadrature_angle_deg(s21, s31)) - 90.0
     amp_db, phase_deg = readout.imbalance(offsets, readings)
     amp_error, phase_error = readout.errors(offsets, readings, sp_amp_db, sp_phase_deg)
-    return {
+    result = {
         "amp_error_db": amp_error,
         "phase_error_deg": phase_error,
         "det_amp_db": amp_db,
@@ -50,3 +51,12 @@ def figures(folder):
         "sp_phase_deg": sp_phase_deg,
         "settle_mv": 1e3 * max(values[name] for name in RIPPLES),
     }
+
+    # Twice the step between the half-window means is the drift across
+    # the whole window for a linear ramp.
+    powers = readout.corrected(offsets, readings)
+    for code, power in zip(readout.CODES, powers):
+        drift = 2.0 * (values["second_" + code] - values["first_" + code])
+        result[f"drift_{code}_uv"] = 1e6 * drift
+        result[f"drift_{code}_pct"] = 100.0 * abs(drift) / power
+    return result

@@ -12,18 +12,27 @@ VCC is 1.5 V, VTEST 1.2 V, IREF 100 uA and IGC 100 uA.
 ----------
 
 Each SEL code is held for at least 100 ns, ten DET time constants, before
-DET is read. The readings are taken in the order of the following table.
+DET is read. The RF is applied with SEL 00 and left on for at least
+550 ns before the first RF-on reading. At -20 dBm the amplifiers raise
+their own stage-2 current under drive, and the output level settles with
+a time constant of about 55 ns at slow_cold. The readings are taken in
+the order of the following table.
 
-===== ==================== ======= =============
-Step  RF                   SEL     Reading
-===== ==================== ======= =============
-1     off                  01      offset of I
-2     off                  10      offset of Q
-3     off                  11      offset of I+Q
-4     6 GHz, -20 dBm       01      I
-5     6 GHz, -20 dBm       10      Q
-6     6 GHz, -20 dBm       11      I+Q
-===== ==================== ======= =============
+===== ==================== ======= ========= =============
+Step  RF                   SEL     Hold      Reading
+===== ==================== ======= ========= =============
+1     off                  00      550 ns    none
+2     off                  01      100 ns    offset of I
+3     off                  10      100 ns    offset of Q
+4     off                  11      100 ns    offset of I+Q
+5     6 GHz, -20 dBm       00      550 ns    none
+6     6 GHz, -20 dBm       01      100 ns    I
+7     6 GHz, -20 dBm       10      100 ns    Q
+8     6 GHz, -20 dBm       11      100 ns    I+Q
+===== ==================== ======= ========= =============
+
+The holds are the least that the testmode bench shows to be settled. A
+tester that waits longer reads the same values.
 
 With P the offset-corrected readings, which rise with power, the
 imbalance is computed as follows.

@@ -13,7 +13,7 @@ from kit import Drawing, db  # noqa: E402
 # ======================================================================
 HBT_PITCH_X = 6.7        # npn13G2 pSD edges abut
 HBT_PITCH_Y = 7.11
-HBT_BASE = (-1.8, -1.02)        # base line, widened below the cell's own strip
+HBT_BASE = (-1.26, -1.02)       # base line, the cell's own strip
 HBT_COLLECTOR = (1.01, 1.8)     # collector line, widened above the cell's own strip
 HBT_EMITTER = 0.5               # half width of the emitter bus on Metal2
 STRAP = 1.0                     # width of Metal1 straps
@@ -32,7 +32,12 @@ METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "T
 
 # bias block tracks and exits
 TRACK = {name: 37.0 + index for index, name in enumerate(
-    ["igc", "cr1", "br1", "bias1", "br2", "bias2", "iref", "cr2", "nd", "vdet", "vcc", "vtest", "gnd"])}
+    ["igc", "cr1", "br1", "bias1", "br2", "bias2", "iref", "cr2", "nd", "vdet", "vcc", "vtest", "gnd",
+     "bqd"])}
+RQD_SEGMENTS = 9         # detector-bias sink base feed, 9 x 78.9 um of 0.5 um rppd
+RQD_SEGMENT = 78.9
+RQD_X = 50.0
+RQD_Y = 98.0
 BIAS_GND_REACH = 79.0    # inner ground spines of both channels
 BIAS1_Y = 91.72          # bias1 run to both channels, on Metal4
 BIAS2_Y = 176.5          # bias2 run, on Metal4
@@ -158,14 +163,14 @@ class Core:
         rser = self.rppd(cell, 32.5, 4.0, 45, 0.5)
         rser_in, rser_n1 = rser[0], rser[1]
         pins["in"] = ("Metal1", rser_in.center().x, rser_in.center().y)
-        rsh = self.rppd(cell, 85.0, 6.0, 2, 1.04)
+        rsh = self.rppd(cell, 85.0, 6.0, 2, 0.9)
         d.box(cell, "Metal1", rser_n1.left, rser_n1.bottom, 86.0, rser_n1.top)
         d.vline(cell, "Metal1", 85.6, rser_n1.bottom, rsh[0].top, 0.6)
         d.via(cell, 86.0, rsh[1].center().y, "Metal1", "Metal2")
         d.hline(cell, "Metal2", 86.0, GND_OUTER, rsh[1].center().y, WIRE)
         d.via(cell, GND_OUTER, rsh[1].center().y, "Metal2", "Metal3")
 
-        cin = self.cap(cell, 20.0, 12.0, 70)
+        cin = self.cap(cell, 20.0, 32.0, 50)
         self.top_tab(cell, 58.5, 5.6, 61.5, cin[1] + 1.0, 60.0, 6.8)
         d.vline(cell, "Metal1", 60.0, rser_n1.top - 0.1, 6.8, 0.6)
 
@@ -192,11 +197,11 @@ class Core:
         cf1 = self.cap(cell, 14.0, 122.0, 40)
         cc = self.cap(cell, 58.0, 122.0, 50)
         d.vline(cell, "Metal1", base1, span1, 121.0, STRAP)
-        self.plate_tab(cell, base1 - 0.7, 119.0, base1 + 1.2, cf1[1] + 1.0, base1, 119.8)
+        self.top_tab(cell, base1 - 1.4, 116.6, base1 + 1.4, cf1[1] + 1.5, base1, 117.6)
 
         rf1 = self.rppd(cell, 52.0, 117.0, 2, 1.5, rotation=90)
         left_end, right_end = sorted(rf1, key=lambda box: box.center().x)
-        self.top_tab(cell, 45.2, 116.6, 48.0, cf1[1] + 1.0, 46.6, 117.6)
+        self.plate_tab(cell, 45.9, 116.9, 47.3, cf1[1] + 1.0, 46.6, 117.6)
         d.hline(cell, "Metal1", 46.6, left_end.right, 117.6, 0.3)
         d.vline(cell, "Metal1", coll1, span1, 118.0, STRAP)
         d.hline(cell, "Metal1", right_end.left, coll1 + 0.5, 117.6, 0.3)
@@ -345,7 +350,7 @@ class Core:
         # long mirror base resistors, horizontal below the tie row
         xrr1 = d.place(cell, d.pcell("rppd", w="0.5u", l="116u"), 58.0, 5.0, rotation=90)["Metal1"]
         rr1_left, rr1_right = sorted(xrr1, key=lambda box: box.center().x)
-        xrr2 = d.place(cell, d.pcell("rppd", w="0.5u", l="48.4u"), 24.2, 9.0, rotation=90)["Metal1"]
+        xrr2 = d.place(cell, d.pcell("rppd", w="0.5u", l="51.1u"), 25.55, 9.0, rotation=90)["Metal1"]
         rr2_left, rr2_right = sorted(xrr2, key=lambda box: box.center().x)
         rr1_a = (-62.5, rr1_left.center().y)
         rr1_b = (61.0, rr1_right.center().y)
@@ -365,6 +370,14 @@ class Core:
         mp2_s, mp2_d, mp2_g = self.mos(cell, "pmos", -26.0, 24.0, 4, 0.5)
         mn1_s, mn1_d, mn1_g = self.mos(cell, "nmos", -18.0, 24.0, 1, 2.5)
         rd_bottom, rd_top = self.rppd_points(cell, 8.0, 20.0, 1, 7.8, side=+1)
+
+        # detector-bias sink base feed, 370 kohm in series segments
+        d.place(cell, d.pcell("rppd", w="0.5u", l=f"{RQD_SEGMENT}u", NumberOfSegments=RQD_SEGMENTS),
+                RQD_X, RQD_Y)
+        rqd_base = (RQD_X + 0.25, RQD_Y - 0.28)
+        rqd_bias2 = (RQD_X + 0.25 + 2.0 * (RQD_SEGMENTS - 1), RQD_Y + RQD_SEGMENT + 0.28)
+        d.via(cell, rqd_bias2[0], rqd_bias2[1], "Metal1", "Metal4")
+        d.vline(cell, "Metal4", rqd_bias2[0], BIAS2_Y, rqd_bias2[1], WIRE)
         qd_b, qd_c, qd_e = self.npn(cell, 20.0, 26.0)
         qr2_b, qr2_c, qr2_e = self.npn(cell, 30.0, 26.0)
         qb2_b, qb2_c, qb2_e = self.npn(cell, 40.0, 26.0)
@@ -405,7 +418,8 @@ class Core:
         self.comb(cell, [m1(rk1_top), m1(qr1_c)], TRACK["cr1"])
         self.comb(cell, [m1(qr1_b), m1(rr1_a), cb1_bottom], TRACK["br1"])
         self.comb(cell, [m1(qb1_c), m1(mf1_s), m1(rr1_b), cb1_top, cd1_top], TRACK["bias1"], extra=(0.0,))
-        self.comb(cell, [m1(qb1_b), m1(qd_b), m1(qr2_b), m1(qb2_b), m1(rr2_a), cb2_bottom], TRACK["br2"])
+        self.comb(cell, [m1(qb1_b), m1(qr2_b), m1(qb2_b), m1(rr2_a), cb2_bottom], TRACK["br2"])
+        self.comb(cell, [m1(qd_b), m1(rqd_base)], TRACK["bqd"])
         self.comb(cell, [m1(qb2_c), m1(mf2_s), m1(rr2_b), cb2_top, cd2_top], TRACK["bias2"],
                   extra=(-2.0, 2.0))
         self.comb(cell, [m1(rk2_bottom), m1(mf2_g), cc2_top], TRACK["iref"])

@@ -7,12 +7,15 @@
 * ======================================================================
 * Input network
 * ======================================================================
-* The shunt keeps the input near 0.45 reflection with the amplifier off.
+* The shunt keeps the input under 0.5 reflection with the amplifier off.
+* The extracted load on the first base sets the on-state match, so the
+* feedback block's bottom plate faces the feedback resistor and the input
+* block is no larger than the 4 GHz match needs.
 * The series resistor lifts the real part of the active input, which the
 * Miller capacitance of the 30-unit first stage pulls down to about 40 ohm.
 XRSER  in     n1     gnd  rppd     w=45u   l=0.5u        $ 4.4 ohm, the kit's shortest rppd
-XRSH   n1     gnd    gnd  rppd     w=2u    l=1.04u       $ 170 ohm off-state path
-XCIN   n1     b1          cap_cmim w=70u   l=70u         $ 7.4 pF DC block
+XRSH   n1     gnd    gnd  rppd     w=2u    l=0.9u        $ 150 ohm off-state path
+XCIN   n1     b1          cap_cmim w=50u   l=50u         $ 3.8 pF DC block, 10 ohm at 4 GHz
 
 * ======================================================================
 * Stage 1, 3.0 mA at IGC 100 uA
@@ -55,7 +58,7 @@ XQ1_29 c1     b1     gnd  gnd      npn13G2 Nx=1
 XQ1_30 c1     b1     gnd  gnd      npn13G2 Nx=1
 XRC1   vcc    c1     gnd  rppd     w=8u    l=3.27u       $ 115 ohm, 0.38 V at slow_cold
 XRF1   c1     f1     gnd  rppd     w=2u    l=1.5u        $ 230 ohm feedback
-XCF1   f1     b1          cap_cmim w=40u   l=40u         $ 2.4 pF feedback DC block
+XCF1   b1     f1          cap_cmim w=40u   l=40u         $ 2.4 pF feedback DC block, bottom plate off the base
 
 * ======================================================================
 * Interstage

@@ -26,13 +26,13 @@ XCD1   bias1  gnd         cap_cmim w=26u   l=26u         $ 1 pF AC ground for th
 * ======================================================================
 * Stage-2 mirror, 1:40 from IREF
 * ======================================================================
-* The reference base resistor also carries the base currents of the
-* detector-bias output and of both follower sinks, so it is 40 x 2 kohm
-* scaled by 100/320. The sinks are mirrored from IREF rather than made
-* of resistors, so the followers carry nothing with the amplifiers off.
+* The reference base resistor also carries the base currents of both
+* follower sinks, so it is 40 x 2 kohm divided by three. The sinks are
+* mirrored from IREF rather than made of resistors, so the followers
+* carry nothing with the amplifiers off.
 XRK2   iref   cr2    gnd  rppd     w=1u    l=15.2u       $ 4 kohm, sets the reference VCE
 XQR2   cr2    br2    gnd  gnd      npn13G2 Nx=1          $ reference unit
-XRR2   bias2  br2    gnd  rppd     w=0.5u  l=48.4u       $ 25 kohm, 80 kohm x 100/320
+XRR2   bias2  br2    gnd  rppd     w=0.5u  l=51.1u       $ 26.5 kohm, 80 kohm / 3
 XCB2   bias2  br2         cap_cmim w=18u   l=18u         $ 0.5 pF bypass
 XMF2   vcc    iref   bias2 gnd     sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ wide for a low VGS
 XQB2   bias2  br2    gnd  gnd      npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
@@ -43,8 +43,12 @@ XCD2   bias2  gnd         cap_cmim w=26u   l=26u         $ 1 pF AC ground for th
 * Detector gate bias on VTEST
 * ======================================================================
 * The emitter resistor drops Vt ln 5, so the Nx=1 output sinks about
-* 20 uA from the 100 uA reference.
-XQD    nd     br2    ed   gnd      npn13G2 Nx=1          $ 20 uA detector-bias sink
+* 20 uA from the 100 uA reference. Its base is fed from bias2 through a
+* resistor of its own, which drops what the reference base resistor
+* drops. With VTEST off the sink saturates, and on the shared reference
+* base node its base current lifted the stage-2 current by 18 %.
+XQD    nd     bqd    ed   gnd      npn13G2 Nx=1          $ 20 uA detector-bias sink
+XRQD   bias2  bqd    gnd  rppd     w=0.5u  l=710.1u      $ 370 kohm, its own base feed from bias2
 XRD    ed     gnd    gnd  rppd     w=1u    l=7.8u        $ 2.1 kohm degeneration
 XMP1   nd     nd     vtest vtest   sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA diode, VSG near 0.55 V
 XMP2   vdet   nd     vtest vtest   sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1:1 copy into the replica

@@ -7,7 +7,7 @@ import pytest
 
 from chuq import stability
 
-FREQ = np.array([1e7, 1e9, 1e10, 1e11])
+FREQ = np.array([1e7, 1e9, 6e9, 1e11])
 
 
 # ======================================================================
@@ -16,20 +16,26 @@ FREQ = np.array([1e7, 1e9, 1e10, 1e11])
 
 def write_level(folder, level, s):
     """Port files of a two-port with S-parameters s (2 x 2, every frequency)."""
+    write_sweep(folder, level, [s] * len(FREQ))
+
+
+def write_sweep(folder, level, sweep):
+    """Port files of a two-port with one 2 x 2 matrix for each of FREQ."""
     for port in (1, 2):
-        # In run k, V_j = (S_jk + delta_jk) / 2 for a 1 V source behind 50 ohm.
-        volts = [(s[j][port - 1] + (1.0 if j == port - 1 else 0.0)) / 2.0 for j in (0, 1)]
         rows = []
-        for freq in FREQ:
+        for freq, s in zip(FREQ, sweep):
+            # In run k, V_j = (S_jk + delta_jk) / 2 for a 1 V source behind 50 ohm.
+            volts = [(s[j][port - 1] + (1.0 if j == port - 1 else 0.0)) / 2.0 for j in (0, 1)]
             words = []
             for value in volts:
-                words += [f"{freq:.10e}", f"{value.real:.10e}", f"{value.imag:.10e}"]
+                words += [f"{freq:.10e}", f"{complex(value).real:.10e}", f"{complex(value).imag:.10e}"]
             rows.append(" ".join(words))
         (folder / f"{level}_port{port}.dat").write_text("\n".join(rows) + "\n")
 
 
 ATTENUATOR = [[0.0, 0.5], [0.5, 0.0]]        # matched 6 dB pad, mu = 4
 UNSTABLE = [[0.9, 0.2], [3.0, 0.5]]          # mu below 1
+BLOCKED = [[0.0, 0.0], [0.01, 0.8]]          # below the DC blocks, mu = 1.25, S21 -40 dB
 
 
 def mu_of(s):
@@ -70,6 +76,51 @@ def test_least_level_is_taken(tmp_path, worse):
     assert result[f"mu_min_{worse}"] == pytest.approx(mu_of(UNSTABLE), rel=1e-6)
     other = [level for level in stability.LEVELS if level != worse][0]
     assert result[f"mu_min_{other}"] == pytest.approx(4.0, rel=1e-6)
+
+
+# ======================================================================
+# Least mu where the amplifier has gain
+# ======================================================================
+
+def test_band_skips_the_blocked_low_end(tmp_path):
+    sweep = [BLOCKED, ATTENUATOR, UNSTABLE, ATTENUATOR]
+    for level in stability.LEVELS:
+        write_sweep(tmp_path, level, sweep)
+    result = stability.figures(tmp_path)
+    assert mu_of(BLOCKED) == pytest.approx(1.25, rel=1e-9)
+    assert result["mu_band_min"] == pytest.approx(mu_of(UNSTABLE), rel=1e-6)
+    assert result["mu_band_freq_igc100_ghz"] == pytest.approx(6.0)
+    assert result["mu_rf_min"] == pytest.approx(mu_of(UNSTABLE), rel=1e-6)
+
+
+def test_band_ignores_a_low_mu_without_gain(tmp_path):
+    # mu 1.25 below the blocks, mu 4 in band: the row figure and the band figure differ
+    sweep = [BLOCKED, ATTENUATOR, ATTENUATOR, ATTENUATOR]
+    for level in stability.LEVELS:
+        write_sweep(tmp_path, level, sweep)
+    result = stability.figures(tmp_path)
+    assert result["mu_min"] == pytest.approx(1.25, rel=1e-6)
+    assert result["mu_min_freq_igc10_ghz"] == pytest.approx(0.01)
+    assert result["mu_band_min"] == pytest.approx(4.0, rel=1e-6)
+    assert result["mu_band_freq_igc10_ghz"] == pytest.approx(1.0)
+    assert result["mu_rf_min"] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("worse", stability.LEVELS)
+def test_band_takes_the_worse_level(tmp_path, worse):
+    for level in stability.LEVELS:
+        middle = UNSTABLE if level == worse else ATTENUATOR
+        write_sweep(tmp_path, level, [BLOCKED, ATTENUATOR, middle, ATTENUATOR])
+    result = stability.figures(tmp_path)
+    assert result["mu_band_min"] == pytest.approx(mu_of(UNSTABLE), rel=1e-6)
+    assert result[f"mu_band_{worse}"] == pytest.approx(mu_of(UNSTABLE), rel=1e-6)
+
+
+def test_no_gain_anywhere_fails(tmp_path):
+    for level in stability.LEVELS:
+        write_level(tmp_path, level, BLOCKED)
+    with pytest.raises(ValueError):
+        stability.figures(tmp_path)
 
 
 # ======================================================================

@@ -13,8 +13,18 @@ def log_text(values):
     return "\n".join(f"{name:<20}=  {value:.9e} from=  8.0e-08 to=  1.0e-07" for name, value in values.items()) + "\n"
 
 
-def write_bench(folder, readings, s21, s31, ripple=2e-5):
-    values = dict(readings) | {name: ripple for name in testmode.RIPPLES}
+def halves(readings, drift=0.0):
+    """Half-window means of the RF-on readings, each moving by drift."""
+    values = {}
+    for code in readout.CODES:
+        if "on_" + code in readings:
+            values["first_" + code] = readings["on_" + code] - drift / 4
+            values["second_" + code] = readings["on_" + code] + drift / 4
+    return values
+
+
+def write_bench(folder, readings, s21, s31, ripple=2e-5, drift=0.0):
+    values = dict(readings) | {name: ripple for name in testmode.RIPPLES} | halves(readings, drift)
     (folder / "run.log").write_text("Note: header\n" + log_text(values))
     (folder / "sp6.dat").write_text(f"6e9 {s21.real:.12e} {s21.imag:.12e} 6e9 {s31.real:.12e} {s31.imag:.12e}\n")
 
@@ -52,14 +62,41 @@ def test_largest_ripple_taken_in_either_order(tmp_path):
     values = readings_for(1e-3, 1e-3, 90)
     for big in ("ripple_off_i", "ripple_on_s"):
         ripples = {name: 1e-5 for name in testmode.RIPPLES} | {big: 3e-4}
-        (tmp_path / "run.log").write_text(log_text(values | ripples))
+        (tmp_path / "run.log").write_text(log_text(values | ripples | halves(values)))
         (tmp_path / "sp6.dat").write_text("6e9 0 2 6e9 2 0\n")
         assert testmode.figures(tmp_path)["settle_mv"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_drift_of_known_size(tmp_path):
+    # 2 uV across the window on a 1 mV reading is 0.2 %
+    write_bench(tmp_path, readings_for(1e-3, 1e-3, 90), 2.0j, 2.0 + 0j, drift=2e-6)
+    figures = testmode.figures(tmp_path)
+    for code in readout.CODES:
+        assert figures[f"drift_{code}_uv"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["drift_i_pct"] == pytest.approx(0.2, rel=1e-4)
+    assert figures["drift_s_pct"] == pytest.approx(0.2 / 2, rel=1e-4)
+
+
+def test_falling_drift_keeps_its_sign(tmp_path):
+    write_bench(tmp_path, readings_for(1e-3, 1e-3, 90), 2.0j, 2.0 + 0j, drift=-4e-6)
+    figures = testmode.figures(tmp_path)
+    assert figures["drift_q_uv"] == pytest.approx(-4.0, rel=1e-4)
+    assert figures["drift_q_pct"] == pytest.approx(0.4, rel=1e-4)
 
 
 # ======================================================================
 # Refused input
 # ======================================================================
+
+def test_missing_half_window_fails(tmp_path):
+    values = readings_for(1e-3, 1e-3, 90)
+    log = values | {name: 1e-5 for name in testmode.RIPPLES} | halves(values)
+    del log["second_q"]
+    (tmp_path / "run.log").write_text(log_text(log))
+    (tmp_path / "sp6.dat").write_text("6e9 0 2 6e9 2 0\n")
+    with pytest.raises(ValueError):
+        testmode.figures(tmp_path)
+
 
 def test_missing_measure_fails(tmp_path):
     values = readings_for(1e-3, 1e-3, 90)
@@ -90,6 +127,7 @@ def test_falling_detector_fails(tmp_path):
 def test_missing_files_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         testmode.figures(tmp_path)
-    (tmp_path / "run.log").write_text(log_text(readings_for(1e-3, 1e-3, 90) | {n: 1e-5 for n in testmode.RIPPLES}))
+    values = readings_for(1e-3, 1e-3, 90)
+    (tmp_path / "run.log").write_text(log_text(values | {n: 1e-5 for n in testmode.RIPPLES} | halves(values)))
     with pytest.raises(FileNotFoundError):
         testmode.figures(tmp_path)
