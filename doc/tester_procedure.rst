@@ -6,7 +6,10 @@ CHUQ wafer test procedure
 
 The die is tested with a CW source on RFIN behind 50 ohm, 50-ohm loads on
 IOUT and QOUT, and a DC meter on DET (10 Mohm and 10 pF with its probe).
-VCC is 1.5 V, VTEST 1.2 V, IREF 100 uA and IGC 100 uA.
+VCC is 1.5 V, VTEST 1.2 V, IREF 100 uA and IGC 100 uA. VCC and VTEST
+must be up before IREF and IGC are forced, because with no rail the bias
+followers cannot carry the reference currents and their gates rise to
+the compliance of the sources.
 
 2 Readings
 ----------
@@ -47,7 +50,7 @@ A corrected reading that is not positive, or an acos argument outside
 -1 to 1, fails the die. The detectors return only the magnitude of the
 I to Q angle, so the sign of the quadrature is not screened here.
 `python3 -m chuq.readout --off I Q S --on I Q S` makes the computation,
-and `make readout` runs the whole procedure on the schematic at tt.
+and `make readout` runs the whole procedure on the extracted core at tt.
 
 Two more readings at IGC 10 uA (SEL 01 and 10) give the gain-control
 range as the ratio of the I and Q readings. The VCC current gives the
