@@ -67,32 +67,42 @@ readout: $(CTRL)
 # Crossings, outside CI
 # ======================================================================
 # Each block's shortest bench at the crossings of the specification's
-# ranges, one run folder each, and the amplifiers-off transient of -20 dBm
-# at fast_cold. Every run is made even when one fails, and the target
-# fails at the end if any did.
+# ranges, one run folder each. The core and whole-circuit benches run on
+# the extraction. hybrid and gate_sweep include blocks below chuq_top
+# directly, so they run on the schematic. Every run is made even when one
+# fails, and the target fails at the end if any did.
 
-CROSS       := signoff sim benches/crossings.toml --schematic
+CROSS       := signoff sim benches/crossings.toml
 CROSSED     := $(BUILD)/crossings
 PROCESS     := fast_hot_low slow_hot_high cap_fast_hbt_slow cap_slow_hbt_fast
+SCHEMATIC   := hybrid gate_sweep
 CROSSINGS   := $(foreach corner,$(PROCESS),hybrid@$(corner) sparam@$(corner) sparam_off@$(corner) \
-               bias_op@$(corner) det@$(corner) gate_sweep@$(corner)) \
-               sparam@vtest_off bias_op@vtest_off power@vtest_off \
-               sparam@vtest_off_cold bias_op@vtest_off_cold \
-               sparam_off@vcc_off bias_op@vcc_off sparam_off@fast_cold
+               core_match@$(corner) bias_step@$(corner) det@$(corner) gate_sweep@$(corner)) \
+               bias_step@tt power@tt sparam@vtest_off bias_step@vtest_off power@vtest_off \
+               bias_step@slow_cold sparam@vtest_off_cold bias_step@vtest_off_cold \
+               sparam_off@vcc_off bias_step@vcc_off sparam_off@fast_cold function@fast_cold
 AMPS_OFF    := --at iref_on=0 --at igc_on=0
 TIMED       := /usr/bin/time -a -f "cpu %U s user, %S s system"
 
-crossings: $(CTRL)
+# The amplifiers-off transient at fast_cold (function) runs with both
+# bias currents at zero. The count of safe-operating-area warnings and the
+# largest |Vce| of every run are added to its log.
+crossings: $(CTRL) $(LAYOUT)
 	@failed=""; \
-	for run in $(CROSSINGS) function@fast_cold; do \
+	for run in $(CROSSINGS); do \
 	    bench=$${run%@*}; corner=$${run#*@}; extra=""; \
+	    case " $(SCHEMATIC) " in *" $$bench "*) extra="--schematic";; esac; \
 	    if [ $$bench = function ]; then extra="$(AMPS_OFF)"; fi; \
+	    out=$(CROSSED)/$$bench/$$corner; log=$$out.log; \
 	    mkdir -p $(CROSSED)/$$bench; \
-	    echo "$(CROSS) $$bench --corner $$corner $(NOMINAL) $$extra --out $(CROSSED)/$$bench/$$corner"; \
-	    $(TIMED) -o $(CROSSED)/$$bench/$$corner.log \
-	        $(CROSS) $$bench --corner $$corner $(NOMINAL) $$extra --out $(CROSSED)/$$bench/$$corner \
-	        > $(CROSSED)/$$bench/$$corner.log 2>&1 || failed="$$failed $$run"; \
-	    cat $(CROSSED)/$$bench/$$corner.log; \
+	    echo "$(CROSS) $$bench --corner $$corner $(NOMINAL) $$extra --out $$out"; \
+	    $(TIMED) -o $$log $(CROSS) $$bench --corner $$corner $(NOMINAL) $$extra --out $$out \
+	        > $$log 2>&1 || failed="$$failed $$run"; \
+	    warnings=$$(find $$out -name run.log -exec cat {} + 2>/dev/null | grep -c 'has exceeded'); \
+	    vce=$$(find $$out -name run.log -exec cat {} + 2>/dev/null | grep -o '|Vce|=[0-9.e+-]*' \
+	        | cut -d= -f2 | sort -g | tail -n 1); \
+	    echo "soa warnings $$warnings, largest |Vce| $${vce:-none}" >> $$log; \
+	    cat $$log; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings missed or failed:$$failed"; exit 1; fi
 

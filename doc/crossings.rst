@@ -26,40 +26,47 @@ vtest_off_cold     ss      1.4     -20 C   wcs   wcs   wcs   0       the same at
 vcc_off            tt      0       27 C    typ   typ   typ   1.2 V   amplifiers off with VCC at zero
 ================== ======= ======= ======= ===== ===== ===== ======= =======================================
 
-The amplifiers-off transient of -20 dBm is also run at the sign-off corner
-fast_cold, where VCE reaches the model's vce_max (section 4).
+bias_step is also run at the sign-off corners tt and slow_cold, and power
+at tt, as the VTEST-on references of vtest_off and vtest_off_cold. The
+amplifiers-off transient of -20 dBm is run at fast_cold, where VCE
+reaches the model's vce_max (section 4).
 
 2 Runs
 ------
 
 Every run is one bench at one corner with no mismatch samples, in its own
-folder build/crossings/BENCH/CORNER, as in this example:
+folder build/crossings/BENCH/CORNER, as in this example::
 
-    signoff sim benches/crossings.toml --schematic bias_op --corner vtest_off --samples 0 -j 1 --out build/crossings/bias_op/vtest_off
+    signoff sim benches/crossings.toml bias_step --corner vtest_off --samples 0 -j 1 --out build/crossings/bias_step/vtest_off
 
-All figures below are **schematic**. The whole-circuit benches are run
-with `--schematic`, so they use the schematic of chuq_core even where a
-layout exists. Note that the core's estimated wire loads now come from its
-extraction and are therefore absent here. The block benches include their
-blocks directly and are schematic in any case. The crossings configuration
-turns on ngspice's safe-operating-area warnings (warn=1, at most 500 a run)
-for every run. The CPU time of each run is given in its log beside the run
-folder, and no run took more than 28 s.
+chuq_core is simulated from its extraction. The whole-circuit benches
+(sparam, sparam_off, power, function) hold the extracted core with the
+schematic hybrid and select logic, so signoff reports their rows as met
+on the schematic. The core benches (core_match, bias_step, det) hold the
+extracted core alone. hybrid and gate_sweep include blocks below chuq_top
+directly and are run with `--schematic`. They are kept because no core
+bench covers the hybrid or the mux gates. bias_op is no longer run,
+because bias_step covers chuq_bias on the extraction.
 
 The bench used for each block is given in the following table.
 
-================== ============================= ============================================
-Block              Bench                         Corners
-================== ============================= ============================================
-chuq_hybrid        hybrid, alone into 50 ohm     the four process crossings
-amplifiers         sparam, sparam_off, power     process crossings, vtest_off, vcc_off
-chuq_bias          bias_op                       process crossings, vtest_off, vcc_off
-chuq_det           det                           the four process crossings
-chuq_mux           gate_sweep                    the four process crossings
-================== ============================= ============================================
+================== ============================= ========== ============================================
+Block              Bench                         Netlist    Corners
+================== ============================= ========== ============================================
+chuq_hybrid        hybrid, alone into 50 ohm     schematic  the four process crossings
+amplifiers         sparam, sparam_off, power     extracted  process crossings, VTEST and VCC crossings
+amplifier inputs   core_match                    extracted  the four process crossings
+chuq_bias          bias_step                     extracted  process crossings, VTEST and VCC crossings
+chuq_det           det                           extracted  the four process crossings
+chuq_mux           gate_sweep                    schematic  the four process crossings
+================== ============================= ========== ============================================
 
 With VTEST off the detectors and the mux have no supply, so only the
-receive path and the bias are run there.
+receive path and the bias are run there. The crossings configuration
+turns on ngspice's safe-operating-area warnings (warn=1, maxwarns=500)
+for every run, and the target adds the warning count and the largest
+``|Vce|`` of each run to its log beside the run folder, with its CPU time. The 40 runs of one `make crossings` took 272 s of user and 8 s of
+system CPU (258 s of wall time), and no run took more than 32 s.
 
 3 Results
 ---------
@@ -67,8 +74,10 @@ receive path and the bias are run there.
 3.1 Hybrid
 ~~~~~~~~~~
 
-The hybrid alone is listed in the following table. Its budget is at most
-5.7 dB of loss and at least 12 dB of input return loss at every corner.
+The hybrid alone is listed in the following table (schematic,
+`signoff sim benches/crossings.toml hybrid --corner CORNER --samples 0 -j 1 --schematic`).
+Its budget is at most 5.7 dB of loss and at least 12 dB of input return
+loss at every corner, and both are met.
 
 ================== ========= ========= ========= ========= =========
 Corner             Loss      Amplitude Phase     Input RL  Output RL
@@ -83,112 +92,193 @@ cap_slow_hbt_fast  4.77 dB   0.34 dB   1.53 deg  16.3 dB   10.9 dB
 ~~~~~~~~~~~~~~~~~
 
 The S-parameter rows of the whole circuit are listed in the following
-table. The imbalance figures are nominal, without mismatch. Every row
-judged by signoff was met.
+table (extracted core,
+`signoff sim benches/crossings.toml sparam --corner CORNER --samples 0 -j 1`
+and the same with sparam_off). The imbalance figures are nominal. Their
+rows are judged over mismatch samples, so these runs leave them out.
+Every row judged was met (gain at least 5 dB, return loss at least 10 dB,
+isolation at least 30 dB).
 
 ================== ========= ========= ========= ========= ========= =========
 Corner             Gain      Amplitude Phase     RL on     RL off    Isolation
 ================== ========= ========= ========= ========= ========= =========
-fast_hot_low       10.69 dB  0.34 dB   1.23 deg  19.3 dB   19.0 dB   41.2 dB
-slow_hot_high      10.33 dB  0.19 dB   2.46 deg  16.3 dB   15.4 dB   40.8 dB
-cap_fast_hbt_slow  14.42 dB  0.42 dB   2.06 deg  19.3 dB   18.7 dB   42.2 dB
-cap_slow_hbt_fast  16.47 dB  0.11 dB   1.89 deg  16.2 dB   15.4 dB   43.5 dB
-vtest_off          13.66 dB  0.15 dB   1.47 deg  17.6 dB             42.3 dB
-vtest_off_cold     14.86 dB  0.13 dB   2.12 deg  16.2 dB             42.9 dB
-vcc_off                                                    17.1 dB
-fast_cold                                                  18.6 dB
+fast_hot_low       8.98 dB   0.48 dB   1.18 deg  19.3 dB   19.3 dB   42.2 dB
+slow_hot_high      8.37 dB   0.41 dB   3.25 deg  16.3 dB   15.9 dB   42.0 dB
+cap_fast_hbt_slow  12.65 dB  0.46 dB   2.63 deg  19.3 dB   19.3 dB   43.3 dB
+cap_slow_hbt_fast  14.84 dB  0.20 dB   2.42 deg  16.2 dB   15.8 dB   44.4 dB
+vtest_off          11.11 dB  0.29 dB   1.98 deg  17.6 dB             42.9 dB
+vtest_off_cold     12.40 dB  0.30 dB   2.77 deg  16.3 dB             43.5 dB
+vcc_off                                                    17.5 dB
+fast_cold                                                  19.2 dB
 ================== ========= ========= ========= ========= ========= =========
 
-The amplifier-rail power in receive mode with VTEST off is 23.53 mW at
-vtest_off (power bench), against 21.21 mW with VTEST on at tt. The row
-(at most 25 mW) is met, and the rise comes from the bias (section 3.3).
+The extracted core gives 1.6 to 2.0 dB less gain than the schematic did
+at the process crossings. The amplifier-rail power in receive mode is
+21.41 mW at both tt and vtest_off (extracted core,
+`signoff sim benches/crossings.toml power --corner CORNER --samples 0 -j 1`),
+against the 25 mW row. Before the detector-bias fix it rose to 23.53 mW
+with VTEST off (schematic).
 
-3.3 Bias
+3.3 Amplifier inputs
+~~~~~~~~~~~~~~~~~~~~
+
+The largest reflection at hyb_i and hyb_q from 4 to 8 GHz is listed in
+the following table (extracted core,
+`signoff sim benches/crossings.toml core_match --corner CORNER --samples 0 -j 1`).
+The budget is 0.18 with the amplifiers on and 0.5 with them off. Every
+figure lies at 8 GHz, and the two channels agree to 0.0002.
+
+================== ========== ==========
+Corner             On         Off
+================== ========== ==========
+fast_hot_low       0.209      0.415
+slow_hot_high      0.257      0.482
+cap_fast_hbt_slow  0.240      0.486
+cap_slow_hbt_fast  0.195      0.467
+================== ========== ==========
+
+The on-state budget is missed at all four crossings, as it is at the
+sign-off corners (failure note "Amplifier input reflection over budget on
+the extracted core"). The on-state input return loss at RFIN holds at
+16.2 dB or more.
+
+3.4 Bias
 ~~~~~~~~
 
-The stage currents of one channel from the bias_op transient are listed in
-the following table. The targets are 3.0 mA (stage 1, IGC 100 uA), 0.3 mA
-(stage 1, IGC 10 uA) and 4.0 mA (stage 2), and each collector resistor may
-drop at most 0.4 V at the headroom corner.
+The stage currents of the I channel and the bias-loop steps are listed
+in the following table (extracted core,
+`signoff sim benches/crossings.toml bias_step --corner CORNER --samples 0 -j 1`).
+The Q channel reads the same to 0.1 uA. The targets are 3.0 mA (stage 1,
+IGC 100 uA), 0.3 mA (stage 1, IGC 10 uA) and 4.0 mA (stage 2), each
+within 10 %. The error column is the largest departure of any stage at
+either IGC level, and the off column the largest stage current with IREF
+and IGC at zero (at most 1 uA). The overshoot and ringing after a 10 %
+step are limited to 10 % and 1 %.
 
-================== ========= ========= ========= ========= ========= =========
-Corner             Stage 1   Stage 1   Stage 2   Drop 1    Drop 2    Gate bias
+================== ========= ========= ========= ======= ========= ========== =========
+Corner             Stage 1   Stage 1   Stage 2   Error   Off       Overshoot  Ringing
                    IGC 100   IGC 10
-================== ========= ========= ========= ========= ========= =========
-fast_hot_low       3.024 mA  0.304 mA  4.041 mA  0.317 V   0.317 V   0.818 V
-slow_hot_high      2.997 mA  0.303 mA  4.006 mA  0.379 V   0.378 V   0.870 V
-cap_fast_hbt_slow  2.984 mA  0.299 mA  3.970 mA  0.373 V   0.371 V   0.747 V
-cap_slow_hbt_fast  3.055 mA  0.307 mA  4.077 mA  0.382 V   0.381 V   0.656 V
-vtest_off          3.018 mA  0.304 mA  4.717 mA  0.347 V   0.405 V   0 V
-vtest_off_cold     2.984 mA  0.299 mA  4.649 mA  0.373 V   0.435 V   0 V
-vcc_off            failed
-================== ========= ========= ========= ========= ========= =========
+================== ========= ========= ========= ======= ========= ========== =========
+fast_hot_low       3.020 mA  0.300 mA  4.019 mA  0.66 %  0.006 uA  3.197 %    1.653 %
+slow_hot_high      2.993 mA  0.299 mA  3.969 mA  0.84 %  0.003 uA  0.005 %    0.000 %
+cap_fast_hbt_slow  2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.019 %    0.000 %
+cap_slow_hbt_fast  3.051 mA  0.303 mA  4.067 mA  1.70 %  0.034 uA  13.148 %   0.000 %
+tt                 3.014 mA  0.300 mA  4.006 mA  0.46 %  0.003 uA  0.042 %    0.000 %
+vtest_off          3.014 mA  0.300 mA  4.006 mA  0.46 %  0.003 uA  0.050 %    0.000 %
+slow_cold          2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.019 %    0.000 %
+vtest_off_cold     2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.024 %    0.000 %
+vcc_off            missed
+================== ========= ========= ========= ======= ========= ========== =========
 
-With both bias currents at zero every stage carries under 0.1 uA at every
-crossing that ran (0.086 uA in stage 1 at cap_slow_hbt_fast).
+With VTEST off the stage-2 current is 4.006 mA at tt and 3.954 mA at the
+headroom corner, the same as with VTEST on to better than 0.1 uA. The
+schematic crossings before the fix gave 4.72 mA and 4.65 mA (failure note
+"Bias: stage-2 current rises with VTEST off"). bias_step prints no
+collector drop. At the 93.6 ohm that the stage-2 collector resistor has
+at slow_cold (0.435 V at 4.649 mA in the earlier schematic bias_op run),
+3.954 mA drops about 0.370 V, under the 0.4 V line.
 
-With VTEST off the stage-2 current rises by 16 to 18 %, and at
-vtest_off_cold its collector resistor drops 0.435 V, over the 0.4 V line.
-The detector-bias sink saturates and its base current lifts the stage-2
-reference (doc/failures/bias-vtest-off.rst). This is a miss of the
-headroom budget, and no specification row fails.
+The overshoot at cap_slow_hbt_fast and the ringing at fast_hot_low are
+both on bias1 after the IGC step, and the stage currents themselves
+overshoot by under 0.012 %. The overshoot is the one left open at
+fast_cold (failure note "Stage-1 mirror node peak after an IGC step at
+fast_cold"). The ringing at fast_hot_low, where bias1 overshoots by 3.2 % and then swings
+back by 1.65 %, has not been seen at any sign-off corner and is not yet
+analysed.
 
-bias_op at vcc_off fails. The bench holds IREF and IGC at 100 uA in its
-first two states, and with VCC at zero the source followers of chuq_bias
-cannot carry the reference currents, so those pins rise to the sources'
-compliance and ngspice finds no operating point. The amplifiers-off state
-with VCC at zero (both bias currents at zero) is covered by sparam_off at
-vcc_off (17.1 dB). Note that on a tester IREF and IGC must not be forced
-before VCC is up, because the follower gates would then see the full
+bias_step at vcc_off runs but misses its rows. The bench forces IREF and
+IGC through 10 Mohm sources while VCC is at zero, so the stages carry
+nothing (100 % error) and the reference collectors of chuq_bias rise to
+17.5 V above their bases, against a Vbc_max of 5.1 V, with 1000 warnings
+in the log. The amplifiers-off state with VCC at zero (both bias currents
+at zero) is covered by sparam_off at vcc_off (17.5 dB). Note that on a tester IREF and IGC must
+not be forced before VCC is up, because the pins then rise to the
 compliance of the current sources.
 
-3.4 Detectors and mux
+3.5 Detectors and mux
 ~~~~~~~~~~~~~~~~~~~~~
 
-The detector group (det, at 6 GHz) and the gate sweep are listed in the
-following table. The readout limits
-are 0.5 dB and 5 degrees, and detector plus gate resistance is at most
-1 kohm.
+The detector group of the core at 6 GHz is listed in the following table
+(extracted core,
+`signoff sim benches/crossings.toml det --corner CORNER --samples 0 -j 1`).
+The readout limits are 0.5 dB and 5 degrees. The rows that hold them are
+judged over mismatch samples, so these nominal runs leave them out.
 
-================== ========= ========= ========= ========== ========== ==========
-Corner             Detector  Amplitude Phase     Drift      Detector   Detector
-                   output    error     error     (largest)  and gate   gate min
-================== ========= ========= ========= ========== ========== ==========
-fast_hot_low       0.226 V   0.029 dB  0.28 deg  0.28 %     442 ohm    6.8 mS
-slow_hot_high      0.204 V   0.025 dB  0.29 deg  0.35 %     556 ohm    4.7 mS
-cap_fast_hbt_slow  0.109 V   0.016 dB  0.12 deg  0.15 %     609 ohm    4.4 mS
-cap_slow_hbt_fast  0.123 V   0.015 dB  0.08 deg  0.23 %     459 ohm    12.9 mS
-================== ========= ========= ========= ========== ========== ==========
+================== ========= ========= ========= ==========
+Corner             Output,   Amplitude Phase     Drift
+                   no RF     error     error     (largest)
+================== ========= ========= ========= ==========
+fast_hot_low       0.224 V   0.043 dB  0.21 deg  0.36 %
+slow_hot_high      0.203 V   0.022 dB  0.17 deg  0.36 %
+cap_fast_hbt_slow  0.111 V   0.013 dB  0.02 deg  0.25 %
+cap_slow_hbt_fast  0.124 V   0.020 dB  0.05 deg  0.22 %
+================== ========= ========= ========= ==========
+
+The gate sweep of the mux is listed in the following table (schematic,
+`signoff sim benches/crossings.toml gate_sweep --corner CORNER --samples 0 -j 1 --schematic`).
+Detector plus gate resistance is at most 1 kohm.
+
+================== ========= ========== ========== ==========
+Corner             Detector  Detector   Detector   Gate min
+                   output    resistance and gate
+================== ========= ========== ========== ==========
+fast_hot_low       0.202 V   295 ohm    442 ohm    6.8 mS
+slow_hot_high      0.211 V   343 ohm    556 ohm    4.7 mS
+cap_fast_hbt_slow  0.129 V   384 ohm    609 ohm    4.4 mS
+cap_slow_hbt_fast  0.136 V   381 ohm    459 ohm    12.9 mS
+================== ========= ========== ========== ==========
 
 4 Amplifiers off at fast_cold
 -----------------------------
 
 With IREF and IGC at zero every collector returns to VCC, so VCE sits at
 the model's vce_max of 1.6 V at fast_cold. The short transient of 6 GHz at
--20 dBm was run there with both bias currents at zero:
+-20 dBm was run there on the extracted core with both bias currents at
+zero::
 
-    signoff sim benches/crossings.toml --schematic function --corner fast_cold --samples 0 -j 1 --at iref_on=0 --at igc_on=0 --out build/crossings/function/fast_cold
+    signoff sim benches/crossings.toml function --corner fast_cold --samples 0 -j 1 --at iref_on=0 --at igc_on=0 --out build/crossings/function/fast_cold
 
-ngspice printed its limit of 500 safe-operating-area warnings within the
-first 21 ps, all of the form |Vce| exceeded Vce_max = 1.6 on units of both
-stages of both channels, with at most |Vce| = 1.60015 V. The RF on the
-collectors is well under a millivolt (0.64 mV peak at IOUT), so the excess
-is the rail itself. The base of each unit is held low by its mirror, and
-the relevant breakdown is BVCER, well above 1.6 V, so no change is made.
-The sparam_off operating point at fast_cold printed no warning. The
-transient gives 25.7 dB of image rejection with the amplifiers off.
+ngspice printed its limit of 500 safe-operating-area warnings between
+5.3 ps and 20.8 ps, all of the form ``|Vce|`` exceeded Vce_max = 1.6, on the
+140 units of both stages of both channels. The largest was
+``|Vce|`` = 1.60017 V. The RF on the outputs is well under a millivolt
+(0.52 mV peak at IOUT), so the excess is the rail itself. The base of
+each unit is held low by its mirror, and the relevant breakdown is BVCER,
+well above 1.6 V, so no change is made. The transient gives 25.3 dB of
+image rejection with the amplifiers off, and the sparam_off operating
+point at fast_cold printed no warning.
 
-5 Open items
-------------
+The same case appears in bias_step at cap_slow_hbt_fast, where VCC is
+also 1.6 V. During power-up, before stage 1 turns on, its collectors rise
+up to 4.3 mV above the rail, and the 60 stage-1 units of both channels
+give 500 warnings from 43.5 ns to 51.5 ns (largest ``|Vce|`` = 1.60425 V).
+Apart from these two runs and bias_step at vcc_off (section 3.4), no run
+printed a warning.
 
-The following cases are open:
+5 Misses and open items
+-----------------------
 
-- bias_op has no operating point at vcc_off, because the bench forces the
-  bias currents with no rail. It stays in `make crossings` as a listed
-  miss.
-- The stage-2 headroom misses its 0.4 V line with VTEST off at the
-  headroom corner. The proposed change to chuq_bias is in
-  doc/failures/bias-vtest-off.rst.
-- The imbalance rows were run without mismatch samples, and the testmode
-  readout was not run at the crossings.
-- The crossings have not been run on the extracted core.
+The crossings that miss a row or a budget line are listed in the
+following table. Each stays in `make crossings`, which therefore fails.
+
+================== ============ =========================== ============ ==========
+Crossing           Bench        Row or budget line          Figure       Limit
+================== ============ =========================== ============ ==========
+fast_hot_low       core_match   amp_input_reflection_on     0.209        0.18
+slow_hot_high      core_match   amp_input_reflection_on     0.257        0.18
+cap_fast_hbt_slow  core_match   amp_input_reflection_on     0.240        0.18
+cap_slow_hbt_fast  core_match   amp_input_reflection_on     0.195        0.18
+fast_hot_low       bias_step    bias_loop_ringing           1.65 %       1 %
+cap_slow_hbt_fast  bias_step    bias_loop_overshoot         13.1 %       10 %
+vcc_off            bias_step    stage_current_max_gain      100 %        10 %
+vcc_off            bias_step    stage_current_min_gain      100 %        10 %
+vcc_off            bias_step    bias_loop_overshoot         56.7 %       10 %
+================== ============ =========================== ============ ==========
+
+The following items are also open:
+
+- The collector drops are no longer printed at the crossings. The
+  stage-2 figure at vtest_off_cold is an estimate from its current.
+- The imbalance and detector mismatch rows were run without mismatch
+  samples, and the testmode readout was not run at the crossings.
+- The hybrid and the mux gates are run on the schematic only.

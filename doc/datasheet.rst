@@ -110,4 +110,5 @@ spacing (`make rules`) finds no violation.
 
 The Python model of errors and noise, the logic bench and the stock flow
 of the select logic are not built yet. signoff/pending lists each of them
-with the two project rows that stay unmet on the extraction.
+with the two project rows that stay unmet on the extraction and the
+crossings that miss a row (doc/crossings.rst).

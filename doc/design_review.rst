@@ -6,13 +6,13 @@ CHUQ design review findings
 
 The table below keeps each finding of the plan review with its failing
 case, its severity, the fix taken into the design (or the reason for
-none), and the run that covers it. The figures are schematic results
-of the first transistor build, from `signoff run signoff/chuq.toml` and
-from the block benches named, at the corners given.
+none), and the run that covers it. Unless a run is named otherwise, the
+figures come from `signoff run signoff/chuq.toml` on the extracted core
+at the corners tt, slow_hot, slow_cold and fast_cold.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 24 7 24 40
+   :widths: 5 24 7 28 36
 
    * - Id
      - Failing case
@@ -23,32 +23,32 @@ from the block benches named, at the corners given.
      - DET settles with (detector output resistance + gate on-resistance) x 10 pF, not the detector filter, and mid-rail levels pass neither gate device at slow_cold.
      - high
      - Detector outputs sit at 0.13 to 0.20 V so the n device conducts. Detector plus gate resistance is at most 1 kohm. RF-off readings come first with a long time step, and each SEL code is held 100 ns.
-     - `gate_sweep` at slow_cold: 609 ohm detector plus gate (limit 1 kohm), at least 4.4 mS over 0 to 0.3 V, 0.11 mS at the worst mid-rail level (not used). DET time constant about 7.4 ns, so each code is held 13 time constants. `testmode` at slow_cold: DET moves 0.063 mV over the last fifth of a reading (limit 0.1 mV); at fast_cold the same figure is 0.18 mV, mostly 6 GHz ripple at the larger fast-corner signal, and no limit is set there.
+     - `gate_sweep` (schematic design aid) at slow_cold: 609 ohm detector plus gate (limit 1 kohm), at least 4.4 mS over 0 to 0.3 V. `testmode` on the extracted core at every corner: DET drifts at most 0.24 % of its corrected reading over the last 20 ns of each RF-on window, and the rows are met at 0.066 dB and 0.25 degrees.
    * - R2
      - Resistor and HBT corners paired so that the gain and loop-gain extremes were never run.
      - high
      - Locked corners pair them against each other (slow_hot gain corner, fast_cold loop-gain corner).
-     - Rows gain and stability at every corner: least gain 8.43 dB at slow_hot, least mu 1.023 at fast_cold.
+     - Rows gain and stability at every corner on the extracted core: least gain 6.84 dB at slow_hot, least mu 1.0003 at fast_cold.
    * - R3
      - A DC-coupled feedback resistor sets the stage current to (VCC - VBE)/Rc whatever the mirror asks.
      - high
      - Each feedback resistor has a series cap_cmim, each base is fed from its mirror node through 2 kohm of rppd.
-     - `bias_op` transient at tt: stage 1 3.018 mA and 0.304 mA at IGC 100 and 10 uA, stage 2 4.028 mA (all within 1.3 % of target), 0.0006 and 0.0017 uA with both bias currents at zero. Rows gain_control_range (17.4 dB worst), power (21.2 mW) and input_return_loss_off (15.7 dB worst) are met.
+     - `bias_step` on the extracted core at every corner: every stage within 1.70 % of its mirror target at IGC 100 and 10 uA, at most 0.034 uA with both bias currents at zero (rows stage_current_*). Rows gain_control_range (17.8 dB worst), power (21.4 mW) and input_return_loss_off (15.9 dB worst) are met.
    * - R4
      - Unequal output match of the hybrid returns equal amplifier reflections unequally, and the sum path of the detector network pulls the phase.
      - high
-     - The hybrid share is judged with its real loads. Amplifier input reflection at most 0.151 when on (`amp`, every corner). Network resistors are 4.5 kohm and the phase network is centred 0.4 degrees high.
-     - `hybrid` alone at cap typ, wcs and bcs: at most 0.53 dB and 2.56 degrees into 50 ohm. `sparam` with the simulated amplifiers and network: at most 0.47 dB and 2.34 degrees nominal at any corner. Removing the detector network from the core changes the gain by 0.12 to 0.13 dB and the phase imbalance by at most 0.12 degrees (tt, slow_hot, slow_cold, fast_cold).
+     - The hybrid share is judged with its real loads. Amplifier input reflection at most 0.18 when on. Network resistors are 4.5 kohm and the phase network is centred 0.4 degrees high.
+     - `core_match` on the extracted core: on-state input reflection 0.201 to 0.241, over the 0.18 line (row amp_input_reflection_on, open after three attempts, doc/failures/core-input-reflection.rst). `sparam` with the extracted amplifiers and network: at most 0.44 dB and 2.77 degrees nominal, and 0.71 dB and 4.05 degrees over 30 samples at every corner.
    * - R5
      - Q-12 inductors make the hybrid lose more than budgeted, with a high-pass to low-pass loss slope at the slow corner.
      - medium
      - Hybrid loss line 5.7 dB at its worst corner. Each output path holds one high-pass and one low-pass section, so the loss slopes cancel.
-     - `hybrid` alone: worst through loss 4.94 dB (fast_cold, cap bcs), 4.64 to 4.67 dB at cap wcs, 4.68 dB at typ.
+     - `hybrid` alone with its plate loads at the four corners: through loss at most 4.90 dB, amplitude at most 0.45 dB, phase at most 1.53 degrees.
    * - R6
      - Input return loss fails with the amplifiers off, set by the hybrid output mismatch and the rppd corner.
      - medium
-     - Hybrid alone at least 12 dB at every corner. Amplifier input reflection at most 0.5 when off, set by a 170 ohm shunt to ground.
-     - `hybrid` alone: input return loss at least 16.5 dB into 50 ohm at every corner; with the outputs open 11.2 dB and shorted 11.6 dB at slow_cold, 13.6 and 14.2 dB at fast_cold. `amp`: off-state reflection at most 0.447. Row input_return_loss_off at every corner: 15.7 dB worst. The model sweep of the off-state reflection phase was not run, because the model is not built yet.
+     - Hybrid alone at least 12 dB at every corner. Amplifier input reflection at most 0.5 when off, set by a 150 ohm shunt to ground.
+     - `hybrid` alone: input return loss at least 16.3 dB into 50 ohm at every corner. `core_match` on the extracted core: off-state reflection at most 0.484 (slow_cold). Row input_return_loss_off at every corner: 15.9 dB worst. The model sweep of the off-state reflection phase was not run, because the model is not built yet.
    * - R7
      - The sign of the phase imbalance was undefined, so a true 3 degree error could read as 6 degrees of disagreement, and a falling detector flips every reading.
      - medium
@@ -58,12 +58,12 @@ from the block benches named, at the corners given.
      - The CI time budget did not add up.
      - medium
      - Runs are counted per bench and corner, faults are aimed at short rows.
-     - CPU seconds of one run of each bench at tt, taken with `signoff sim signoff/chuq.toml BENCH --corner tt -j 1`, are listed in section 3. The whole `signoff run` on 8 cores took 788 s of wall time, 618 s for the specification rows and 169 s for the two planted faults.
+     - One whole `.ci/run` in a clean clone under GNU time, section 6.
    * - R9
      - With the amplifiers off each collector reaches vce_max of 1.6 V at fast_cold.
      - low
      - None in the circuit. The base is held low by its mirror, so BVCER applies.
-     - `bias_op` at fast_cold with warnings on, amplifiers off: collectors at 1.6 V, no safe-operating-area warning. The sparam_off operating point at fast_cold with `.option warn=1` gave collectors at 1.6000 V and no warning. The short -20 dBm transient with the amplifiers off was not run.
+     - `make crossings` on the extraction: the -20 dBm transient with both bias currents at zero at fast_cold printed ngspice's limit of 500 safe-operating-area warnings between 5.3 and 20.8 ps, all of them |Vce| over 1.6 V on the 140 amplifier units, at most 1.60017 V, which is the rail itself. The sparam_off operating point printed none. Image rejection with the amplifiers off is 25.3 dB (doc/crossings.rst, section 4).
 
 2 Second review
 ---------------
@@ -73,7 +73,7 @@ specification are kept below in the same form.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 7 28 30
+   :widths: 5 24 7 28 36
 
    * - Id
      - Failing case
@@ -84,57 +84,212 @@ specification are kept below in the same form.
      - A swapped quadrature (QOUT leading) reads 90 degrees after folding, so every phase and image-rejection figure passes while the downconverter keeps the image.
      - high
      - The sparam and hybrid figures use the signed angle of IOUT relative to QOUT with +90 degrees as target, and the function figure is 10 log10 of the wanted over the image sideband, which goes negative for a swapped pair. Only the comparison with the detectors folds the angle. The model, when written, must use the signed angle too.
-     - Planted fault swapped_quadrature (hyb_i and hyb_q crossed into the core) must fail the row phase_imbalance. Tests in `tests/test_sparam.py`, `tests/test_irr.py` and `tests/test_post.py` hold a swapped pair to near 180 degrees and to a negative rejection.
+     - Planted fault swapped_quadrature (hyb_i and hyb_q crossed into the core) is caught by the row function_typical at -32.6 dB. Tests in `tests/test_sparam.py`, `tests/test_irr.py` and `tests/test_post.py` hold a swapped pair to near 180 degrees and to a negative rejection.
    * - C2
      - Nothing holds the extracted core to the binding rows, since the locked rows judge schematics.
      - high
-     - Not built yet. Once chuq_core is drawn it gets its layout key in the sign-off configuration, so every binding-row bench, mismatch samples included, runs on its extracted netlist at every corner, and those runs are counted in the CI budget.
-     - Listed in signoff/pending as chuq_core.
+     - chuq_core is drawn and listed with its layout key in signoff/chuq.toml, and its five children are not, so every binding-row bench, mismatch samples included, runs on its extraction at every corner.
+     - `signoff run signoff/chuq.toml`: every binding row is met on the extracted core (section 2 of the README).
    * - C3
      - Detector accuracy is judged only with three identical detectors, while conversion-gain and resistor mismatch move the readout directly.
      - high
      - The detectors and network resistors are sized for matching, and the project rows detector_mismatch_amplitude and detector_mismatch_phase hold the detector group to 0.5 dB and 5 degrees over 30 fixed-seed samples at every corner.
-     - Worst of 120 samples: 0.346 dB and 2.66 degrees, both at slow_hot.
+     - `det` on the extracted core, worst of 120 samples: 0.33 dB and 2.26 degrees, both at slow_hot.
 
-3 CPU time
+3 First-cut review
+------------------
+
+The first transistor build was read as netlists, benches and waveforms.
+Its findings are kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 28 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - F1
+     - The first RF-on reading of testmode was taken at about three time constants of a 30 ns settling (slow_cold: P_I 1.4915 mV read, about 1.530 mV settled).
+     - medium
+     - The node is the amplifier bias under RF: at -20 dBm the stage-2 current rises and IOUT settles with about 55 ns at slow_cold, while the detector gate bias adds a smaller 25 ns part. The RF is applied under SEL 00 for 550 ns, ten of the longer time constants, in the bench and in the tester procedure.
+     - `testmode` at every corner on the extracted core prints the DET drift over the last 20 ns of each RF-on window: at most 0.24 % of the corrected reading. Rows detector_amplitude_error and detector_phase_error: 0.066 dB and 0.25 degrees worst.
+   * - F2
+     - The power row was read before the rail current settled (21.21 mW read, 21.46 mW settled at tt).
+     - medium
+     - The power-up transient runs to 3 us and the power is read over 2.5 to 3 us, with the drift against 2 to 2.5 us printed.
+     - `power` at tt on the extracted core: 21.41 mW, drift 0.000 %.
+   * - F3
+     - The stability row read the passive low-frequency limit of a stand-in load, and the helper loops of chuq_bias had no stability figure.
+     - medium
+     - stability is a two-port of the core from hyb_i to IOUT with hyb_q and QOUT in 50 ohm and the real detector network, and prints the least mu where |S21| is above -10 dB. `bias_step` steps IGC and IREF by 10 % with 1 ns edges and prints overshoot and ringing of the mirror nodes and stage currents.
+     - `stability` at every corner: mu_min 1.0003 at 10 MHz, least mu with gain 1.002 to 1.005, at least 2.0 from 4 to 8 GHz. `bias_step`: ringing at most 0.00001 %, overshoot under 0.06 % except bias1 at fast_cold, 14.8 % against 10 % (row bias_loop_overshoot, open after three attempts, doc/failures/bias-loop-feedthrough.rst).
+   * - F4
+     - The make targets ran ngspice through a corner header of their own.
+     - low
+     - The make targets call `signoff sim signoff/chuq.toml BENCH --corner CORNER` and read its run folder. chuq/ngspice.py is removed.
+     - `make sparams` at tt gives the same gain as the sign-off run (11.11 dB).
+   * - F5
+     - Covering runs of the amplifier input reflection, hybrid and stage currents were not in CI.
+     - low
+     - Rows of the project's own on the core: amp_input_reflection_on and _off (core_match), stage_current_max_gain, _min_gain and _off (bias_step). The hybrid alone is a make-target run with recorded results (doc/crossings.rst).
+     - On the extracted core at every corner: on-state reflection 0.241 (unmet, see R4), off-state 0.484, stage currents within 1.70 %, off at most 0.034 uA.
+   * - F6
+     - The CPU time did not fit a 2-core machine (detector group 34 s a run, 120 runs).
+     - medium
+     - The detector-group bench reads the three detector outputs at once in one RF window with offsets from operating points.
+     - `det` takes about 9 CPU seconds a run. The whole CI is in section 6.
+   * - F7
+     - The detector-group bench stood in an ideal current source for chuq_bias.
+     - low
+     - The bench drives IOUT and QOUT of the core, so chuq_bias sets the detector gate bias.
+     - Rows detector_mismatch_amplitude and detector_mismatch_phase on the extracted core: 0.33 dB and 2.26 degrees.
+
+4 Layout, model and CPU review
+------------------------------
+
+The layout, model and CPU plan were read before the core was drawn. The
+findings are kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 28 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - L1
+     - The detector readout needs its three nodes matched to a fraction of a femtofarad; 1 fF on the sum node moves the derived phase by about 4 degrees.
+     - high
+     - Each detector with its node, feed, gate and transmission gate is one drawn cell, placed I, S, Q with Q mirrored and S the same shapes. No IOUT or QOUT wire enters the opposite half, and each node lies under grounded Metal2 and Metal3.
+     - Row detector_node_match of signoff/chuq_core.toml (`detnodes` on the extracted netlist): det_i 4.0489, det_q 4.0489, det_s 4.0508 fF, spread 0.0019 fF. Row detector_opposite_coupling: no capacitance extracted between a node and the opposite output.
+   * - L2
+     - The CPU budget did not close (about 230 CPU-minutes).
+     - high
+     - The detector group reads the three outputs at once. swapped_quadrature is aimed at function_typical, the layout fault at lvs. decoder_swap stays on detector_phase_error, which reruns testmode at four corners, until the logic bench it is to be aimed at exists.
+     - One whole `.ci/run` under GNU time, section 6.
+   * - L3
+     - Benches that include a child file bypass the extracted core.
+     - high
+     - Every bench that judges a row includes chuq_top or chuq_core. amp, bias_op, gate_sweep and hybrid include a child, say so in their header, judge no row and are not run by signoff.
+     - stability, det, core_match, bias_step and the whole-circuit benches run on the extraction at every corner (section 1 and 2 rows).
+   * - L4
+     - A model made only of simulated blocks agrees with the circuit whatever the circuit.
+     - medium
+     - The compared form will hold the hybrid in its element form and the extracted core as a simulated four-port.
+     - Not built yet. The row model_phase_agreement and the model fault are in signoff/pending.
+   * - L5
+     - The schematic hybrid missed the cap_cmim bottom plates that fall on the Q path alone (about 12 fF each, 1.4 degrees at 6 GHz).
+     - medium
+     - The sizer carries each plate on the node where it lands (7.136 aF/um2, 27.527 aF/um, 0.6 um Metal5 enclosure), with a test against CH worked by hand (12.196 fF), and the phase network is recentred with them (ring 5.68 GHz, high-pass T 4.73 GHz, low-pass pi 4.80 GHz). chuq_top keeps only the 100 um runs from the hybrid to the core edge (7.4 fF each).
+     - `hybrid` at the four corners (R5), and `sparam` on the extracted core: nominal phase imbalance 1.54 to 2.77 degrees, 4.05 degrees worst with samples.
+
+5 Findings of the drawn core
+----------------------------
+
+The crossings, the extraction and the sign-off runs of the drawn core
+found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 28 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - V1
+     - With VTEST off in receive mode the detector-bias sink saturated, and its base current on the shared reference base lifted the stage-2 current by 18 % (0.435 V collector drop at the headroom corner).
+     - medium
+     - The sink takes its base from bias2 through 370 kohm of its own (nine 78.9 um rppd segments), and the reference base resistor is 51.1 um for the base currents it still carries.
+     - `make crossings` on the extraction: stage 2 carries 4.006 mA with VTEST on and off at tt and 3.954 mA both ways at slow_cold, against 4.03 mA rising to 4.72 mA before, and the rail power is 21.41 mW with VTEST off (doc/failures/bias-vtest-off.rst).
+   * - V2
+     - signoff takes a command bench's figures only when the command reads the extracted netlist, so the own LU.b and wide-metal measurement on the GDS cannot be a sign-off bench.
+     - low
+     - The rows stay in signoff/chuq_core.toml and in signoff/pending with a reason that starts with 'tool:'. `make rules` runs the measurement in `make check` and fails on any violation.
+     - `make rules` on the drawn core: 154 N+ areas, 0 LU.b violations, 0 wide-metal violations. tests/test_rules.py holds each bound broken by 0.01 um on each side.
+   * - V3
+     - The kit's rppd PCell draws no body shorter than 0.5 um, so the 40 um by 0.4 um series input resistor would have been drawn 25 % high with LVS still matching.
+     - low
+     - The resistor is 45 um by 0.5 um in both the schematic and the layout.
+     - LVS of chuq_core (doc/failures/layout-rppd-minimum-length.rst).
+
+6 CPU time
 ----------
 
-The CPU seconds (user) of one run of each bench at tt are listed below.
-Each figure covers the whole `signoff sim` call on one core.
+The whole CI was measured once, as `/usr/bin/time -v bash .ci/run` in a
+clean clone with an empty HOME on 8 cores: 4358 s user and 26 s system
+CPU, 73.1 CPU-minutes in all, and 14 min 6 s of wall time. Both
+configurations ended SIGNOFF OPEN and the script exited 0. On 2 cores the
+same CPU gives about 37 minutes, inside the 120-minute stop.
+
+The runs of that CI are counted in the following table. CPU seconds a
+run are ngspice's own totals from the run logs where the bench prints
+them (det, testmode, stability, bias_step, core_match, power, core_gain,
+the decoder_swap runs), and otherwise one `signoff sim` call of that
+bench at slow_cold on one core, which includes about 3 s of signoff's
+own set-up that a sample inside `signoff run` does not repeat.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - CPU s
+   * - Bench or step
      - Runs in CI
-   * - sparam
-     - 2.8
+     - CPU s a run
+     - CPU s
+   * - sparam, nominal and 30 samples at 4 corners
      - 124
-   * - sparam_off
-     - 2.0
-     - 4
-   * - gain_control
-     - 2.5
-     - 4
-   * - stability
-     - 2.1
-     - 4
-   * - power
-     - 3.3
-     - 1
-   * - noise
-     - 2.2
-     - 1
-   * - sizer
-     - 3.0
-     - 1
-   * - function
-     - 24.9
-     - 4
-   * - testmode
-     - 105.6
-     - 4
-   * - det
-     - 33.5
+     - 2.2 inside the run, 5.6 alone
+     - about 280
+   * - det, 30 samples at 4 corners
      - 120
+     - 9.2
+     - 1101
+   * - testmode, with the 550 ns wait under RF
+     - 4
+     - 361
+     - 1443
+   * - function
+     - 4
+     - 43
+     - 172
+   * - sparam_off, gain_control
+     - 8
+     - 4.0 and 5.2
+     - 37
+   * - stability, core_match, bias_step
+     - 12
+     - 2.4, 1.7 and 9.3
+     - 54
+   * - power, noise, sizer
+     - 3
+     - 5.5, 4.8 and 4.6
+     - 15
+   * - fault decoder_swap, testmode at 4 corners
+     - 4
+     - 323
+     - 1291
+   * - fault swapped_quadrature, function_typical at tt
+     - 1
+     - 43
+     - 43
+   * - signoff/chuq_core.toml: DRC, LVS, extraction, core_gain, detnodes, dropped_plate_via
+     - 1
+     - 29
+     - 29
+   * - drawing, yosys, pytest, make rules, extraction inside signoff/chuq.toml
+     -
+     -
+     - the rest, about 50
+
+testmode and the decoder_swap fault, which reruns testmode, take 62 % of
+the whole, over their budget lines of 800 and 470 CPU seconds, because the
+first RF-on reading waits 550 ns with the RF on (F1). The whole stays
+inside 100 CPU-minutes. The fault is to move to the logic bench once it
+exists, which removes 1291 s.
+

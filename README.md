@@ -159,7 +159,9 @@ Magic and Netgen, yosys with read_slang, GNU make, Python 3 with the
 packages of requirements.txt, and `signoff`, the project's sign-off
 command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. This commit ends `SIGNOFF OPEN` on both configurations, because the
-rows and parts in signoff/pending are not built or not met.
+rows and parts in signoff/pending are not built or not met. One whole
+`.ci/run` in a clean clone took 73 CPU-minutes and 14 minutes of wall
+time on 8 cores (doc/design_review.rst, section 6).
 
 ## 4 Files
 
