@@ -20,9 +20,7 @@ STRAP = 1.0                     # width of Metal1 straps
 SPINE = 3.0                     # width of the Metal3 ground spines
 WIRE = 0.4                      # ordinary Metal2 to Metal4 wires
 RAIL_TM1 = 8.0                  # VCC rail on TopMetal1
-RAIL_TM2 = 10.0                 # GND rail on TopMetal2
 
-CHANNEL_WIDTH = 112.0    # amplifier column, inner spine to outer spine
 GND_INNER = 4.0          # inner ground spine, from the column edge
 GND_OUTER = 114.0        # outer ground spine
 VCC_RAIL = 122.0         # centre of the VCC rail
@@ -146,7 +144,7 @@ class Core:
     # ------------------------------------------------------------------
     # amplifier channel, Q orientation (u grows away from the centre)
     # ------------------------------------------------------------------
-    def channel(self, cell, output_cap=True):
+    def channel(self, cell):
         d = self.d
         pins = {}
 
@@ -239,17 +237,15 @@ class Core:
         d.hline(cell, "Metal1", right_end.right - 0.1, 72.0, 213.0, 0.3)
         d.vline(cell, "Metal1", coll2, span2, 219.0, STRAP)
         d.hline(cell, "Metal1", coll2, left_end.left + 0.1, 213.0, 0.3)
-        pins["out"] = ("Metal1", coll2, 215.0)
 
         # --------------------------------------------------------------
         # 3 pF output coupling
         # --------------------------------------------------------------
-        if output_cap:
-            cout = self.cap(cell, 14.0, 222.0, 45)
-            self.top_tab(cell, coll2 - 1.4, 218.2, coll2 + 1.4, cout[1] + 1.0, coll2, 219.0)
-            d.box(cell, "Metal5", 34.0, cout[3], 38.0, DET_BASE + TOP_PIN_Y + 0.5)
-            pins["pad"] = ("Metal5", 36.0, DET_BASE + TOP_PIN_Y)
-            d.box(cell, "Metal5", OUT_DROP_U - 0.7, OUT_DROP_Y - 0.5, OUT_DROP_U + 0.7, cout[1])
+        cout = self.cap(cell, 14.0, 222.0, 45)
+        self.top_tab(cell, coll2 - 1.4, 218.2, coll2 + 1.4, cout[1] + 1.0, coll2, 219.0)
+        d.box(cell, "Metal5", 34.0, cout[3], 38.0, DET_BASE + TOP_PIN_Y + 0.5)
+        pins["pad"] = ("Metal5", 36.0, DET_BASE + TOP_PIN_Y)
+        d.box(cell, "Metal5", OUT_DROP_U - 0.7, OUT_DROP_Y - 0.5, OUT_DROP_U + 0.7, cout[1])
 
         return pins
 
@@ -747,43 +743,10 @@ def draw_core(path):
     return labels
 
 
-def amp_block(path):
-    """The Q channel alone, for matching against chuq_amp while drawing."""
-    drawing = Drawing("chuq_amp")
-    core = Core(drawing)
-    top = drawing.top
-    pins = core.channel(top, output_cap=False)
-    drawing.vline(top, "TopMetal1", VCC_RAIL, -2.0, 262.0, RAIL_TM1)
-    for name, (metal, x, y) in pins.items():
-        drawing.label(top, metal, x, y, name, pin=True, size=0.2)
-    drawing.label(top, "TopMetal1", VCC_RAIL, 250.0, "vcc", pin=True)
-    drawing.label(top, "Metal3", GND_INNER, 250.0, "gnd", pin=True)
-    drawing.write(path)
-
-
-def bias_block(path):
-    """chuq_bias alone, for matching while drawing."""
-    drawing = Drawing("chuq_bias")
-    core = Core(drawing)
-    top = drawing.top
-    pins = core.bias(top)
-    for name, (metal, x, y) in pins.items():
-        drawing.label(top, metal, x, y, name, pin=True, size=0.2)
-    drawing.label(top, "Metal2", 0.0, TRACK["gnd"], "gnd", pin=True, size=0.2)
-    drawing.write(path)
-
-
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--block", choices=["amp", "bias"], default=None)
     parser.add_argument("out")
-    args = parser.parse_args()
-    if args.block is None:
-        draw_core(args.out)
-    elif args.block == "amp":
-        amp_block(args.out)
-    elif args.block == "bias":
-        bias_block(args.out)
+    draw_core(parser.parse_args().out)
 
 
 if __name__ == "__main__":
