@@ -222,14 +222,15 @@ found the cases below.
 6 CPU time
 ----------
 
-The whole CI was measured once, as `/usr/bin/time -v bash .ci/run` in a
-clean clone with an empty HOME on 8 cores: 4358 s user and 26 s system
-CPU, 73.1 CPU-minutes in all, and 14 min 6 s of wall time. Both
-configurations ended SIGNOFF OPEN and the script exited 0. On 2 cores the
-same CPU gives about 37 minutes, inside the 120-minute stop.
-
-The runs of that CI are counted in the following table. CPU seconds a
-run are ngspice's own totals from the run logs where the bench prints
+The whole CI was measured as `/usr/bin/time -v bash .ci/run` in a clean
+clone with an empty HOME on 8 cores: 4358 s user and 26 s system CPU,
+73.1 CPU-minutes in all, and 14 min 6 s of wall time. A second run on the
+final commit, whose layout script draws the same GDS, took 4816 s user
+CPU (80.3 CPU-minutes) and 15 min 14 s. The cause of that difference was
+not looked into. Both runs ended SIGNOFF OPEN on both configurations and
+exited 0. On 2 cores the larger figure gives about 41 minutes, inside the
+120-minute stop. The table below counts the runs of the first. CPU
+seconds a run are ngspice's own totals from the run logs where the bench prints
 them (det, testmode, stability, bias_step, core_match, power, core_gain,
 the decoder_swap runs), and otherwise one `signoff sim` call of that
 bench at slow_cold on one core, which includes about 3 s of signoff's
