@@ -25,38 +25,51 @@ def measures(text, names):
     return found
 
 
+def reference_imbalance(path):
+    """(amplitude in dB, phase less 90 in degrees) of IOUT against QOUT
+    from a one-frequency wrdata file of the two pin voltages."""
+    freq, volts = sparam.read_wrdata(path, 2)
+    if len(freq) != 1:
+        raise ValueError(f"{path}: expected one frequency, found {len(freq)}")
+    v_i, v_q = volts[0, 0], volts[0, 1]
+    if v_i == 0 or v_q == 0:
+        raise ValueError(f"{path}: a pin voltage is zero")
+    return float(sparam.db(v_i) - sparam.db(v_q)), float(sparam.quadrature_angle_deg(v_i, v_q)) - 90.0
+
+
+def readout_figures(values, reference_amp_db, reference_phase_deg):
+    """Detector imbalance and its errors from the off_ and on_ measures,
+    and the corrected reading of each code."""
+    offsets = {code: values["off_" + code] for code in readout.CODES}
+    readings = {code: values["on_" + code] for code in readout.CODES}
+    amp_db, phase_deg = readout.imbalance(offsets, readings)
+    amp_error, phase_error = readout.errors(offsets, readings, reference_amp_db, reference_phase_deg)
+    powers = dict(zip(readout.CODES, readout.corrected(offsets, readings)))
+    result = {
+        "amp_error_db": amp_error,
+        "phase_error_deg": phase_error,
+        "det_amp_db": amp_db,
+        "det_phase_deg": phase_deg,
+    }
+    return result, powers
+
+
 def figures(folder):
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
         raise FileNotFoundError(f"{log}: no log")
     values = measures(log.read_text(errors="replace"), READINGS + RIPPLES + HALVES)
-    freq, volts = sparam.read_wrdata(folder / "sp6.dat", 2)
-    if len(freq) != 1:
-        raise ValueError("sp6.dat: expected one frequency")
-    s21, s31 = 2.0 * volts[0, 0], 2.0 * volts[0, 1]
-
-    offsets = {code: values["off_" + code] for code in readout.CODES}
-    readings = {code: values["on_" + code] for code in readout.CODES}
-    sp_amp_db = float(sparam.db(s21) - sparam.db(s31))
-    sp_phase_deg = float(sparam.quadrature_angle_deg(s21, s31)) - 90.0
-    amp_db, phase_deg = readout.imbalance(offsets, readings)
-    amp_error, phase_error = readout.errors(offsets, readings, sp_amp_db, sp_phase_deg)
-    result = {
-        "amp_error_db": amp_error,
-        "phase_error_deg": phase_error,
-        "det_amp_db": amp_db,
-        "det_phase_deg": phase_deg,
-        "sp_amp_db": sp_amp_db,
-        "sp_phase_deg": sp_phase_deg,
-        "settle_mv": 1e3 * max(values[name] for name in RIPPLES),
-    }
+    sp_amp_db, sp_phase_deg = reference_imbalance(folder / "sp6.dat")
+    result, powers = readout_figures(values, sp_amp_db, sp_phase_deg)
+    result["sp_amp_db"] = sp_amp_db
+    result["sp_phase_deg"] = sp_phase_deg
+    result["settle_mv"] = 1e3 * max(values[name] for name in RIPPLES)
 
     # Twice the step between the half-window means is the drift across
     # the whole window for a linear ramp.
-    powers = readout.corrected(offsets, readings)
-    for code, power in zip(readout.CODES, powers):
+    for code in readout.CODES:
         drift = 2.0 * (values["second_" + code] - values["first_" + code])
         result[f"drift_{code}_uv"] = 1e6 * drift
-        result[f"drift_{code}_pct"] = 100.0 * abs(drift) / power
+        result[f"drift_{code}_pct"] = 100.0 * abs(drift) / powers[code]
     return result
