@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Drawing, db  # noqa: E402
+from kit import METALS, Drawing, db  # noqa: E402
 
 # ======================================================================
 # Fixed dimensions, um
@@ -25,8 +25,6 @@ GND_INNER = 4.0          # inner ground spine, from the column edge
 GND_OUTER = 114.0        # outer ground spine
 VCC_RAIL = 122.0         # centre of the VCC rail
 
-
-METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # bias block tracks and exits
 TRACK = {name: 37.0 + index for index, name in enumerate(
@@ -294,7 +292,7 @@ class Core:
         xs = [x for x, _, _ in points] + list(extra)
         for x, y, layer in points:
             if layer != "Metal3":
-                low, high = sorted((layer, "Metal3"), key=lambda name: METAL_ORDER.index(name))
+                low, high = sorted((layer, "Metal3"), key=lambda name: METALS.index(name))
                 d.via(cell, x, y, low, high)
             if abs(y - track_y) > 1e-6:
                 d.vline(cell, "Metal3", x, min(y, track_y), max(y, track_y), WIRE)

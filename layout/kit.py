@@ -42,10 +42,6 @@ PIN_DATATYPE = 2
 PAD = 0.42
 TEXT_DATATYPE = 25
 
-# minimum widths of the routing metals, in um
-MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
-             "TopMetal1": 1.64, "TopMetal2": 2.0}
-
 
 def _load_pycells():
     # The kit's PCell code imports pya, which standalone KLayout Python names klayout.db
