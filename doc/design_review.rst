@@ -224,10 +224,10 @@ found the cases below.
 
 The whole CI was measured as `/usr/bin/time -v bash .ci/run` in a clean
 clone with an empty HOME on 8 cores: 4358 s user and 26 s system CPU,
-73.1 CPU-minutes in all, and 14 min 6 s of wall time. A second run on the
-final commit, whose layout script draws the same GDS, took 4816 s user
-CPU (80.3 CPU-minutes) and 15 min 14 s. The cause of that difference was
-not looked into. Both runs ended SIGNOFF OPEN on both configurations and
+73.1 CPU-minutes in all, and 14 min 6 s of wall time. Two later runs,
+on commits whose layout script draws the same GDS, took 4816 s user CPU
+(80.3 CPU-minutes, 15 min 14 s) and 3953 s (65.9 CPU-minutes, 12 min
+44 s). The cause of that spread was not looked into. All three runs ended SIGNOFF OPEN on both configurations and
 exited 0. On 2 cores the larger figure gives about 41 minutes, inside the
 120-minute stop. The table below counts the runs of the first. CPU
 seconds a run are ngspice's own totals from the run logs where the bench prints

@@ -160,8 +160,8 @@ packages of requirements.txt, and `signoff`, the project's sign-off
 command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. This commit ends `SIGNOFF OPEN` on both configurations, because the
 rows and parts in signoff/pending are not built or not met. One whole
-`.ci/run` in a clean clone took 73 to 80 CPU-minutes and 14 to 15
-minutes of wall time on 8 cores in two runs (doc/design_review.rst,
+`.ci/run` in a clean clone took 66 to 80 CPU-minutes and 13 to 15
+minutes of wall time on 8 cores in three runs (doc/design_review.rst,
 section 6).
 
 ## 4 Files
