@@ -11,21 +11,26 @@ CTRL    := $(BUILD)/ctrl/chuq_ctrl.spice
 SIM     := signoff sim signoff/chuq.toml
 NOMINAL := --samples 0 -j 1
 
-.PHONY: all ctrl layout rules layout-plot sparams gain-control readout crossings test signoff check clean
+.PHONY: all ctrl layout rules layout-plot sparams gain-control readout gc-readout corners model-mc model-reflection crossings test signoff check clean
 
 all: sparams gain-control readout
 
 # ======================================================================
 # Select logic
 # ======================================================================
+# The stock flow routes the decoder, and the routed netlist with its
+# extracted net loads becomes the subcircuit that chuq_top includes.
+
+ROUTED  := $(BUILD)/ctrl/flow/results/ihp-sg13g2/chuq_ctrl/base
+FLOW_IN := rtl/chuq_ctrl.sv $(wildcard flow/*) chuq/flow.py
 
 ctrl: $(CTRL)
 
-# abc can hang where TMPDIR is long, so it is set short
-$(CTRL): rtl/chuq_ctrl.sv rtl/synth_ctrl.tcl rtl/ctrl_spice.py
+$(CTRL): $(FLOW_IN) rtl/routed_ctrl.tcl rtl/ctrl_spice.py
 	mkdir -p $(BUILD)/ctrl
-	TMPDIR=/tmp yosys -q -l $(BUILD)/ctrl/yosys.log -c rtl/synth_ctrl.tcl
-	$(PYTHON) rtl/ctrl_spice.py $(BUILD)/ctrl/chuq_ctrl.json $@
+	$(PYTHON) -m chuq.flow --out $(BUILD)/ctrl
+	CTRL_DIR=$(BUILD)/ctrl yosys -q -l $(BUILD)/ctrl/yosys.log -c rtl/routed_ctrl.tcl
+	$(PYTHON) rtl/ctrl_spice.py $(BUILD)/ctrl/chuq_ctrl.json $(ROUTED)/6_final.spef $@
 
 # ======================================================================
 # Drawn core
@@ -59,9 +64,47 @@ sparams: $(CTRL)
 
 gain-control: $(CTRL)
 	$(SIM) gain_control --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/gain_control/$(CORNER)
+	$(SIM) gain_sweep --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/gain_sweep/$(CORNER)
+	$(PYTHON) -m chuq.plots gain-control $(CORNER)
 
 readout: $(CTRL)
 	$(SIM) testmode --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/testmode/$(CORNER)
+	$(PYTHON) -m chuq.plots readout $(CORNER)
+
+# Gain-control range read through the detectors, as the tester does
+gc-readout: $(CTRL)
+	$(SIM) gc_readout --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/gc_readout/$(CORNER)
+
+# Gain and both imbalances at every corner, for the datasheet
+CORNERS := tt slow_hot slow_cold fast_cold
+
+corners: $(CTRL)
+	for corner in $(CORNERS); do \
+	    $(SIM) sparam --corner $$corner $(NOMINAL) --out $(BUILD)/make/sparam/$$corner || exit 1; \
+	done
+	$(PYTHON) -m chuq.plots corners
+
+# ======================================================================
+# Model records, outside CI
+# ======================================================================
+# The Monte Carlo takes the core's spread from the model bench's 30
+# transistor samples and compares each seed with the sparam run of the
+# same seed.
+
+MODEL_MC := $(BUILD)/model_mc/$(CORNER)
+
+model-mc: $(CTRL) $(LAYOUT)
+	$(SIM) model --corner $(CORNER) $(NOMINAL) --out $(MODEL_MC)/nominal
+	$(SIM) model --corner $(CORNER) --samples 30 -j 1 --out $(MODEL_MC)/samples
+	$(SIM) sparam --corner $(CORNER) --samples 30 -j 1 --out $(MODEL_MC)/sparam
+	$(PYTHON) -m chuq.montecarlo $(CORNER) --nominal $(MODEL_MC)/nominal/spec/model/$(CORNER) \
+	    --samples $(MODEL_MC)/samples/spec/model --sparam $(MODEL_MC)/sparam/spec/sparam
+
+model-reflection: $(CTRL) $(LAYOUT)
+	$(PYTHON) -m chuq.model reflection
+	for corner in $(CORNERS); do \
+	    $(SIM) model_off --corner $$corner $(NOMINAL) --out $(BUILD)/model_off/$$corner || exit 1; \
+	done
 
 # ======================================================================
 # Crossings, outside CI

@@ -39,6 +39,7 @@ save det
 
 * offsets, no RF and a long time step
 tran 1n 852n 0 1n
+wrdata det_off.dat v(det)
 meas tran off_i avg v(det) from=630n to=650n
 meas tran off_q avg v(det) from=730n to=750n
 meas tran off_s avg v(det) from=830n to=850n
@@ -63,6 +64,7 @@ meas tran first_s avg v(det) from=830n to=840n
 meas tran second_i avg v(det) from=640n to=650n
 meas tran second_q avg v(det) from=740n to=750n
 meas tran second_s avg v(det) from=840n to=850n
+wrdata det_on.dat v(det)
 rusage totalcputime
 .endc
 .end

@@ -83,6 +83,29 @@ def errors(offsets, readings, sparam_amp_db, sparam_phase_deg):
 
 
 # ======================================================================
+# Meter sensitivity
+# ======================================================================
+
+def meter_sensitivity(offsets, readings):
+    """Largest change of the derived imbalance for 1 uV on one reading.
+
+    Each corrected reading is an RF-on less an RF-off meter reading, so
+    an error on either moves it by the same amount. Returns (dB per uV,
+    degrees per uV), each the largest over the three codes.
+    """
+    base_amp, base_phase = imbalance(offsets, readings)
+    step = 1e-6
+    amp_slope = phase_slope = 0.0
+    for code in CODES:
+        moved = dict(readings)
+        moved[code] = _number(f"on_{code}", readings[code]) + step
+        amp_db, phase_deg = imbalance(offsets, moved)
+        amp_slope = max(amp_slope, abs(amp_db - base_amp))
+        phase_slope = max(phase_slope, abs(phase_deg - base_phase))
+    return amp_slope, phase_slope
+
+
+# ======================================================================
 # Command line
 # ======================================================================
 
@@ -102,6 +125,9 @@ def main(argv=None):
         amp_db, phase_deg = imbalance(offsets, readings)
         print(f"amp_imbalance_db = {amp_db:.6g}")
         print(f"phase_imbalance_deg = {phase_deg:.6g}")
+        amp_slope, phase_slope = meter_sensitivity(offsets, readings)
+        print(f"amp_db_per_uv = {amp_slope:.4g}")
+        print(f"phase_deg_per_uv = {phase_slope:.4g}")
         if args.sparam:
             amp_error, phase_error = errors(offsets, readings, *args.sparam)
             print(f"amp_error_db = {amp_error:.6g}")

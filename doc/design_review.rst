@@ -48,7 +48,7 @@ at the corners tt, slow_hot, slow_cold and fast_cold.
      - Input return loss fails with the amplifiers off, set by the hybrid output mismatch and the rppd corner.
      - medium
      - Hybrid alone at least 12 dB at every corner. Amplifier input reflection at most 0.5 when off, set by a 150 ohm shunt to ground.
-     - `hybrid` alone: input return loss at least 16.3 dB into 50 ohm at every corner. `core_match` on the extracted core: off-state reflection at most 0.484 (slow_cold). Row input_return_loss_off at every corner: 15.9 dB worst. The model sweep of the off-state reflection phase was not run, because the model is not built yet.
+     - `hybrid` alone: input return loss at least 16.3 dB into 50 ohm at every corner. `core_match` on the extracted core: off-state reflection at most 0.484 (slow_cold). Row input_return_loss_off at every corner: 15.9 dB worst. `make model-reflection`: with 0.5 on each input at any phases RFIN reads 5.94 dB, with equal phases at least 14.36 dB, and the row holds while the two phases differ by at most 41 degrees (finding M2, new row amp_input_reflection_off_phase).
    * - R7
      - The sign of the phase imbalance was undefined, so a true 3 degree error could read as 6 degrees of disagreement, and a falling detector flips every reading.
      - medium
@@ -58,7 +58,7 @@ at the corners tt, slow_hot, slow_cold and fast_cold.
      - The CI time budget did not add up.
      - medium
      - Runs are counted per bench and corner, faults are aimed at short rows.
-     - One whole `.ci/run` in a clean clone under GNU time, section 6.
+     - One whole `.ci/run` in a clean clone under GNU time, section 7.
    * - R9
      - With the amplifiers off each collector reaches vce_max of 1.6 V at fast_cold.
      - low
@@ -140,7 +140,7 @@ Its findings are kept below.
      - The CPU time did not fit a 2-core machine (detector group 34 s a run, 120 runs).
      - medium
      - The detector-group bench reads the three detector outputs at once in one RF window with offsets from operating points.
-     - `det` takes about 9 CPU seconds a run. The whole CI is in section 6.
+     - `det` takes about 9 CPU seconds a run. The whole CI is in section 7.
    * - F7
      - The detector-group bench stood in an ideal current source for chuq_bias.
      - low
@@ -170,8 +170,8 @@ findings are kept below.
    * - L2
      - The CPU budget did not close (about 230 CPU-minutes).
      - high
-     - The detector group reads the three outputs at once. swapped_quadrature is aimed at function_typical, the layout fault at lvs. decoder_swap stays on detector_phase_error, which reruns testmode at four corners, until the logic bench it is to be aimed at exists.
-     - One whole `.ci/run` under GNU time, section 6.
+     - The detector group reads the three outputs at once. swapped_quadrature is aimed at function_typical, the layout fault at lvs, decoder_swap at logic_bench and hybrid_shunt_slip at model_phase_agreement.
+     - One whole `.ci/run` under GNU time, section 7.
    * - L3
      - Benches that include a child file bypass the extracted core.
      - high
@@ -180,8 +180,8 @@ findings are kept below.
    * - L4
      - A model made only of simulated blocks agrees with the circuit whatever the circuit.
      - medium
-     - The compared form will hold the hybrid in its element form and the extracted core as a simulated four-port.
-     - Not built yet. The row model_phase_agreement and the model fault are in signoff/pending.
+     - The compared form holds the hybrid in its element form (sized values, Q-12 inductors, the corner's cap and rppd scales simulated at the corner, plate, wire and output-run loads) and the extracted core as a four-port simulated at the corner. The Monte Carlo draws the core as I and Q pairs with the covariance of its 30 samples.
+     - Row model_phase_agreement at every corner: 0.062 to 0.069 degrees. Fault hybrid_shunt_slip (XL8 written with the value of XL7) caught at all four corners, 3.57 to 3.90 degrees. `make model-mc` (doc/model.rst): amplitude imbalance worst 0.13 % 0.61 to 0.96 dB, image rejection yield 100 % at 22.8 dB, per-seed agreement with sparam within 0.032 dB and 0.23 degrees.
    * - L5
      - The schematic hybrid missed the cap_cmim bottom plates that fall on the Q path alone (about 12 fF each, 1.4 degrees at 6 GHz).
      - medium
@@ -219,7 +219,52 @@ found the cases below.
      - The resistor is 45 um by 0.5 um in both the schematic and the layout.
      - LVS of chuq_core (doc/failures/layout-rppd-minimum-length.rst).
 
-6 CPU time
+6 Findings of the model, logic and test procedure
+-------------------------------------------------
+
+The model, the logic flow and the test procedure found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 28 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - M1
+     - The core four-port and the whole circuit, simulated in two decks, drew different mismatch at the same seed, because ngspice draws in netlist order and the core deck lacked the hybrid (0.63 degrees apart at seed 1).
+     - medium
+     - One deck places chuq_top once in the sparam bench's order, with links between the hybrid outputs and the core inputs that are closed for the whole circuit and opened for the four-port.
+     - `make model-mc`: per-seed agreement with sparam within 0.032 dB and 0.23 degrees at every corner (doc/failures/model-sample-draws.rst).
+   * - M2
+     - With 0.5 on each amplifier input at opposite phases, RFIN return loss falls to 5.94 dB, so the 0.5 budget alone does not close the off-state row.
+     - medium
+     - The two inputs are mirror images, and a project row holds the phase difference of their off-state reflections to at most 41 degrees, the largest at which the row holds at every cap and resistor scale.
+     - Row amp_input_reflection_off_phase (core_match) at every corner, and `make model-reflection` (doc/model.rst, doc/failures/model-off-reflection-phase.rst).
+   * - T1
+     - Reading the low-gain setting at 10 dB more RF reads the gain-control range 5 to 6 dB short, because the first stage at 0.3 mA expands under drive.
+     - medium
+     - The tester reads both settings at -20 dBm, and its limit is 8.2 dB.
+     - `make gc-readout` (bench gc_readout) at tt and slow_hot: the detectors read 18.0 and 20.1 dB against 19.2 and 20.6 dB of AC range (doc/failures/gc-readout-expansion.rst).
+   * - G1
+     - The stock power grid stopped the floorplan (PDN-0185) on a core sized from utilisation.
+     - low
+     - A fixed 100 um die with a 60 um core.
+     - Bench flow: routed with 0 violations (doc/failures/flow-pdn-core-width.rst).
+   * - G2
+     - Icarus 13 refuses the kit's cell models (ifnone on edge-sensitive specify paths).
+     - low
+     - The logic bench compiles a copy of the models without their specify blocks, whose path delays are all zero, and stops if the copy holds no cell.
+     - Bench logic: 210 checks on the RTL and 210 on the routed netlist, 0 failures. Fault decoder_swap caught with 96 failures (doc/failures/logic-icarus-specify.rst).
+   * - G3
+     - The reset test's watch for unknown outputs compared $time, rounded to 1 ns, with zero and could miss an X in the first half nanosecond.
+     - low
+     - The watch compares $realtime.
+     - Bench logic, with an X and an undriven output planted in scratch copies of the RTL, both caught (doc/failures/logic-reset-watch-time.rst).
+
+7 CPU time
 ----------
 
 The whole CI was measured as `/usr/bin/time -v bash .ci/run` in a clean

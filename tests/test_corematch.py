@@ -40,6 +40,21 @@ def test_worse_pin_in_either_order(tmp_path, worse):
     assert figures["reflection_on"] == pytest.approx(0.1, abs=1e-9)
 
 
+def test_phase_difference_known_answer(tmp_path):
+    turned = [0.45 * np.exp(1j * np.radians(angle)) for angle in (0, 10, 30, -50, 20)]
+    write_all(tmp_path, FLAT | {"off_i": [0.45] * 5, "off_q": turned})
+    figures = corematch.figures(tmp_path)
+    assert figures["reflection_off_phase_diff_deg"] == pytest.approx(50.0, abs=1e-9)
+    assert figures["reflection_on_phase_diff_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("turned", ["off_i", "off_q"])
+def test_phase_difference_either_order(tmp_path, turned):
+    write_all(tmp_path, FLAT | {turned: [-0.3j * np.exp(1j * np.radians(170))] * 5})
+    figures = corematch.figures(tmp_path)
+    assert figures["reflection_off_phase_diff_deg"] == pytest.approx(170.0, abs=1e-9)
+
+
 def test_missing_and_garbled_fail(tmp_path):
     write_all(tmp_path, {name: value for name, value in FLAT.items() if name != "off_q"})
     with pytest.raises(FileNotFoundError):

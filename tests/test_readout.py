@@ -156,3 +156,36 @@ def test_command_line_fails_on_negated():
 def test_command_line_fails_on_garbled():
     with pytest.raises(SystemExit):
         readout.main(["--off", "0.2", "0.2", "--on", "0.1", "0.1", "0.1"])
+
+
+# ======================================================================
+# Meter sensitivity
+# ======================================================================
+
+def test_meter_sensitivity_at_quadrature():
+    # At 90 degrees with P_I = P_Q = 1 mV, d(phi)/dP_S = -1 / (2 mV), and
+    # 1 uV on P_I is 4.343 dB / 1000 uV of amplitude.
+    amp_slope, phase_slope = readout.meter_sensitivity(OFFSETS, readings_for(0.0, 0.0))
+    assert phase_slope == pytest.approx(math.degrees(1e-6 / 2e-3), rel=1e-3)
+    assert amp_slope == pytest.approx(10 * math.log10(1.001), rel=1e-3)
+
+
+def test_meter_sensitivity_falls_with_signal():
+    small = readout.meter_sensitivity(OFFSETS, readings_for(0.0, 0.0, gain=1e-3))
+    large = readout.meter_sensitivity(OFFSETS, readings_for(0.0, 0.0, gain=2e-3))
+    assert small[1] == pytest.approx(2 * large[1], rel=1e-2)
+
+
+def test_meter_sensitivity_takes_the_larger_channel_both_orders():
+    offsets = {"i": 0.15, "q": 0.15, "s": 0.15}
+    readings = readings_for(1.0, 0.0, offsets=offsets)
+    weak_q = readout.meter_sensitivity(offsets, readings)
+    swapped = {"i": readings["q"], "q": readings["i"], "s": readings["s"]}
+    weak_i = readout.meter_sensitivity(offsets, swapped)
+    assert weak_q[0] == pytest.approx(weak_i[0], rel=1e-3)
+    assert weak_q[0] > readout.meter_sensitivity(OFFSETS, readings_for(0.0, 0.0))[0]
+
+
+def test_meter_sensitivity_fails_on_negated():
+    with pytest.raises(readout.ReadoutError):
+        readout.meter_sensitivity(OFFSETS, {c: OFFSETS[c] - 1e-3 for c in "iqs"})
