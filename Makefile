@@ -11,7 +11,7 @@ CTRL    := $(BUILD)/ctrl/chuq_ctrl.spice
 SIM     := signoff sim signoff/chuq.toml
 NOMINAL := --samples 0 -j 1
 
-.PHONY: all ctrl layout rules layout-plot sparams gain-control readout gc-readout corners model-mc model-reflection crossings test signoff check clean
+.PHONY: all ctrl layout rules layout-plot sparams gain-control readout gc-readout corners model-mc model-reflection model-linearity model-spectra bad-inputs crossings test signoff check clean
 
 all: sparams gain-control readout
 
@@ -105,6 +105,67 @@ model-reflection: $(CTRL) $(LAYOUT)
 	for corner in $(CORNERS); do \
 	    $(SIM) model_off --corner $$corner $(NOMINAL) --out $(BUILD)/model_off/$$corner || exit 1; \
 	done
+
+# ======================================================================
+# Bad inputs, linearity and spectra, outside CI
+# ======================================================================
+# One bench at one corner a call, each in its own run folder under
+# build/records, with its CPU time in the log beside it. Every run is
+# made even when one fails, and the target fails at the end if any did.
+# The results are recorded in doc/bad_inputs.rst.
+
+RECORDS      := signoff sim benches/records.toml
+RECORDED     := $(BUILD)/records
+BAD_CORNERS  := tt slow_cold fast_cold
+IRR_CORNERS  := tt slow_hot slow_cold fast_cold
+CORE_FREQS   := 4e9 6e9 8e9
+
+bad-inputs: $(CTRL) $(LAYOUT)
+	@failed=""; \
+	for corner in $(BAD_CORNERS); do for bench in bad_pins bad_overdrive; do \
+	    out=$(RECORDED)/$$bench/$$corner; mkdir -p $(RECORDED)/$$bench; \
+	    echo "$(RECORDS) $$bench --corner $$corner $(NOMINAL) --out $$out"; \
+	    $(TIMED) -o $$out.log $(RECORDS) $$bench --corner $$corner $(NOMINAL) --out $$out \
+	        > $$out.log 2>&1 || failed="$$failed $$bench@$$corner"; \
+	    cat $$out.log; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "bad inputs failed:$$failed"; exit 1; fi
+
+# The core runs at each frequency and the whole circuit at 6 GHz, then
+# the model combines the core curves with the hybrid's element form.
+model-linearity: $(CTRL) $(LAYOUT)
+	@failed=""; mkdir -p $(RECORDED)/lin_core $(RECORDED)/lin_top; \
+	for freq in $(CORE_FREQS); do \
+	    out=$(RECORDED)/lin_core/tt_$$freq; \
+	    echo "$(RECORDS) lin_core --corner tt --at frf=$$freq $(NOMINAL) --out $$out"; \
+	    $(TIMED) -o $$out.log $(RECORDS) lin_core --corner tt --at frf=$$freq $(NOMINAL) --out $$out \
+	        > $$out.log 2>&1 || failed="$$failed lin_core@$$freq"; \
+	    cat $$out.log; \
+	done; \
+	out=$(RECORDED)/lin_top/tt; \
+	echo "$(RECORDS) lin_top --corner tt $(NOMINAL) --out $$out"; \
+	$(TIMED) -o $$out.log $(RECORDS) lin_top --corner tt $(NOMINAL) --out $$out \
+	    > $$out.log 2>&1 || failed="$$failed lin_top"; \
+	cat $$out.log; \
+	if [ -n "$$failed" ]; then echo "linearity runs failed:$$failed"; exit 1; fi; \
+	$(PYTHON) -m chuq.linearity model \
+	    $$(find $(RECORDED)/lin_core -name core_tone.csv -printf '%h\n' | sort) \
+	    --top $$(find $(RECORDED)/lin_top/tt -name top_tone_i.csv -printf '%h\n')
+
+# Image rejection over the band from the sparam bench at every corner.
+# The long output spectrum comes from lin_top in model-linearity.
+model-spectra: $(CTRL) $(LAYOUT)
+	@failed=""; mkdir -p $(RECORDED)/sparam; \
+	for corner in $(IRR_CORNERS); do \
+	    out=$(RECORDED)/sparam/$$corner; \
+	    echo "$(RECORDS) sparam --corner $$corner $(NOMINAL) --out $$out"; \
+	    if $(TIMED) -o $$out.log $(RECORDS) sparam --corner $$corner $(NOMINAL) --out $$out > $$out.log 2>&1; then \
+	        $(PYTHON) -m chuq.linearity irr $$(find $$out -name port1.dat -printf '%h\n') >> $$out.log 2>&1 \
+	            || failed="$$failed irr@$$corner"; \
+	    else failed="$$failed sparam@$$corner"; fi; \
+	    cat $$out.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "spectra runs failed:$$failed"; exit 1; fi
 
 # ======================================================================
 # Crossings, outside CI

@@ -4,17 +4,42 @@ CHUQ datasheet
 1 Description
 -------------
 
-CHUQ is a C-band quadrature receive front end on IHP SG13G2. A lumped
+CHUQ is a C-band quadrature receive front end on IHP SG13G2 for the
+correlator channel of a passive microwave imaging chip. A lumped
 rat-race hybrid with a compensating high-pass/low-pass phase network
 splits RFIN into I and Q, two npn13G2 resistive-feedback amplifiers drive
-the 50-ohm correlator inputs IOUT and QOUT, and three square-law detectors
-with a mux bring I, Q and I+Q power to the DC pin DET for wafer test.
-The amplifiers, bias, detectors and mux form one drawn cell, chuq_core,
-of 410 um by 336 um. Every transistor figure in this sheet is simulated
-from the capacitance extraction of that cell, with the hybrid and the
-select logic as schematics.
+the 50-ohm correlator inputs IOUT and QOUT, and three square-law
+detectors with a mux bring I, Q and I+Q power to the DC pin DET, so a
+wafer tester with only a CW source and a DC meter can screen gain
+control and both imbalances.
 
-2 Pins
+The amplifiers, bias, detectors and mux form one drawn cell, chuq_core,
+of 410 um by 336 um. The hybrid with its Q-12 lumped inductors sits
+outside the drawn core, and the select logic is a routed block of kit
+standard cells on the test rail. Every transistor figure in this sheet
+is simulated from the capacitance extraction of chuq_core, with the
+hybrid as its schematic and the select logic as its routed netlist with
+extracted net loads.
+
+2 Block diagram
+---------------
+
+::
+
+                 chuq_hybrid (schematic, Q-12 inductors)
+  RFIN ──► rat-race ring ──► ±45° phase network ──► hyb_i, hyb_q
+               │ isolated port
+               └── rppd 50 ohm ── GND
+
+                 chuq_core (drawn, simulated from its extraction)
+  hyb_i ──► chuq_amp ──► IOUT ──┐
+  hyb_q ──► chuq_amp ──► QOUT ──┤
+                                └──► chuq_detnet ──► chuq_det x3 ──► chuq_mux ──► DET
+  IREF, IGC ──► chuq_bias ──► stage-1, stage-2 and detector bias
+
+  SEL[1:0] ──► chuq_ctrl (routed, kit cells on VTEST) ──► mux enables
+
+3 Pins
 ------
 
 The pins are listed in the following table.
@@ -38,12 +63,12 @@ sources need that compliance, which is above VCC at the low rail. IREF
 and IGC must not be forced before VCC is up, because the follower gates
 of the bias would then see the full compliance of the sources.
 
-3 Modes
+4 Modes
 -------
 
-Three modes are defined. The detectors stay biased whenever VTEST and
-IREF are present, so the load on IOUT and QOUT is the same in receive and
-test mode.
+Three modes are defined in the following table. The detectors stay
+biased whenever VTEST and IREF are present, so the load on IOUT and QOUT
+is the same in receive and test mode.
 
 ============== ======== =============== ============ =========================
 Mode           IREF     IGC             SEL          Purpose
@@ -53,42 +78,248 @@ Test           100 uA   100 uA, 10 uA   01, 10, 11   detector readout
 Amplifiers off 0        0               00           hybrid only, input matched
 ============== ======== =============== ============ =========================
 
-4 Performance
+The select decoder is listed in the following table. Each enable has its
+complement, which drives the p device of its transmission gate.
+
+======== ====== ====== ====== ===================
+SEL[1:0] en_i   en_q   en_s   DET carries
+======== ====== ====== ====== ===================
+00       0      0      0      nothing (receive)
+01       1      0      0      I detector
+10       0      1      0      Q detector
+11       0      0      1      I+Q sum detector
+======== ====== ====== ====== ===================
+
+5 Absolute maximum ratings
+--------------------------
+
+The ratings in the following table rest on the runs of `make
+bad-inputs` (doc/bad_inputs.rst) on the extracted core. The HBT limits
+are the safe-operating-area values of the kit's npn13G2 model card
+(VCE 1.6 V, VBC 5.1 V, VBE 1.6 V in either direction). No stress above
+these ratings was simulated.
+
+====================================== ============== ==========================================================
+Rating                                 Value          Basis
+====================================== ============== ==========================================================
+RF input power at RFIN, CW             +10 dBm        bad_overdrive at tt and slow_cold: largest HBT VCE 1.425 V
+VCC                                    1.6 V          the specification's rail, which sets the largest VCE
+VTEST                                  1.32 V         sg13_lv core supply with 10 % tolerance
+IREF, IGC                              110 uA         the largest simulated (bias_step), higher was not run
+IREF, IGC before VCC                   not allowed    the bias followers then see the source compliance
+====================================== ============== ==========================================================
+
+The kit's process specification could not be read on this machine, so
+its BVceo and BVcbo were not compared with these runs. Under +10 dBm
+every gate-to-channel voltage stays below 0.82 V and ngspice printed no
+safe-operating-area warning.
+
+6 Performance
 -------------
 
-The table gives the worst extracted figure over the corners tt,
-slow_hot, slow_cold and fast_cold, with 30 fixed-seed mismatch samples
-for the imbalance rows, from `signoff run signoff/chuq.toml`.
+The table gives the worst figure over the corners tt, slow_hot,
+slow_cold and fast_cold, and over 30 fixed-seed mismatch samples where
+the row has them, from `signoff run signoff/chuq.toml` and `signoff run
+signoff/chuq_core.toml`. The source column says whether a figure comes
+from the extracted core (with the hybrid as its schematic and the logic
+as its routed netlist), from the Python model, from ideal elements or
+from the logic flow.
 
-=================================================== ============ ===========
-Parameter                                           Limit        Worst
-=================================================== ============ ===========
-Gain, 4 to 8 GHz, maximum gain                      >= 5 dB      6.84 dB
-Amplitude imbalance, with mismatch                  <= 1.0 dB    0.71 dB
-Phase imbalance, with mismatch                      <= 5 deg     4.05 deg
-Input return loss, amplifiers on                    >= 10 dB     16.2 dB
-Input return loss, amplifiers off                   >= 10 dB     15.9 dB
-Gain control range at 6 GHz                         >= 8 dB      17.8 dB
-Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.066 dB
-Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.25 deg
-Amplifier-rail power, tt                            <= 25 mW     21.4 mW
-Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.79 dB
-Reverse isolation (stretch)                         >= 30 dB     41.8 dB
-Image rejection, 6 GHz, -20 dBm, transient          >= 22.8 dB   30.8 dB
-Stability, least mu, 10 MHz to 100 GHz              >= 1         1.0003
-=================================================== ============ ===========
+=================================================== ============ ============ ============== ====================== ==========
+Parameter                                           Limit        Worst        Where          Run                    Source
+=================================================== ============ ============ ============== ====================== ==========
+Gain, 4 to 8 GHz, maximum gain                      >= 5 dB      6.84 dB      slow_hot       sparam                 extracted
+Amplitude imbalance, with mismatch                  <= 1.0 dB    0.71 dB      fast_cold s19  sparam, 30 samples     extracted
+Phase imbalance, with mismatch                      <= 5 deg     4.05 deg     slow_cold s4   sparam, 30 samples     extracted
+Input return loss, amplifiers on                    >= 10 dB     16.2 dB      slow_hot       sparam                 extracted
+Input return loss, amplifiers off                   >= 10 dB     15.9 dB      slow_cold      sparam_off             extracted
+Gain control range at 6 GHz                         >= 8 dB      17.8 dB      slow_cold      gain_control           extracted
+Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.066 dB     slow_cold      testmode               extracted
+Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.25 deg     fast_cold      testmode               extracted
+Amplifier-rail power, tt                            <= 25 mW     21.4 mW      tt             power                  extracted
+Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.79 dB      tt             noise                  extracted
+Reverse isolation (stretch)                         >= 30 dB     41.8 dB      slow_hot       sparam                 extracted
+Image rejection, 6 GHz, -20 dBm, transient          >= 22.8 dB   30.8 dB      fast_cold      function               extracted
+Stability, least mu, 10 MHz to 100 GHz              >= 1         1.0003       fast_cold      stability              extracted
+Model phase agreement with the circuit              <= 1.5 deg   0.069 deg    slow_hot       model                  model and extracted
+Select logic bench and reset test failures          0            0                           logic                  RTL and routed netlist
+Select logic slack, slow and fast, 5 % derate       >= 0 ns      3.42 ns      slow setup     flow                   routed
+Select logic routing violations                     0            0                           flow                   routed
+Sizer element values at 5.6 GHz                     <= 3 %       2.07 %                      sizer                  ideal elements
+=================================================== ============ ============ ============== ====================== ==========
 
 The least mu lies at 10 MHz, where the output coupling cap blocks and
 the output sees only the detector network. Where the amplifier has gain
 mu is at least 1.002, and from 4 to 8 GHz at least 2.0.
 
-Each amplifier input reflects at most 0.241 with the amplifiers on
-(slow_hot) and 0.484 with them off (slow_cold). The on-state figure is
-over its 0.18 budget line, set by the extracted load on the first base,
-and the input return loss at RFIN holds at 16.2 dB.
+The model's own figures at each corner are listed in the following
+table (bench model, no mismatch). The noise figure comes from the core's
+.noise cascaded with the hybrid's available gain, and reads 0.13 to
+0.21 dB under the whole circuit's, because the core is characterised
+from a 50-ohm source.
 
-5 Layout
---------
+=============================== ====== ======== ========= =========
+Model figure                    tt     slow_hot slow_cold fast_cold
+=============================== ====== ======== ========= =========
+Amplitude imbalance (dB)        0.285  0.434    0.294     0.434
+Phase imbalance (deg)           1.991  1.473    2.711     2.576
+Image rejection at 6 GHz (dB)   33.70  34.72    31.76     33.02
+Noise figure at 6 GHz (dB)      8.62   9.40     8.46      8.03
+Phase agreement (deg)           0.062  0.069    0.063     0.063
+=============================== ====== ======== ========= =========
+
+Two rows of the project's own stay unmet after three recorded attempts
+each. Each amplifier input reflects at most 0.241 with the amplifiers on
+(slow_hot) against its 0.18 budget line, set by the extracted load on
+the first base, while the input return loss at RFIN holds at 16.2 dB.
+The stage-1 helper loop overshoots by 14.8 % after a 1 ns step of IGC at
+fast_cold against 10 %, on the mirror node alone, while the stage
+currents overshoot by 0.004 %.
+
+7 Typical curves
+----------------
+
+The curves below are PNG files generated by chuq/plots.py and committed.
+Each names its run and its netlist in its title.
+
+Gain and both imbalances at every corner, nominal, from `make corners`
+(bench sparam, extracted core):
+
+.. image:: figures/sparams_corners.png
+
+Gain of the weaker output against frequency at six IGC settings, tt,
+from `make gain-control` (bench gain_sweep, extracted core):
+
+.. image:: figures/gain_control_tt.png
+
+DET through the test sequence with the RF off and on, and the corrected
+reading, tt, from `make readout` (bench testmode, extracted core):
+
+.. image:: figures/readout_tt.png
+
+8 Model and Monte Carlo
+-----------------------
+
+The model (chuq/model.py, doc/model.rst) cascades the hybrid in its
+element form (sized values, Q-12 inductors, the corner's capacitor and
+resistor scales, plate and wire loads) with the extracted core's
+four-port simulated at the corner. `make model-mc` draws 10,000 channels
+at a corner with a fixed seed: the hybrid caps and termination with the
+kit's mismatch for their sizes, the inductors with 1 % each (an
+assumption, since the kit has no inductor model), and the core's I and
+Q gain and phase as pairs with the covariance of its 30 transistor
+samples. The results are listed in the following table, with the worst
+point taken at the 0.13 % tail.
+
+================================== ======== ========= ========== ==========
+Figure                             tt       slow_hot  slow_cold  fast_cold
+================================== ======== ========= ========== ==========
+Amplitude imbalance, mean (dB)     0.317    0.444     0.315      0.450
+Amplitude imbalance, sigma (dB)    0.090    0.099     0.086      0.155
+Amplitude imbalance, worst (dB)    0.635    0.757     0.614      0.955
+Phase imbalance, mean (deg)        2.47     2.16      3.34       2.71
+Phase imbalance, sigma (deg)       0.52     0.55      0.58       0.57
+Phase imbalance, worst (deg)       4.60     4.51      5.88       4.70
+Image rejection, worst (dB)        26.65    26.54     25.68      25.12
+Yield at 22.8 dB image rejection   100 %    100 %     100 %      100 %
+Yield within 1.0 dB                100 %    100 %     100 %      99.95 %
+Yield within 5 deg                 99.99 %  99.99 %   98.72 %    99.99 %
+================================== ======== ========= ========== ==========
+
+The assumed inductor spread sets most of the phase tail. With it at zero
+every draw at every corner is within 5 degrees. At each of the 30 seeds
+the model agrees with the sparam run of that seed within 0.032 dB and
+0.23 degrees.
+
+With the amplifiers off, a reflection of 0.5 on each input at opposite
+phases would bring RFIN to 5.94 dB of return loss. The input return loss
+holds because the two inputs are mirror images, and a project row holds
+their off-state reflections within 41 degrees of each other (0 degrees
+without mismatch, at most 1.64 degrees over 30 samples at slow_cold).
+
+9 Linearity
+-----------
+
+The linearity comes from the model, with the core's large-signal
+response from a power sweep of the extracted core and the hybrid's loss
+from its element form (`make model-linearity`, doc/bad_inputs.rst). The
+points at tt are listed in the following table.
+
+=== ================ ================
+GHz Input P1dB       Input IP3
+    (dBm at RFIN)    (dBm at RFIN)
+=== ================ ================
+4   -13.2            -13.0
+6   -12.5            -12.5
+8   -10.9            -11.3
+=== ================ ================
+
+The test-mode drive of -20 dBm lies 7.5 dB under the 6 GHz compression
+point. The whole circuit, driven in transient at tt, compresses by 1 dB
+at -12.9 dBm (I) and -13.2 dBm (Q), and agrees with the model within
+0.38 dB of gain at every level from -20 to +3 dBm. The outputs saturate
+near 0.8 V peak to peak (+2.6 dBm). At -20 dBm each output carries its
+second harmonic at -18.5 dBc and its third at -31 to -33 dBc, and no
+other product within 24 GHz rises above -80 dBc. The image rejection
+read from the S-parameters over the band is at least 31.6 dB at every
+corner (4 GHz, fast_cold).
+
+10 Behaviour under bad inputs
+-----------------------------
+
+The figures below come from `make bad-inputs` on the extracted core
+(doc/bad_inputs.rst), at tt and slow_cold for the overdrive and at tt,
+slow_cold and fast_cold for the pins. The overdrive at fast_cold was not
+run to its end, so no recovery figure is given there.
+
+RF overdrive compresses the outputs to about 0.8 V peak to peak from
+0 dBm up, and +5 dBm and +10 dBm add only compression, with Q following
+I within 0.03 V. When a +10 dBm tone held for 300 ns is removed, the
+amplifier bias, raised by rectification under drive, falls back with
+the 55 ns time constant of the stage-2 bias. Gain and both imbalances
+are back within 0.1 dB and 0.5 degrees of the undriven probe reading
+320 ns after the release at tt and 360 ns after it at slow_cold, where
+the first 20 ns read 13 dB low on I and 7.7 dB of imbalance. A tester or
+a receiver should therefore wait 1 us after any overdrive.
+
+The pin faults are listed in the following table, at tt.
+
+================== ======= ========= ======== ======== =========
+Quantity           receive IREF open IGC open SEL open VTEST off
+================== ======= ========= ======== ======== =========
+Stage 1 (mA)       3.018   3.032     0.000    3.018    3.018
+Stage 2 (mA)       4.011   0.000     4.011    4.011    4.011
+VCC power (mW)     21.41   9.11      12.34    21.41    21.41
+VTEST current (mA) 0.593   0.000     0.593    0.593    0.000
+DET (mV)           3.603   0.114     3.603    3.603    0.000
+Gain to IOUT (dB)  13.31   -14.96    -8.95    13.31    13.31
+Gain to QOUT (dB)  13.10   -15.00    -9.75    13.10    13.10
+================== ======= ========= ======== ======== =========
+
+An open IREF turns stage 2 and the detector bias off, so the gain falls
+to about -15 dB and DET reads nothing at any SEL code. An open IGC turns
+stage 1 off and leaves -7 to -10 dB of gain through the feedback
+network. At slow_cold it also lifts the stage-2 current by 9 % (4.31 mA),
+close to the headroom line, which no row covers. A floating SEL is held
+at receive mode by the on-chip pull-downs, and VTEST off leaves the
+amplifier path as in receive mode, with DET at 0 V.
+
+11 Select logic
+---------------
+
+chuq_ctrl is synthesised and routed by the stock OpenROAD flow on the
+ihp-sg13g2 platform (flow/), at the slow and fast corners with a 5 %
+derate, against a 10 ns virtual clock with 3 ns of input and output
+delay. The routed block holds 14 cells, the six decode gates and eight
+port buffers, in a 60 um core. Its worst slack is 3.42 ns (slow corner,
+setup), and it routes with no violation and no unrouted net. The
+transistor runs simulate its routed netlist with the extracted load of
+every net. A self-checking Icarus bench drives every SEL code and every
+transition, and a reset test watches for any unknown output from time
+zero. Both pass on the RTL and on the routed netlist (420 checks).
+
+12 Layout
+---------
 
 chuq_core is drawn by layout/chuq_core.py from the kit's PCells (cmim,
 rppd, rhigh, nmos, pmos, ptap1, ntap1) and the kit's fixed npn13G2 cell.
@@ -105,10 +336,23 @@ detector nodes agree within 0.002 fF, with no coupling extracted from the
 opposite output. The own measurement of LU.b and of the wide-metal
 spacing (`make rules`) finds no violation.
 
-6 Not yet characterised
------------------------
+.. image:: figures/chuq_core_layout.png
 
-The Python model of errors and noise, the logic bench and the stock flow
-of the select logic are not built yet. signoff/pending lists each of them
-with the two project rows that stay unmet on the extraction and the
-crossings that miss a row (doc/crossings.rst).
+13 Test
+-------
+
+The wafer screen is given in doc/tester_procedure.rst: the waits, the
+reading order, the computation, the 1 uV meter resolution that it needs
+(0.076 degrees and 0.0115 dB per uV at slow_hot), the gain-control check
+and the pass limits. It cannot see the sign of the quadrature.
+
+14 Open items
+-------------
+
+signoff/pending lists what is not met. At this revision it holds the
+two project rows of section 6 that stay unmet after three recorded
+attempts, the three own layout-rule rows that signoff cannot take as a
+command bench (`make rules` runs them in CI and finds no violation),
+and the misses of the corner crossings run outside CI
+(doc/crossings.rst). Every row of the specification is met on the
+extraction at the four sign-off corners.

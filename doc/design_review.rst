@@ -63,7 +63,7 @@ at the corners tt, slow_hot, slow_cold and fast_cold.
      - With the amplifiers off each collector reaches vce_max of 1.6 V at fast_cold.
      - low
      - None in the circuit. The base is held low by its mirror, so BVCER applies.
-     - `make crossings` on the extraction: the -20 dBm transient with both bias currents at zero at fast_cold printed ngspice's limit of 500 safe-operating-area warnings between 5.3 and 20.8 ps, all of them |Vce| over 1.6 V on the 140 amplifier units, at most 1.60017 V, which is the rail itself. The sparam_off operating point printed none. Image rejection with the amplifiers off is 25.3 dB (doc/crossings.rst, section 4).
+     - `make crossings` on the extraction: the -20 dBm transient with both bias currents at zero at fast_cold printed ngspice's limit of 500 safe-operating-area warnings between 5.3 and 20.8 ps, all of them ``|Vce|`` over 1.6 V on the 140 amplifier units, at most 1.60017 V, which is the rail itself. The sparam_off operating point printed none. Image rejection with the amplifiers off is 25.3 dB (doc/crossings.rst, section 4).
 
 2 Second review
 ---------------
@@ -124,7 +124,7 @@ Its findings are kept below.
    * - F3
      - The stability row read the passive low-frequency limit of a stand-in load, and the helper loops of chuq_bias had no stability figure.
      - medium
-     - stability is a two-port of the core from hyb_i to IOUT with hyb_q and QOUT in 50 ohm and the real detector network, and prints the least mu where |S21| is above -10 dB. `bias_step` steps IGC and IREF by 10 % with 1 ns edges and prints overshoot and ringing of the mirror nodes and stage currents.
+     - stability is a two-port of the core from hyb_i to IOUT with hyb_q and QOUT in 50 ohm and the real detector network, and prints the least mu where ``|S21|`` is above -10 dB. `bias_step` steps IGC and IREF by 10 % with 1 ns edges and prints overshoot and ringing of the mirror nodes and stage currents.
      - `stability` at every corner: mu_min 1.0003 at 10 MHz, least mu with gain 1.002 to 1.005, at least 2.0 from 4 to 8 GHz. `bias_step`: ringing at most 0.00001 %, overshoot under 0.06 % except bias1 at fast_cold, 14.8 % against 10 % (row bias_loop_overshoot, open after three attempts, doc/failures/bias-loop-feedthrough.rst).
    * - F4
      - The make targets ran ngspice through a corner header of their own.
@@ -222,7 +222,8 @@ found the cases below.
 6 Findings of the model, logic and test procedure
 -------------------------------------------------
 
-The model, the logic flow and the test procedure found the cases below.
+The model, the logic flow, the test procedure and the bad-input records
+found the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +264,22 @@ The model, the logic flow and the test procedure found the cases below.
      - low
      - The watch compares $realtime.
      - Bench logic, with an X and an undriven output planted in scratch copies of the RTL, both caught (doc/failures/logic-reset-watch-time.rst).
+
+   * - B1
+     - After +10 dBm is removed the front end takes 360 ns at slow_cold to return within 0.1 dB and 0.5 degrees, and its first 20 ns read 7.7 dB of imbalance.
+     - low
+     - No circuit change. The datasheet and the tester procedure ask for 1 us after any overdrive.
+     - `make bad-inputs` at tt and slow_cold (doc/bad_inputs.rst). The fast_cold run and a tt run with gear integration were stopped unfinished.
+   * - B2
+     - With IGC open at slow_cold the stage-2 current rises 9 % (4.31 mA), about 0.40 V of collector drop, likely through the saturated stage-1 helper's base current on XRR2.
+     - low
+     - None. No row covers an open IGC, and the path was not probed.
+     - `make bad-inputs`, bench bad_pins at slow_cold.
+   * - B3
+     - The core compresses early (input 1 dB point -12.5 dBm at RFIN at 6 GHz) and each output carries its second harmonic at -18.5 dBc at the -20 dBm test level.
+     - low
+     - None. The detectors and the image rejection take the fundamental, and the test level is 7.5 dB under compression.
+     - `make model-linearity` at tt: model within 0.38 dB of the whole circuit's gain from -20 to +3 dBm (doc/bad_inputs.rst).
 
 7 CPU time
 ----------

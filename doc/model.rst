@@ -157,22 +157,22 @@ the imbalances and 0.13 % for the image rejection). The image rejection
 is taken as its least value over 4 to 8 GHz. The results are given in
 the following table.
 
-================================== ====== ======== ========= =========
-Figure                             tt     slow_hot slow_cold fast_cold
-================================== ====== ======== ========= =========
-amp_imbalance_db, mean             0.317  0.444    0.315     0.450
-amp_imbalance_db, sigma            0.090  0.099    0.086     0.155
-amp_imbalance_db, worst 0.13 %     0.635  0.757    0.614     0.955
-phase_imbalance_deg, mean          2.473  2.163    3.344     2.712
-phase_imbalance_deg, sigma         0.516  0.552    0.584     0.570
-phase_imbalance_deg, worst 0.13 %  4.595  4.513    5.882     4.702
-irr over the band, mean (dB)       31.62  31.06    30.06     30.88
-irr over the band, worst 0.13 %    26.65  26.54    25.68     25.12
-yield at 22.8 dB                   100 %  100 %    100 %     100 %
-yield within 1.0 dB                100 %  100 %    100 %     99.95 %
-yield within 5 degrees             99.99 % 99.99 % 98.72 %   99.99 %
-draws, CPU s                       13.8   12.8     14.7      13.1
-================================== ====== ======== ========= =========
+================================== ======== ========= ========== ==========
+Figure                             tt       slow_hot  slow_cold  fast_cold
+================================== ======== ========= ========== ==========
+amp_imbalance_db, mean             0.317    0.444     0.315      0.450
+amp_imbalance_db, sigma            0.090    0.099     0.086      0.155
+amp_imbalance_db, worst 0.13 %     0.635    0.757     0.614      0.955
+phase_imbalance_deg, mean          2.473    2.163     3.344      2.712
+phase_imbalance_deg, sigma         0.516    0.552     0.584      0.570
+phase_imbalance_deg, worst 0.13 %  4.595    4.513     5.882      4.702
+irr over the band, mean (dB)       31.62    31.06     30.06      30.88
+irr over the band, worst 0.13 %    26.65    26.54     25.68      25.12
+yield at 22.8 dB                   100 %    100 %     100 %      100 %
+yield within 1.0 dB                100 %    100 %     100 %      99.95 %
+yield within 5 degrees             99.99 %  99.99 %   98.72 %    99.99 %
+draws, CPU s                       13.8     12.8      14.7       13.1
+================================== ======== ========= ========== ==========
 
 The assumed inductor spread sets most of the phase tail. With it set to
 zero (``--inductor-spread 0``) the worst 0.13 % of the phase imbalance
