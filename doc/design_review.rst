@@ -284,19 +284,21 @@ found the cases below.
 7 CPU time
 ----------
 
-The whole CI was measured as `/usr/bin/time -v bash .ci/run` in a clean
-clone with an empty HOME on 8 cores: 4358 s user and 26 s system CPU,
-73.1 CPU-minutes in all, and 14 min 6 s of wall time. Two later runs,
-on commits whose layout script draws the same GDS, took 4816 s user CPU
-(80.3 CPU-minutes, 15 min 14 s) and 3953 s (65.9 CPU-minutes, 12 min
-44 s). The cause of that spread was not looked into. All three runs ended SIGNOFF OPEN on both configurations and
-exited 0. On 2 cores the larger figure gives about 41 minutes, inside the
-120-minute stop. The table below counts the runs of the first. CPU
-seconds a run are ngspice's own totals from the run logs where the bench prints
-them (det, testmode, stability, bias_step, core_match, power, core_gain,
-the decoder_swap runs), and otherwise one `signoff sim` call of that
-bench at slow_cold on one core, which includes about 3 s of signoff's
-own set-up that a sample inside `signoff run` does not repeat.
+The whole CI of this revision was measured as `/usr/bin/time -v bash
+.ci/run` in a clean clone, with an empty HOME and only PATH, PDK_ROOT,
+PYTHON_EXE and FLOW_HOME in the environment, on 8 cores: 4039 s user and
+73 s system CPU, 68.5 CPU-minutes in all, and 12 min 10 s of wall time.
+Both configurations ended SIGNOFF OPEN and the run exited 0. On 2 cores
+this gives about 40 minutes with the parts that run on one core, inside
+the 120-minute stop. Three earlier
+runs, before the model and the logic flow and with decoder_swap on the
+testmode row, took 65.9 to 80.3 CPU-minutes. The table below counts the
+runs of this revision. CPU seconds a run are ngspice's own totals from
+the run logs where the bench prints them (det, testmode, stability,
+bias_step, core_match, power, core_gain, model), the figure that the
+flow script prints for itself, and otherwise one `signoff sim` call of
+that bench at slow_cold on one core, which includes about 3 s of
+signoff's own set-up that a sample inside `signoff run` does not repeat.
 
 .. list-table::
    :header-rows: 1
@@ -333,10 +335,14 @@ own set-up that a sample inside `signoff run` does not repeat.
      - 3
      - 5.5, 4.8 and 4.6
      - 15
-   * - fault decoder_swap, testmode at 4 corners
+   * - model, 4 corners, and fault hybrid_shunt_slip, 4 corners
+     - 8
+     - 7.5 to 8.5 (4.2 to 5.5 in ngspice)
+     - about 65
+   * - stock flow of the select logic: make ctrl, bench flow, bench logic, fault decoder_swap (logic)
      - 4
-     - 323
-     - 1291
+     - about 45
+     - about 180
    * - fault swapped_quadrature, function_typical at tt
      - 1
      - 43
@@ -345,14 +351,12 @@ own set-up that a sample inside `signoff run` does not repeat.
      - 1
      - 29
      - 29
-   * - drawing, yosys, pytest, make rules, extraction inside signoff/chuq.toml
+   * - drawing, pytest, make rules, extraction inside signoff/chuq.toml, pip
      -
      -
-     - the rest, about 50
+     - the rest, about 690
 
-testmode and the decoder_swap fault, which reruns testmode, take 62 % of
-the whole, over their budget lines of 800 and 470 CPU seconds, because the
-first RF-on reading waits 550 ns with the RF on (F1). The whole stays
-inside 100 CPU-minutes. The fault is to move to the logic bench once it
-exists, which removes 1291 s.
-
+testmode takes a third of the whole, because the first RF-on reading
+waits 550 ns with the RF on (F1). The decoder fault now reruns only the
+logic bench, which took 1291 s off the earlier runs, and the model,
+its fault and four runs of the stock flow added about 245 s.
