@@ -467,8 +467,12 @@ following, which no row judges.
 ~~~~~~~~~~~
 
 bad_overdrive with gear was started at fast_cold and at tt and stopped
-unfinished after 3488 s and 2724 s of CPU, so the overdrive record holds
-tt with trapezoidal integration and slow_cold with gear only. The core
+unfinished after 3488 s and 2724 s of CPU. Both were started again, one
+core each, and signoff stopped both at the bench's 60-minute limit
+(3594 s of CPU each), so the overdrive record holds tt with trapezoidal
+integration and slow_cold with gear only. The limit in
+benches/records.toml is now 120 minutes, and no run has been made with
+it. The core
 and whole-circuit linearity runs were made at tt only, and the
 front-end points at 4 and 8 GHz rest on the model alone. No two-tone run
 of the whole circuit was made, so the front end's IP3 is the model's.
