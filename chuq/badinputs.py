@@ -41,37 +41,31 @@ CASES = ("nominal", "iref_open", "igc_open", "sel_open", "vtest_off")
 REPLICA_AMPS = (3e-3, 4e-3)
 
 
-def read_op(path):
-    """Named values of one operating point written by wrdata."""
+def read_row(path, what, columns):
+    """The single row of a one-point wrdata file, every value finite."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such operating-point file")
+        raise FileNotFoundError(f"{path}: no such {what} file")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
-    if table.shape != (1, 2 * len(OP_NAMES)):
-        raise ValueError(f"{path}: shape {table.shape}, expected one row of {2 * len(OP_NAMES)}")
-    values = table[0, 1::2]
-    if not np.all(np.isfinite(values)):
+    if table.shape != (1, columns):
+        raise ValueError(f"{path}: shape {table.shape}, expected one row of {columns}")
+    if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: a value is not finite")
+    return table[0]
+
+
+def read_op(path):
+    """Named values of one operating point written by wrdata."""
+    values = read_row(path, "operating-point", 2 * len(OP_NAMES))[1::2]
     return dict(zip(OP_NAMES, values))
 
 
 def read_ac_point(path):
     """IOUT and QOUT phasors of a one-frequency AC run."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such AC file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if table.shape != (1, 6):
-        raise ValueError(f"{path}: shape {table.shape}, expected one row of 6")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value is not finite")
-    row = table[0]
+    row = read_row(path, "AC", 6)
     return complex(row[1], row[2]), complex(row[4], row[5])
 
 
