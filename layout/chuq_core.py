@@ -21,20 +21,20 @@ SPINE = 3.0                     # width of the Metal3 ground spines
 WIRE = 0.4                      # ordinary Metal2 to Metal4 wires
 RAIL_TM1 = 8.0                  # VCC rail on TopMetal1
 
-GND_INNER = 4.0          # inner ground spine, from the column edge
-GND_OUTER = 114.0        # outer ground spine
+VSS_INNER = 4.0          # inner ground spine, from the column edge
+VSS_OUTER = 114.0        # outer ground spine
 VCC_RAIL = 122.0         # centre of the VCC rail
 
 
 # bias block tracks and exits
 TRACK = {name: 37.0 + index for index, name in enumerate(
-    ["igc", "cr1", "br1", "bias1", "br2", "bias2", "iref", "cr2", "nd", "vdet", "vcc", "vtest", "gnd",
+    ["igc", "cr1", "br1", "bias1", "br2", "bias2", "iref", "cr2", "nd", "vdet", "vcc", "vtest", "vss",
      "bqd"])}
 RQD_SEGMENTS = 9         # detector-bias sink base feed, 9 x 78.9 um of 0.5 um rppd
 RQD_SEGMENT = 78.9
 RQD_X = 50.0
 RQD_Y = 98.0
-BIAS_GND_REACH = 79.0    # inner ground spines of both channels
+BIAS_VSS_REACH = 79.0    # inner ground spines of both channels
 BIAS1_Y = 91.72          # bias1 run to both channels, on Metal4
 BIAS2_Y = 176.5          # bias2 run, on Metal4
 VCC_DROP_X = 64.0
@@ -54,12 +54,12 @@ MUX_N_X = -4.0
 MUX_P_X = 2.0
 VTEST_LINE = -4.5        # Metal2 lines across the three gates, from MUX_Y
 DET_LINE = -3.0
-MUX_GND_LINE = 10.0
+MUX_VSS_LINE = 10.0
 TOP_PIN_Y = 113.0
-GND_TOP_LOCAL = 121.0    # middle of the top ground bar, from DET_BASE
+VSS_TOP_LOCAL = 121.0    # middle of the top ground bar, from DET_BASE
 OUT_DROP_U = 51.0        # coupling-cap plate drop to the detector taps
 OUT_DROP_Y = 219.5
-MUX_GND_REACH = 66.0
+MUX_VSS_REACH = 66.0
 DET_PIN_X = 0.5
 
 
@@ -104,8 +104,8 @@ class Core:
                   y + HBT_COLLECTOR[1])
 
             # emitters to the inner ground spine
-            d.box(cell, "Metal2", GND_INNER, y - HBT_EMITTER, last + 0.925, y + HBT_EMITTER)
-            d.via(cell, GND_INNER, y, "Metal2", "Metal3", columns=2, rows=2)
+            d.box(cell, "Metal2", VSS_INNER, y - HBT_EMITTER, last + 0.925, y + HBT_EMITTER)
+            d.via(cell, VSS_INNER, y, "Metal2", "Metal3", columns=2, rows=2)
 
         top = y0 + (rows - 1) * HBT_PITCH_Y
         for y_strap in (base_strap, collector_strap):
@@ -117,8 +117,8 @@ class Core:
         for y_tap in (y0 - 5.2, top + 4.7):
             d.place(cell, tap, u0 - 1.0, y_tap)
             d.via(cell, u0 - 0.4, y_tap + 0.5, "Metal1", "Metal2")
-            d.hline(cell, "Metal2", GND_INNER, u0 - 0.4, y_tap + 0.5, WIRE)
-            d.via(cell, GND_INNER, y_tap + 0.5, "Metal2", "Metal3")
+            d.hline(cell, "Metal2", VSS_INNER, u0 - 0.4, y_tap + 0.5, WIRE)
+            d.via(cell, VSS_INNER, y_tap + 0.5, "Metal2", "Metal3")
         return base_strap, collector_strap, top
 
     def cap(self, cell, u, y, size):
@@ -148,8 +148,8 @@ class Core:
 
         # ground spines
         for y in (-1.0, 274.0):
-            d.hline(cell, "Metal4", GND_INNER, GND_OUTER, y, 2.0)
-            for u in (GND_INNER, GND_OUTER):
+            d.hline(cell, "Metal4", VSS_INNER, VSS_OUTER, y, 2.0)
+            for u in (VSS_INNER, VSS_OUTER):
                 d.vline(cell, "Metal3", u, -2.0, 275.0, SPINE)
                 d.via(cell, u, y, "Metal3", "Metal4", columns=3, rows=3)
 
@@ -163,8 +163,8 @@ class Core:
         d.box(cell, "Metal1", rser_n1.left, rser_n1.bottom, 86.0, rser_n1.top)
         d.vline(cell, "Metal1", 85.6, rser_n1.bottom, rsh[0].top, 0.6)
         d.via(cell, 86.0, rsh[1].center().y, "Metal1", "Metal2")
-        d.hline(cell, "Metal2", 86.0, GND_OUTER, rsh[1].center().y, WIRE)
-        d.via(cell, GND_OUTER, rsh[1].center().y, "Metal2", "Metal3")
+        d.hline(cell, "Metal2", 86.0, VSS_OUTER, rsh[1].center().y, WIRE)
+        d.via(cell, VSS_OUTER, rsh[1].center().y, "Metal2", "Metal3")
 
         cin = self.cap(cell, 20.0, 32.0, 50)
         self.top_tab(cell, 58.5, 5.6, 61.5, cin[1] + 1.0, 60.0, 6.8)
@@ -337,7 +337,7 @@ class Core:
         # substrate tie row and its ground line
         tap = d.pcell("ptap1", w="136u", l="1u")
         d.place(cell, tap, -68.0, 14.0)
-        d.hline(cell, "Metal2", -BIAS_GND_REACH, BIAS_GND_REACH, 14.5, 1.0)
+        d.hline(cell, "Metal2", -BIAS_VSS_REACH, BIAS_VSS_REACH, 14.5, 1.0)
         for x in (-66.0, -30.0, 0.0, 30.0, 66.0):
             d.via(cell, x, 14.5, "Metal1", "Metal2", columns=2)
 
@@ -422,8 +422,8 @@ class Core:
         self.comb(cell, [m1(mp2_d), m1(mn1_d), m1(mn1_g), cv_top], TRACK["vdet"])
         self.comb(cell, [m1(mf1_d), m1(mf2_d)], TRACK["vcc"], extra=(VCC_DROP_X,))
         self.comb(cell, [m1(mp1_s), m1(mp2_s), m1(ntap_point)], TRACK["vtest"], extra=(10.0,))
-        self.comb(cell, [cc1_bottom, cd1_bottom, cd2_bottom, cc2_bottom, cv_bottom], TRACK["gnd"],
-                  extra=(-BIAS_GND_REACH, BIAS_GND_REACH))
+        self.comb(cell, [cc1_bottom, cd1_bottom, cd2_bottom, cc2_bottom, cv_bottom], TRACK["vss"],
+                  extra=(-BIAS_VSS_REACH, BIAS_VSS_REACH))
 
         # outputs and inputs leave on Metal3
         d.via(cell, 0.0, TRACK["bias1"], "Metal2", "Metal3")
@@ -438,10 +438,10 @@ class Core:
         d.vline(cell, "Metal3", -10.0, TRACK["vdet"], VDET_Y, WIRE)
         d.vline(cell, "Metal3", rk1_bottom[0], PIN_Y, rk1_bottom[1], WIRE)
         d.vline(cell, "Metal3", rk2_bottom[0], PIN_Y, rk2_bottom[1], WIRE)
-        for x in (-BIAS_GND_REACH, BIAS_GND_REACH):
-            d.via(cell, x, TRACK["gnd"], "Metal2", "Metal3")
+        for x in (-BIAS_VSS_REACH, BIAS_VSS_REACH):
+            d.via(cell, x, TRACK["vss"], "Metal2", "Metal3")
             d.via(cell, x, 14.5, "Metal2", "Metal3", rows=2)
-            d.vline(cell, "Metal3", x, 14.5, TRACK["gnd"], SPINE)
+            d.vline(cell, "Metal3", x, 14.5, TRACK["vss"], SPINE)
 
         pins["igc"] = ("Metal3", rk1_bottom[0], PIN_Y + 0.5)
         pins["iref"] = ("Metal3", rk2_bottom[0], PIN_Y + 0.5)
@@ -532,8 +532,8 @@ class Core:
         d.via(cell, -6.0, load[1].center().y, "Metal1", "Metal2")
         d.hline(cell, "Metal2", -6.0, 11.0, gnd_y, WIRE)
         self.plate_tab(cell, 10.3, gnd_y - 0.6, 11.7, NODE_Y + 20.4, 11.0, gnd_y, bottom="Metal2")
-        d.vline(cell, "Metal4", 11.0, gnd_y, GND_TOP_LOCAL, 1.0)
-        d.via(cell, 11.0, GND_TOP_LOCAL, "Metal4", "TopMetal2", columns=2, rows=2)
+        d.vline(cell, "Metal4", 11.0, gnd_y, VSS_TOP_LOCAL, 1.0)
+        d.via(cell, 11.0, VSS_TOP_LOCAL, "Metal4", "TopMetal2", columns=2, rows=2)
 
         # output and test-rail drops to the gate above
         d.via(cell, vtest_point[0], vtest_point[1], "Metal1", "Metal3")
@@ -576,7 +576,7 @@ class Core:
         # substrate tie beside the gate's n device
         d.place(cell, d.pcell("ptap1", w="1u", l="5u"), MUX_N_X - 7.0, MUX_Y)
         d.via(cell, MUX_N_X - 6.5, MUX_Y + 2.5, "Metal1", "Metal2")
-        d.vline(cell, "Metal2", MUX_N_X - 6.5, MUX_Y + 2.5, MUX_Y + MUX_GND_LINE, WIRE)
+        d.vline(cell, "Metal2", MUX_N_X - 6.5, MUX_Y + 2.5, MUX_Y + MUX_VSS_LINE, WIRE)
         return cell, points
 
     def to_vcc(self, cell, x, y):
@@ -592,11 +592,11 @@ class Core:
 # ======================================================================
 CHANNEL_X = 75.0         # inner edge of each amplifier column
 VCC_BAR = (-20.0, -14.0)
-GND_BAR_BOTTOM = (-12.0, -2.0)
-GND_BAR_TOP = (306.0, 316.0)
+VSS_BAR_BOTTOM = (-12.0, -2.0)
+VSS_BAR_TOP = (306.0, 316.0)
 CORE_HALF_WIDTH = 205.0
 SEL_Y = 298.0
-PORTS = ("hyb_i hyb_q iout qout det vcc vtest gnd iref igc sel0 sel1 "
+PORTS = ("hyb_i hyb_q iout qout det vcc vtest vss iref igc sel0 sel1 "
          "en_i en_ib en_q en_qb en_s en_sb").split()
 
 
@@ -622,21 +622,21 @@ def draw_core(path):
     # spines to the ground bars, VCC rails
     # the outer spine's bottom via would crowd the VCC rail, so it ties
     # to the bottom bar through the inner spine and the channel's Metal4
-    for u in (GND_INNER, GND_OUTER):
+    for u in (VSS_INNER, VSS_OUTER):
         for x, _ in both(u, 0.0):
-            d.vline(top, "Metal3", x, -7.0, GND_BAR_TOP[0] + 5.0, SPINE)
-            for y in (-7.0, GND_BAR_TOP[0] + 5.0):
-                if u == GND_OUTER and y < 0:
+            d.vline(top, "Metal3", x, -7.0, VSS_BAR_TOP[0] + 5.0, SPINE)
+            for y in (-7.0, VSS_BAR_TOP[0] + 5.0):
+                if u == VSS_OUTER and y < 0:
                     continue
                 d.via(top, x, y, "Metal3", "TopMetal2", columns=3, rows=3)
     for x, _ in both(VCC_RAIL, 0.0):
         d.vline(top, "TopMetal1", x, VCC_BAR[0], TOP_PIN_Y + DET_BASE, RAIL_TM1)
     d.box(top, "TopMetal1", -(CHANNEL_X + VCC_RAIL + RAIL_TM1 / 2), VCC_BAR[0],
           CHANNEL_X + VCC_RAIL + RAIL_TM1 / 2, VCC_BAR[1])
-    for bar in (GND_BAR_BOTTOM, GND_BAR_TOP):
+    for bar in (VSS_BAR_BOTTOM, VSS_BAR_TOP):
         d.box(top, "TopMetal2", -CORE_HALF_WIDTH, bar[0], CORE_HALF_WIDTH, bar[1])
     labels += [("TopMetal1", (CHANNEL_X + VCC_RAIL, 150.0), "vcc"),
-               ("TopMetal2", (0.0, sum(GND_BAR_BOTTOM) / 2), "gnd")]
+               ("TopMetal2", (0.0, sum(VSS_BAR_BOTTOM) / 2), "vss")]
 
     # bias at the bottom centre
     bias = core.bias(top)
@@ -697,25 +697,25 @@ def draw_core(path):
     # grounded B inputs of the I and Q detectors
     for name, sign in (("i", -1), ("q", 1)):
         b = at(name, det["b"])
-        spine = sign * (CHANNEL_X + GND_INNER)
+        spine = sign * (CHANNEL_X + VSS_INNER)
         d.hline(top, "Metal4", min(b[0], spine), max(b[0], spine), b[1], WIRE)
         d.via(top, spine, b[1], "Metal3", "Metal4")
 
     # lines across the three gates
     vtest_y = DET_BASE + MUX_Y + VTEST_LINE
     det_y = DET_BASE + MUX_Y + DET_LINE
-    gnd_y = DET_BASE + MUX_Y + MUX_GND_LINE
+    gnd_y = DET_BASE + MUX_Y + MUX_VSS_LINE
     d.hline(top, "Metal2", -DET_PITCH - 6.0, DET_PITCH + 6.0, vtest_y, WIRE)
     d.hline(top, "Metal2", -DET_PITCH - 4.0, DET_PITCH + 4.0, det_y, WIRE)
-    d.hline(top, "Metal2", -MUX_GND_REACH, MUX_GND_REACH, gnd_y, WIRE)
+    d.hline(top, "Metal2", -MUX_VSS_REACH, MUX_VSS_REACH, gnd_y, WIRE)
     d.vline(top, "Metal3", 10.0, VTEST_TOP, vtest_y, WIRE)
     d.via(top, 10.0, vtest_y, "Metal2", "Metal3")
     d.vline(top, "Metal3", 10.0, vtest_y, TOP_PIN_Y + DET_BASE + 0.5, WIRE)
     d.via(top, DET_PIN_X, det_y, "Metal2", "Metal3")
     d.vline(top, "Metal3", DET_PIN_X, det_y, TOP_PIN_Y + DET_BASE + 0.5, WIRE)
-    for x in (-MUX_GND_REACH, MUX_GND_REACH):
+    for x in (-MUX_VSS_REACH, MUX_VSS_REACH):
         d.via(top, x, gnd_y, "Metal2", "TopMetal2")
-        d.vline(top, "TopMetal2", x, gnd_y, GND_BAR_TOP[0] + 1.0, 2.0)
+        d.vline(top, "TopMetal2", x, gnd_y, VSS_BAR_TOP[0] + 1.0, 2.0)
     pin_y = TOP_PIN_Y + DET_BASE
     labels += [("Metal3", (10.0, pin_y), "vtest"), ("Metal3", (DET_PIN_X, pin_y), "det")]
     for name in places:

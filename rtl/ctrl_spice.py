@@ -10,7 +10,7 @@ import re
 import sys
 
 PORTS = ["sel0", "sel1", "en_i", "en_ib", "en_q", "en_qb", "en_s", "en_sb"]
-SUPPLIES = {"VDD": "vtest", "VSS": "gnd"}
+SUPPLIES = {"VDD": "vtest", "VSS": "vss"}
 UNITS = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6}
 
 
@@ -124,7 +124,7 @@ def convert(netlist, pins, loads):
     if missing:
         raise ValueError(f"SPEF has no load for nets {missing}")
     nets = sorted(node for node in capacitance if node in used)
-    wires = [f"XCW{number} {net} gnd cparasitic c={capacitance[net] * 1e15:.4g}f"
+    wires = [f"XCW{number} {net} vss cparasitic c={capacitance[net] * 1e15:.4g}f"
              for number, net in enumerate(nets, start=1)]
 
     return "\n".join([
@@ -134,7 +134,7 @@ def convert(netlist, pins, loads):
         "* Wire loads are the total capacitance of each net in the flow's",
         "* extraction, coupling included, lumped to ground.",
         "",
-        f".subckt chuq_ctrl {' '.join(PORTS)} vtest gnd",
+        f".subckt chuq_ctrl {' '.join(PORTS)} vtest vss",
         *lines,
         "",
         "* extracted wire loads",

@@ -2,7 +2,7 @@
 * chuq_bias.spice  amplifier mirrors and detector gate bias
 * ----------------------------------------------------------------------
 
-.subckt chuq_bias iref igc vtest vcc gnd bias1 bias2 vdet
+.subckt chuq_bias iref igc vtest vcc vss bias1 bias2 vdet
 
 * ======================================================================
 * Stage-1 mirror, 1:30 from IGC
@@ -14,14 +14,14 @@
 * 30 times each amplifier base feed, so the base-current drops match.
 * Avalanche in the reference lowers its base current, so its collector
 * resistor brings its VCE down to that of the amplifier devices.
-XRK1   igc    cr1    gnd  rppd     w=1u    l=15.2u       $ 4 kohm, sets the reference VCE
-XQR1   cr1    br1    gnd  gnd      npn13G2 Nx=1          $ reference unit
-XRR1   bias1  br1    gnd  rppd     w=0.5u  l=116u        $ 60 kohm, 30 x base feed
+XRK1   igc    cr1    vss  rppd     w=1u    l=15.2u       $ 4 kohm, sets the reference VCE
+XQR1   cr1    br1    vss  vss      npn13G2 Nx=1          $ reference unit
+XRR1   bias1  br1    vss  rppd     w=0.5u  l=116u        $ 60 kohm, 30 x base feed
 XCB1   bias1  br1         cap_cmim w=18u   l=18u         $ 0.5 pF bypass
-XMF1   vcc    igc    bias1 gnd     sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ wide for a low VGS
-XQB1   bias1  br2    gnd  gnd      npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
-XCC1   igc    gnd         cap_cmim w=36u   l=36u         $ 2 pF loop compensation
-XCD1   bias1  gnd         cap_cmim w=26u   l=26u         $ 1 pF AC ground for the base feeds
+XMF1   vcc    igc    bias1 vss     sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ wide for a low VGS
+XQB1   bias1  br2    vss  vss      npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
+XCC1   igc    vss         cap_cmim w=36u   l=36u         $ 2 pF loop compensation
+XCD1   bias1  vss         cap_cmim w=26u   l=26u         $ 1 pF AC ground for the base feeds
 
 * ======================================================================
 * Stage-2 mirror, 1:40 from IREF
@@ -30,14 +30,14 @@ XCD1   bias1  gnd         cap_cmim w=26u   l=26u         $ 1 pF AC ground for th
 * follower sinks, so it is 40 x 2 kohm divided by three. The sinks are
 * mirrored from IREF rather than made of resistors, so the followers
 * carry nothing with the amplifiers off.
-XRK2   iref   cr2    gnd  rppd     w=1u    l=15.2u       $ 4 kohm, sets the reference VCE
-XQR2   cr2    br2    gnd  gnd      npn13G2 Nx=1          $ reference unit
-XRR2   bias2  br2    gnd  rppd     w=0.5u  l=51.1u       $ 26.5 kohm, 80 kohm / 3
+XRK2   iref   cr2    vss  rppd     w=1u    l=15.2u       $ 4 kohm, sets the reference VCE
+XQR2   cr2    br2    vss  vss      npn13G2 Nx=1          $ reference unit
+XRR2   bias2  br2    vss  rppd     w=0.5u  l=51.1u       $ 26.5 kohm, 80 kohm / 3
 XCB2   bias2  br2         cap_cmim w=18u   l=18u         $ 0.5 pF bypass
-XMF2   vcc    iref   bias2 gnd     sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ wide for a low VGS
-XQB2   bias2  br2    gnd  gnd      npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
-XCC2   iref   gnd         cap_cmim w=36u   l=36u         $ 2 pF loop compensation
-XCD2   bias2  gnd         cap_cmim w=26u   l=26u         $ 1 pF AC ground for the base feeds
+XMF2   vcc    iref   bias2 vss     sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ wide for a low VGS
+XQB2   bias2  br2    vss  vss      npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
+XCC2   iref   vss         cap_cmim w=36u   l=36u         $ 2 pF loop compensation
+XCD2   bias2  vss         cap_cmim w=26u   l=26u         $ 1 pF AC ground for the base feeds
 
 * ======================================================================
 * Detector gate bias on VTEST
@@ -47,12 +47,12 @@ XCD2   bias2  gnd         cap_cmim w=26u   l=26u         $ 1 pF AC ground for th
 * resistor of its own, which drops what the reference base resistor
 * drops. With VTEST off the sink saturates, and on the shared reference
 * base node its base current lifted the stage-2 current by 18 %.
-XQD    nd     bqd    ed   gnd      npn13G2 Nx=1          $ 20 uA detector-bias sink
-XRQD   bias2  bqd    gnd  rppd     w=0.5u  l=710.1u      $ 370 kohm, its own base feed from bias2
-XRD    ed     gnd    gnd  rppd     w=1u    l=7.8u        $ 2.1 kohm degeneration
+XQD    nd     bqd    ed   vss      npn13G2 Nx=1          $ 20 uA detector-bias sink
+XRQD   bias2  bqd    vss  rppd     w=0.5u  l=710.1u      $ 370 kohm, its own base feed from bias2
+XRD    ed     vss    vss  rppd     w=1u    l=7.8u        $ 2.1 kohm degeneration
 XMP1   nd     nd     vtest vtest   sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA diode, VSG near 0.55 V
 XMP2   vdet   nd     vtest vtest   sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1:1 copy into the replica
-XMN1   vdet   vdet   gnd  gnd      sg13_lv_nmos w=1u l=2.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long replica, sets the detector gates near 0.77 V
-XCV    vdet   gnd         cap_cmim w=40u   l=40u         $ 2.4 pF gate bias hold
+XMN1   vdet   vdet   vss  vss      sg13_lv_nmos w=1u l=2.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long replica, sets the detector gates near 0.77 V
+XCV    vdet   vss         cap_cmim w=40u   l=40u         $ 2.4 pF gate bias hold
 
 .ends chuq_bias

@@ -8,14 +8,14 @@
 * comes from vbias through the detector network, so vbias is not used
 * here and is kept for the common port list.
 
-.subckt chuq_det in out vtest gnd vbias
+.subckt chuq_det in out vtest vss vbias
 
 * detector
-XM1  vtest  in  out  gnd  sg13_lv_nmos w=6u l=0.13u ng=1
+XM1  vtest  in  out  vss  sg13_lv_nmos w=6u l=0.13u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; Rout near 350 ohm with 6 fF on the node
 
 * load and output filter
-XR1  out  gnd  gnd  rppd w=2u l=6.65u         ; 900 ohm, sets about 180 uA at 0.16 V
-XC1  out  gnd  cap_cmim w=36.5u l=36.5u       ; 2 pF, keeps 6 GHz at DET under 20 uV
+XR1  out  vss  vss  rppd w=2u l=6.65u         ; 900 ohm, sets about 180 uA at 0.16 V
+XC1  out  vss  cap_cmim w=36.5u l=36.5u       ; 2 pF, keeps 6 GHz at DET under 20 uV
 
 .ends chuq_det

@@ -152,18 +152,18 @@ def test_spef_in_farads():
 
 def test_netlist_pins_and_loads():
     lines = converted().splitlines()
-    assert ".subckt chuq_ctrl sel0 sel1 en_i en_ib en_q en_qb en_s en_sb vtest gnd" in lines
-    assert "X1 en_i sel0 vtest gnd sg13g2_buf_1" in lines
-    assert "X5 en_s sel0 sel1 vtest gnd sg13g2_and2_1" in lines
-    assert any(line.startswith("XCW") and " sel0 gnd " in line and line.endswith("c=2.5f") for line in lines)
-    assert any(line.startswith("XCW") and " sel1 gnd " in line and line.endswith("c=1.25f") for line in lines)
+    assert ".subckt chuq_ctrl sel0 sel1 en_i en_ib en_q en_qb en_s en_sb vtest vss" in lines
+    assert "X1 en_i sel0 vtest vss sg13g2_buf_1" in lines
+    assert "X5 en_s sel0 sel1 vtest vss sg13g2_and2_1" in lines
+    assert any(line.startswith("XCW") and " sel0 vss " in line and line.endswith("c=2.5f") for line in lines)
+    assert any(line.startswith("XCW") and " sel1 vss " in line and line.endswith("c=1.25f") for line in lines)
 
 
 def test_physical_cells_kept_on_rails():
     lines = converted().splitlines()
-    assert "X7 vtest gnd sg13g2_fill_1" in lines
-    assert "X8 vtest gnd sg13g2_decap_4" in lines
-    assert "X9 sel0 vtest gnd sg13g2_antennanp" in lines
+    assert "X7 vtest vss sg13g2_fill_1" in lines
+    assert "X8 vtest vss sg13g2_decap_4" in lines
+    assert "X9 sel0 vtest vss sg13g2_antennanp" in lines
 
 
 def test_missing_load_fails():

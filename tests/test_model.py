@@ -369,6 +369,6 @@ def test_split_top_keeps_core_side():
 
 def test_split_top_needs_one_core(tmp_path):
     path = tmp_path / "chuq_top.spice"
-    path.write_text(".subckt chuq_top rfin iout\nxhybrid rfin hyb_i hyb_q gnd chuq_hybrid\n.ends chuq_top\n")
+    path.write_text(".subckt chuq_top rfin iout\nxhybrid rfin hyb_i hyb_q vss chuq_hybrid\n.ends chuq_top\n")
     with pytest.raises(ValueError):
         model.split_top(model.top_body(path))

@@ -1,5 +1,5 @@
 * the sum node has no extracted capacitance, written for the detnodes tests
-.subckt chuq_core iout qout det_i det_q det_s gnd
-C0 det_i gnd 4.0e-15
-C1 det_q gnd 4.0e-15
+.subckt chuq_core iout qout det_i det_q det_s vss
+C0 det_i vss 4.0e-15
+C1 det_q vss 4.0e-15
 .ends chuq_core
