@@ -11,6 +11,7 @@ from . import irr, sparam
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
+T_STANDARD = 290.0
 
 
 def run_folder():
@@ -52,8 +53,9 @@ def gain_control(folder):
 def noise_figure(folder, temp_c):
     """Noise figure of each output from its input-referred noise.
 
-    The input-referred density is referred to the 50-ohm source, so
-    F = v_in^2 / (4 k T R_s) with the source at the simulated temperature.
+    ngspice gives the noise at the simulation temperature, so the factor
+    against the 50-ohm source at that temperature is referred to the
+    standard 290 K source: F = 1 + (F_sim - 1) T_sim / 290.
     """
     kelvin = temp_c + KELVIN
     if not kelvin > 0:
@@ -64,7 +66,9 @@ def noise_figure(folder, temp_c):
         density = values[:, 0]
         if np.any(density <= 0):
             raise ValueError(f"noise_{name}.dat: input noise is not positive")
-        figures[f"nf_{name}_db"] = float(np.max(10 * np.log10(density ** 2 / (4 * BOLTZMANN * kelvin * sparam.Z0))))
+        factor_sim = density ** 2 / (4 * BOLTZMANN * kelvin * sparam.Z0)
+        factor = 1 + (factor_sim - 1) * kelvin / T_STANDARD
+        figures[f"nf_{name}_db"] = float(np.max(10 * np.log10(factor)))
     figures["nf_db"] = max(figures.values())
     return figures
 
@@ -112,7 +116,7 @@ def main(argv):
         raise SystemExit("usage: python3 -m chuq.post BENCH")
     folder = run_folder()
     bench = argv[0]
-    if bench == "sparam":
+    if bench in ("sparam", "sparam_min"):
         figures = front_end(folder)
     elif bench == "sparam_off":
         figures = amplifiers_off(folder)

@@ -61,20 +61,31 @@ def write_noise(path, density):
 
 
 def test_noise_figure_known_answer(tmp_path):
-    kelvin = 300.15
-    source = np.sqrt(4 * post.BOLTZMANN * kelvin * 50)
-    write_noise(tmp_path / "noise_iout.dat", source * np.sqrt(2))       # 3.01 dB
+    # At 290 K the simulated factor is the figure itself.
+    source = np.sqrt(4 * post.BOLTZMANN * 290.0 * 50)
+    write_noise(tmp_path / "noise_iout.dat", source * np.sqrt(2))          # 3.01 dB
     write_noise(tmp_path / "noise_qout.dat", source * np.sqrt(10 ** 0.6))  # 6 dB
-    figures = post.noise_figure(tmp_path, 27.0)
+    figures = post.noise_figure(tmp_path, 290.0 - 273.15)
     assert figures["nf_iout_db"] == pytest.approx(3.0103, abs=1e-3)
     assert figures["nf_db"] == pytest.approx(6.0, abs=1e-3)
 
 
+def test_noise_figure_referred_to_290_kelvin(tmp_path):
+    # F_sim 2 at 300.15 K: F = 1 + 300.15 / 290 = 2.0350, 3.0856 dB.
+    # F_sim 2 at 253.15 K: F = 1 + 253.15 / 290 = 1.8729, 2.7253 dB.
+    for temp_c, expected in ((27.0, 3.0856), (-20.0, 2.7253)):
+        source = np.sqrt(4 * post.BOLTZMANN * (temp_c + 273.15) * 50)
+        write_noise(tmp_path / "noise_iout.dat", source * np.sqrt(2))
+        write_noise(tmp_path / "noise_qout.dat", source * np.sqrt(2))
+        assert post.noise_figure(tmp_path, temp_c)["nf_db"] == pytest.approx(expected, abs=1e-3)
+
+
 def test_noise_figure_worse_output_in_both_orders(tmp_path):
-    source = np.sqrt(4 * post.BOLTZMANN * 300.15 * 50)
-    write_noise(tmp_path / "noise_iout.dat", source * 2)
-    write_noise(tmp_path / "noise_qout.dat", source * np.sqrt(2))
-    assert post.noise_figure(tmp_path, 27.0)["nf_db"] == pytest.approx(6.0206, abs=1e-3)
+    source = np.sqrt(4 * post.BOLTZMANN * 290.0 * 50)
+    for first, second in ((2.0, np.sqrt(2)), (np.sqrt(2), 2.0)):
+        write_noise(tmp_path / "noise_iout.dat", source * first)
+        write_noise(tmp_path / "noise_qout.dat", source * second)
+        assert post.noise_figure(tmp_path, 290.0 - 273.15)["nf_db"] == pytest.approx(6.0206, abs=1e-3)
 
 
 def test_noise_figure_refuses_missing_and_zero(tmp_path):
