@@ -80,17 +80,17 @@ specification are kept below in the same form.
      - Severity
      - Fix
      - Covering run and result
-   * - C1
+   * - S1
      - A swapped quadrature (QOUT leading) reads 90 degrees after folding, so every phase and image-rejection figure passes while the downconverter keeps the image.
      - high
      - The sparam and hybrid figures use the signed angle of IOUT relative to QOUT with +90 degrees as target, and the function figure is 10 log10 of the wanted over the image sideband, which goes negative for a swapped pair. Only the comparison with the detectors folds the angle. The model, when written, must use the signed angle too.
      - Planted fault swapped_quadrature (hyb_i and hyb_q crossed into the core) is caught by the row function_typical at -32.6 dB. Tests in `tests/test_sparam.py`, `tests/test_irr.py` and `tests/test_post.py` hold a swapped pair to near 180 degrees and to a negative rejection.
-   * - C2
+   * - S2
      - Nothing holds the extracted core to the binding rows, since the locked rows judge schematics.
      - high
      - chuq_core is drawn and listed with its layout key in signoff/chuq.toml, and its five children are not, so every binding-row bench, mismatch samples included, runs on its extraction at every corner.
      - `signoff run signoff/chuq.toml`: every binding row is met on the extracted core (section 2 of the README).
-   * - C3
+   * - S3
      - Detector accuracy is judged only with three identical detectors, while conversion-gain and resistor mismatch move the readout directly.
      - high
      - The detectors and network resistors are sized for matching, and the project rows detector_mismatch_amplitude and detector_mismatch_phase hold the detector group to 0.5 dB and 5 degrees over 30 fixed-seed samples at every corner.
@@ -249,17 +249,17 @@ found the cases below.
      - medium
      - The tester reads both settings at -20 dBm, and its limit is 8.2 dB.
      - `make gc-readout` (bench gc_readout) at tt and slow_hot: the detectors read 18.0 and 20.1 dB against 19.2 and 20.6 dB of AC range (doc/failures/gc-readout-expansion.rst).
-   * - G1
+   * - D1
      - The stock power grid stopped the floorplan (PDN-0185) on a core sized from utilisation.
      - low
      - A fixed 100 um die with a 60 um core.
      - Bench flow: routed with 0 violations (doc/failures/flow-pdn-core-width.rst).
-   * - G2
+   * - D2
      - Icarus 13 refuses the kit's cell models (ifnone on edge-sensitive specify paths).
      - low
      - The logic bench compiles a copy of the models without their specify blocks, whose path delays are all zero, and stops if the copy holds no cell.
      - Bench logic: 210 checks on the RTL and 210 on the routed netlist, 0 failures. Fault decoder_swap caught with 96 failures (doc/failures/logic-icarus-specify.rst).
-   * - G3
+   * - D3
      - The reset test's watch for unknown outputs compared $time, rounded to 1 ns, with zero and could miss an X in the first half nanosecond.
      - low
      - The watch compares $realtime.
