@@ -116,6 +116,9 @@ def main(argv):
         figures = front_end(folder)
     elif bench == "sparam_off":
         figures = amplifiers_off(folder)
+    elif bench == "sparam_pins":
+        from . import pins
+        figures = pins.figures(folder)
     elif bench == "gain_control":
         figures = gain_control(folder)
     elif bench == "noise":

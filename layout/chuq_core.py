@@ -600,6 +600,54 @@ PORTS = ("hyb_i hyb_q iout qout det vcc vtest vss iref igc sel0 sel1 "
          "en_i en_ib en_q en_qb en_s en_sb").split()
 
 
+# ======================================================================
+# VCC decoupling bank
+# ======================================================================
+# One column of cap_cmim units outside each VCC rail, drawn on the Q side
+# and mirrored for I. Top plates tie sideways into the rail on TopMetal1,
+# bottom plates reach a TopMetal2 vss rail on the far side.
+BANK_UNIT = 74.0                          # MIM side, under the kit's 5625 um2
+BANK_X = 204.0                            # MIM edge, 3 um past the VCC rail
+BANK_Y = (-16.0, 66.0, 148.0, 230.0)      # MIM bottoms, lowest unit damped
+BANK_JOIN = 199.0                         # TopMetal1 joins start inside the rail
+BANK_STACK_X = 285.0                      # Metal5 to TopMetal2 stacks
+BANK_STACKS = (13.0, 29.0, 45.0, 61.0)    # stack heights in a unit
+BANK_RAIL = (280.0, 292.0)                # TopMetal2 vss rail
+DAMPER = (7.1, 0.5)                       # rppd w, l: 28 ohm with its heads
+DAMPER_Y = 37.0                           # damper feed height in its unit
+
+
+def decap_bank(core, cell):
+    d = core.d
+    right = BANK_X + BANK_UNIT
+    for index, y0 in enumerate(BANK_Y):
+        core.cap(cell, BANK_X, y0, BANK_UNIT)
+        d.box(cell, "TopMetal1", BANK_JOIN, y0 + 2.0, BANK_X + 1.5, y0 + BANK_UNIT - 2.0)
+        if index == 0:
+            continue
+
+        # low-loss unit, bottom plate straight to the rail
+        d.box(cell, "Metal5", right - 1.0, y0 + 4.0, BANK_STACK_X + 2.0, y0 + BANK_UNIT - 4.0)
+        for height in BANK_STACKS:
+            d.via(cell, BANK_STACK_X, y0 + height, "Metal5", "TopMetal2", columns=4, rows=4)
+
+    # damped unit, bottom plate through the rppd
+    y_feed = BANK_Y[0] + DAMPER_Y
+    d.box(cell, "Metal5", right - 1.0, y_feed - 4.0, right + 5.0, y_feed + 4.0)
+    d.via(cell, right + 3.0, y_feed, "Metal1", "Metal5", columns=2, rows=2)
+    ends = core.rppd(cell, right + 6.0, y_feed + 0.18, *DAMPER)
+    low, high = sorted(ends, key=lambda box: box.center().y)
+    d.box(cell, "Metal1", right + 3.0, y_feed - 0.2, low.center().x, low.center().y + 0.2)
+    x_out = high.center().x
+    d.vline(cell, "Metal1", x_out, high.bottom, y_feed + 8.0, 1.0)
+    d.via(cell, x_out, y_feed + 8.0, "Metal1", "TopMetal2", columns=2, rows=2)
+
+    # vss rail and the bar ends that reach it
+    d.box(cell, "TopMetal2", BANK_RAIL[0], VSS_BAR_BOTTOM[0], BANK_RAIL[1], VSS_BAR_TOP[1])
+    for bar in (VSS_BAR_BOTTOM, VSS_BAR_TOP):
+        d.box(cell, "TopMetal2", CORE_HALF_WIDTH - 1.0, bar[0], BANK_RAIL[1], bar[1])
+
+
 def draw_core(path):
     drawing = Drawing("chuq_core")
     d = drawing
@@ -637,6 +685,12 @@ def draw_core(path):
         d.box(top, "TopMetal2", -CORE_HALF_WIDTH, bar[0], CORE_HALF_WIDTH, bar[1])
     labels += [("TopMetal1", (CHANNEL_X + VCC_RAIL, 150.0), "vcc"),
                ("TopMetal2", (0.0, sum(VSS_BAR_BOTTOM) / 2), "vss")]
+
+    # VCC decoupling outside both rails
+    bank = d.cell("chuq_decap")
+    decap_bank(core, bank)
+    d.place(top, bank, 0.0, 0.0)
+    d.place(top, bank, 0.0, 0.0, rotation=180, mirror=True)
 
     # bias at the bottom centre
     bias = core.bias(top)
