@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------
+# test_pins.py  front-end figures behind pin impedances
+# ----------------------------------------------------------------------
+import shutil
+from pathlib import Path
+
+import pytest
+
+from chuq import pins
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_known_answer():
+    result = pins.figures(CASES / "pins_known")
+    assert result["gain_db"] == pytest.approx(0.0, abs=1e-6)
+    assert result["amp_imbalance_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert result["phase_imbalance_deg"] == pytest.approx(10.0, abs=1e-6)
+    assert result["input_rl_db"] == pytest.approx(13.9794, abs=1e-3)
+    assert result["ground_current_ma"] == pytest.approx(10.0)
+    assert result["off_input_rl_db"] == pytest.approx(10.4576, abs=1e-3)
+    assert result["off_ground_current_ma"] == pytest.approx(5.0)
+
+
+def test_worst_in_both_orders():
+    first = pins.figures(CASES / "pins_known")
+    second = pins.figures(CASES / "pins_swapped")
+    for name in ("gain_db", "amp_imbalance_db", "phase_imbalance_deg", "input_rl_db"):
+        assert second[name] == pytest.approx(first[name], abs=1e-6)
+
+
+def test_shorted_ground_refused():
+    with pytest.raises(ValueError, match="shorted"):
+        pins.figures(CASES / "pins_shorted")
+
+
+def test_garbled_fails():
+    with pytest.raises(ValueError):
+        pins.figures(CASES / "pins_garbled")
+
+
+def test_missing_fails(tmp_path):
+    shutil.copy(CASES / "pins_known" / "pins_on.dat", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        pins.figures(tmp_path)
+
+
+def test_unequal_scales_fail(tmp_path):
+    shutil.copy(CASES / "pins_known" / "pins_on.dat", tmp_path)
+    lines = (CASES / "pins_known" / "pins_off.dat").read_text().splitlines()
+    (tmp_path / "pins_off.dat").write_text("\n".join(lines[:2]) + "\n")
+    with pytest.raises(ValueError):
+        pins.figures(tmp_path)
