@@ -11,7 +11,7 @@ CTRL    := $(BUILD)/ctrl/chuq_ctrl.spice
 SIM     := signoff sim signoff/chuq.toml
 NOMINAL := --samples 0 -j 1
 
-.PHONY: all ctrl layout rules layout-plot sparams gain-control readout gc-readout corners model-mc model-reflection model-linearity model-spectra bad-inputs crossings test signoff check clean
+.PHONY: all ctrl layout rules layout-plot pin-sweep sparams gain-control readout gc-readout corners model-mc model-reflection model-linearity model-spectra bad-inputs crossings test signoff check clean
 
 all: sparams gain-control readout
 
@@ -83,6 +83,16 @@ corners: $(CTRL)
 	    $(SIM) sparam --corner $$corner $(NOMINAL) --out $(BUILD)/make/sparam/$$corner || exit 1; \
 	done
 	$(PYTHON) -m chuq.plots corners
+
+# ======================================================================
+# Pin impedances, outside CI
+# ======================================================================
+# Steps the shared ground and then the VCC pin inductance of sparam_pins
+# upward at tt and slow_cold until a pin row misses, each with the other
+# pin at its nominal impedance. The result goes in doc/datasheet.rst.
+
+pin-sweep: $(CTRL) $(LAYOUT)
+	$(PYTHON) -m chuq.pinsweep --out $(BUILD)/pin_sweep
 
 # ======================================================================
 # Model records, outside CI
