@@ -18,6 +18,7 @@ rvss       vss_r      vss_sense  {r_vss}
 vgnd_sense vss_sense  0          dc 0
 
 vcc        vcc_board  0          dc {vdd}
+ivz        0          vcc        dc 0 ac 0
 lvcc       vcc_board  vcc_l      {l_vcc}
 rvcc       vcc_l      vcc        {r_vcc}
 
@@ -43,9 +44,17 @@ rp2    iout   0      50
 rp3    qout   0      50
 
 .control
-save v(rfin) v(iout) v(qout) i(vgnd_sense)
+save v(rfin) v(iout) v(qout) v(vcc) i(vgnd_sense)
 ac lin 81 4e9 8e9
 wrdata pins_on.dat v(rfin) v(iout) v(qout) i(vgnd_sense)
+
+* VCC impedance that both channels share, 1 A into vcc
+alter vp1 acmag = 0
+alter ivz acmag = 1
+ac dec 40 100e6 10e9
+wrdata pins_vcc.dat v(vcc)
+alter ivz acmag = 0
+alter vp1 acmag = 1
 
 * amplifiers off
 alter iiref dc = 0
