@@ -181,9 +181,11 @@ CROSSED     := $(BUILD)/crossings
 PROCESS     := fast_hot_low slow_hot_high cap_fast_hbt_slow cap_slow_hbt_fast
 SCHEMATIC   := hybrid gate_sweep
 CROSSINGS   := $(foreach corner,$(PROCESS),hybrid@$(corner) sparam@$(corner) sparam_off@$(corner) \
-               core_match@$(corner) bias_step@$(corner) det@$(corner) gate_sweep@$(corner)) \
-               bias_step@tt power@tt sparam@vtest_off bias_step@vtest_off power@vtest_off \
-               bias_step@slow_cold sparam@vtest_off_cold bias_step@vtest_off_cold \
+               core_match@$(corner) bias_step@$(corner) bias_loop@$(corner) det@$(corner) \
+               gate_sweep@$(corner)) \
+               bias_step@tt power@tt sparam@vtest_off bias_step@vtest_off bias_loop@vtest_off \
+               power@vtest_off bias_step@slow_cold sparam@vtest_off_cold bias_step@vtest_off_cold \
+               bias_loop@vtest_off_cold \
                sparam_off@vcc_off bias_step@vcc_off sparam_off@fast_cold function@fast_cold
 AMPS_OFF    := --at iref_on=0 --at igc_on=0
 TIMED       := /usr/bin/time -a -f "cpu %U s user, %S s system"

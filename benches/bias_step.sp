@@ -23,8 +23,10 @@ rsel1  sel1   0      100
 *   3 to 4 us     IREF 110 uA               stage-2 helper loop step
 *   4 to 5 us     IGC 10 uA, IREF 100 uA    minimum gain
 * The amplifiers-off state is the operating point with the DC values.
-* With both currents at zero the mirror nodes are held by nothing, so in
-* a transient they sink for many microseconds.
+* With both currents at zero, IGC and IREF sit a few millivolts above
+* ground, pulled down by the reference collectors, which leakage into
+* bias1 and bias2 keeps slightly on. A transient takes many
+* microseconds to settle there.
 iigc   0      igc    dc 0 pwl(0 0 10n 0 {10n+tramp} 100u 2u 100u 2.001u 110u
 +                    4u 110u 4.001u 10u)
 iiref  0      iref   dc 0 pwl(0 0 10n 0 {10n+tramp} 100u 3u 100u 3.001u 110u

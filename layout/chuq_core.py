@@ -42,6 +42,11 @@ VCC_BAR_Y = -17.0
 VTEST_TOP = 160.0
 VDET_Y = 168.72
 PIN_Y = 0.0
+CLAMP_X = 71.0           # pin clamps, outside both reference resistors
+CLAMP_Y = 26.0
+ZERO_W = 2.0             # integrator zero resistors, under their caps
+ZERO_L = 2.04
+ZERO_Y = 49.28           # bottom contact lands on the vss track
 
 # detector cells, local to a cell whose origin is at DET_BASE
 DET_BASE = 190.0
@@ -395,11 +400,24 @@ class Core:
         d.via(cell, rd_top[0], rd_top[1], "Metal1", "Metal2")
         d.path(cell, "Metal2", [rd_top, (12.0, rd_top[1]), (12.0, 26.0), (20.0, 26.0)], WIRE)
 
+        # pin clamps, base and emitter on the pin, collector on VCC
+        qp1_b, qp1_c, qp1_e = self.npn(cell, -CLAMP_X, CLAMP_Y)
+        qp2_b, qp2_c, qp2_e = self.npn(cell, CLAMP_X, CLAMP_Y)
+
         # capacitors, two rows above the tracks
-        cc1_top, cc1_bottom = self.cap_tabs(cell, -68.0, 56.0, 36, -64.0, -53.0, 53.3)
+        cc1_top, _ = self.cap_tabs(cell, -68.0, 56.0, 36, -64.0, -53.0, 53.3)
         cd1_top, cd1_bottom = self.cap_tabs(cell, -28.0, 56.0, 26, -21.5, -7.0, 53.3)
         cd2_top, cd2_bottom = self.cap_tabs(cell, 2.0, 56.0, 26, 24.0, 7.0, 53.3)
-        cc2_top, cc2_bottom = self.cap_tabs(cell, 32.0, 56.0, 36, 53.0, 35.0, 53.3)
+        cc2_top, _ = self.cap_tabs(cell, 32.0, 56.0, 36, 53.0, 35.0, 53.3)
+
+        # integrator zeros from the bottom plates of XCC1 and XCC2 to the vss track
+        for x in (-53.0, 35.0):
+            ends = d.place(cell, d.pcell("rppd", w=f"{ZERO_W}u", l=f"{ZERO_L}u"),
+                           x - ZERO_W / 2, ZERO_Y)["Metal1"]
+            bottom, top = ends[0].center(), ends[1].center()
+            d.via(cell, x, bottom.y, "Metal1", "Metal2")
+            d.via(cell, x, top.y, "Metal1", "Metal5")
+            d.box(cell, "Metal5", x - 0.7, top.y - 0.6, x + 0.7, 53.3)
         cb1_top, cb1_bottom = self.cap_tabs(cell, -44.0, 100.0, 18, -31.5, -44.0, 97.3)
         cv_top, cv_bottom = self.cap_tabs(cell, -20.0, 100.0, 40, -10.0, 14.0, 97.3)
         cb2_top, cb2_bottom = self.cap_tabs(cell, 26.0, 100.0, 18, 29.0, 43.5, 97.3)
@@ -408,7 +426,7 @@ class Core:
             return (point[0], point[1], "Metal1")
 
         # tracks
-        self.comb(cell, [m1(rk1_bottom), m1(mf1_g), cc1_top], TRACK["igc"])
+        self.comb(cell, [m1(rk1_bottom), m1(mf1_g), cc1_top, m1(qp1_b), (*qp1_e, "Metal2")], TRACK["igc"])
         self.comb(cell, [m1(rk1_top), m1(qr1_c)], TRACK["cr1"])
         self.comb(cell, [m1(qr1_b), m1(rr1_a), cb1_bottom], TRACK["br1"])
         self.comb(cell, [m1(qb1_c), m1(mf1_s), m1(rr1_b), cb1_top, cd1_top], TRACK["bias1"], extra=(0.0,))
@@ -416,13 +434,14 @@ class Core:
         self.comb(cell, [m1(qd_b), m1(rqd_base)], TRACK["bqd"])
         self.comb(cell, [m1(qb2_c), m1(mf2_s), m1(rr2_b), cb2_top, cd2_top], TRACK["bias2"],
                   extra=(-2.0, 2.0))
-        self.comb(cell, [m1(rk2_bottom), m1(mf2_g), cc2_top], TRACK["iref"])
+        self.comb(cell, [m1(rk2_bottom), m1(mf2_g), cc2_top, m1(qp2_b), (*qp2_e, "Metal2")], TRACK["iref"])
         self.comb(cell, [m1(rk2_top), m1(qr2_c)], TRACK["cr2"])
         self.comb(cell, [m1(qd_c), m1(mp1_d), m1(mp1_g), m1(mp2_g)], TRACK["nd"])
         self.comb(cell, [m1(mp2_d), m1(mn1_d), m1(mn1_g), cv_top], TRACK["vdet"])
-        self.comb(cell, [m1(mf1_d), m1(mf2_d)], TRACK["vcc"], extra=(VCC_DROP_X,))
+        self.comb(cell, [m1(mf1_d), m1(mf2_d), m1(qp1_c), m1(qp2_c)], TRACK["vcc"],
+                  extra=(VCC_DROP_X,))
         self.comb(cell, [m1(mp1_s), m1(mp2_s), m1(ntap_point)], TRACK["vtest"], extra=(10.0,))
-        self.comb(cell, [cc1_bottom, cd1_bottom, cd2_bottom, cc2_bottom, cv_bottom], TRACK["vss"],
+        self.comb(cell, [cd1_bottom, cd2_bottom, cv_bottom], TRACK["vss"],
                   extra=(-BIAS_VSS_REACH, BIAS_VSS_REACH))
 
         # outputs and inputs leave on Metal3

@@ -14,13 +14,17 @@
 * 30 times each amplifier base feed, so the base-current drops match.
 * Avalanche in the reference lowers its base current, so its collector
 * resistor brings its VCE down to that of the amplifier devices.
+* The loop integrates on XCC1. Its series resistor adds a zero, without
+* which the phase margin fell to about 53 degrees with 1 pF of wiring
+* on bias1.
 XRK1   igc    cr1    vss  rppd     w=1u    l=15.2u       $ 4 kohm, sets the reference VCE
 XQR1   cr1    br1    vss  vss      npn13G2 Nx=1          $ reference unit
 XRR1   bias1  br1    vss  rppd     w=0.5u  l=116u        $ 60 kohm, 30 x base feed
 XCB1   bias1  br1         cap_cmim w=18u   l=18u         $ 0.5 pF bypass
 XMF1   vcc    igc    bias1 vss     sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ wide for a low VGS
 XQB1   bias1  br2    vss  vss      npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
-XCC1   igc    vss         cap_cmim w=36u   l=36u         $ 2 pF loop compensation
+XCC1   igc    cz1         cap_cmim w=36u   l=36u         $ 2 pF loop integrator
+XRZ1   cz1    vss    vss  rppd     w=2u    l=2.04u       $ 300 ohm, zero near 265 MHz
 XCD1   bias1  vss         cap_cmim w=26u   l=26u         $ 1 pF AC ground for the base feeds
 
 * ======================================================================
@@ -36,8 +40,20 @@ XRR2   bias2  br2    vss  rppd     w=0.5u  l=51.1u       $ 26.5 kohm, 80 kohm / 
 XCB2   bias2  br2         cap_cmim w=18u   l=18u         $ 0.5 pF bypass
 XMF2   vcc    iref   bias2 vss     sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ wide for a low VGS
 XQB2   bias2  br2    vss  vss      npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
-XCC2   iref   vss         cap_cmim w=36u   l=36u         $ 2 pF loop compensation
+XCC2   iref   cz2         cap_cmim w=36u   l=36u         $ 2 pF loop integrator
+XRZ2   cz2    vss    vss  rppd     w=2u    l=2.04u       $ 300 ohm, zero near 265 MHz
 XCD2   bias2  vss         cap_cmim w=26u   l=26u         $ 1 pF AC ground for the base feeds
+
+* ======================================================================
+* Pin clamps
+* ======================================================================
+* Each pin sits one VGS above a mirror base, up to about 1.53 V, so with
+* VCC at zero a forced pin current would otherwise lift the follower
+* gate to the compliance of its source. The clamp is the base-collector
+* diode of an npn with its emitter on its base, because an emitter on
+* VCC would be reverse-biased by the whole rail with the pins at zero.
+XQP1   vcc    igc    igc  vss      npn13G2 Nx=1          $ IGC to VCC
+XQP2   vcc    iref   iref vss      npn13G2 Nx=1          $ IREF to VCC
 
 * ======================================================================
 * Detector gate bias on VTEST
