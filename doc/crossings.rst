@@ -42,9 +42,9 @@ folder build/crossings/BENCH/CORNER, as in this example::
 chuq_core is simulated from its extraction. The whole-circuit benches
 (sparam, sparam_off, power, function) hold the extracted core with the
 schematic hybrid and select logic, so signoff reports their rows as met
-on the schematic. The core benches (core_match, bias_step, det) hold the
-extracted core alone. hybrid and gate_sweep include blocks below chuq_top
-directly and are run with `--schematic`. They are kept because no core
+on the schematic. The core benches (core_match, bias_step, bias_loop,
+det) hold the extracted core alone. hybrid and gate_sweep include blocks
+below chuq_top directly and are run with `--schematic`. They are kept because no core
 bench covers the hybrid or the mux gates. bias_op is no longer run,
 because bias_step covers chuq_bias on the extraction.
 
@@ -57,6 +57,7 @@ chuq_hybrid        hybrid, alone into 50 ohm     schematic  the four process cro
 amplifiers         sparam, sparam_off, power     extracted  process crossings, VTEST and VCC crossings
 amplifier inputs   core_match                    extracted  the four process crossings
 chuq_bias          bias_step                     extracted  process crossings, VTEST and VCC crossings
+chuq_bias loops    bias_loop                     extracted  process crossings, VTEST crossings
 chuq_det           det                           extracted  the four process crossings
 chuq_mux           gate_sweep                    schematic  the four process crossings
 ================== ============================= ========== ============================================
@@ -66,7 +67,8 @@ receive path and the bias are run there. The crossings configuration
 turns on ngspice's safe-operating-area warnings (warn=1, maxwarns=500)
 for every run, and the target adds the warning count and the largest
 ``|Vce|`` of each run to its log beside the run folder, with its CPU time. The 40 runs of one `make crossings` took 272 s of user and 8 s of
-system CPU (258 s of wall time), and no run took more than 32 s.
+system CPU (258 s of wall time), and no run took more than 32 s. The six
+bias_loop runs added since take 3.8 to 5.2 s of user CPU each.
 
 3 Results
 ---------
@@ -145,30 +147,33 @@ the extracted core"). The on-state input return loss at RFIN holds at
 3.4 Bias
 ~~~~~~~~
 
-The stage currents of the I channel and the bias-loop steps are listed
-in the following table (extracted core,
-`signoff sim benches/crossings.toml bias_step --corner CORNER --samples 0 -j 1`).
-The Q channel reads the same to 0.1 uA. The targets are 3.0 mA (stage 1,
-IGC 100 uA), 0.3 mA (stage 1, IGC 10 uA) and 4.0 mA (stage 2), each
-within 10 %. The error column is the largest departure of any stage at
-either IGC level, and the off column the largest stage current with IREF
-and IGC at zero (at most 1 uA). The overshoot and ringing after a 10 %
-step are limited to 10 % and 1 %.
+The stage currents of the I channel, the bias-loop steps and the loop
+phase margin are listed in the following table (extracted core,
+`signoff sim benches/crossings.toml bias_step --corner CORNER --samples 0 -j 1`
+and the same with bias_loop). The Q channel reads the same to 0.1 uA.
+The targets are 3.0 mA (stage 1, IGC 100 uA), 0.3 mA (stage 1, IGC
+10 uA) and 4.0 mA (stage 2), each within 10 %. The error column is the
+largest departure of any stage at either IGC level, and the off column
+the largest stage current with IREF and IGC at zero (at most 1 uA). The
+overshoot and ringing after a 10 % step are limited to 10 % and 1 %. The
+margin is the least of both helper loops, opened at the follower gate at
+IGC 100 uA and 10 uA, and is limited to 60 degrees. At tt and slow_cold
+it comes from the sign-off configuration's own run at that corner.
 
-================== ========= ========= ========= ======= ========= ========== =========
-Corner             Stage 1   Stage 1   Stage 2   Error   Off       Overshoot  Ringing
+================== ========= ========= ========= ======= ========= ========== ========= ========
+Corner             Stage 1   Stage 1   Stage 2   Error   Off       Overshoot  Ringing   Margin
                    IGC 100   IGC 10
-================== ========= ========= ========= ======= ========= ========== =========
-fast_hot_low       3.020 mA  0.300 mA  4.019 mA  0.66 %  0.006 uA  3.197 %    1.653 %
-slow_hot_high      2.993 mA  0.299 mA  3.969 mA  0.84 %  0.003 uA  0.005 %    0.000 %
-cap_fast_hbt_slow  2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.019 %    0.000 %
-cap_slow_hbt_fast  3.051 mA  0.303 mA  4.067 mA  1.70 %  0.034 uA  13.148 %   0.000 %
-tt                 3.014 mA  0.300 mA  4.006 mA  0.46 %  0.003 uA  0.042 %    0.000 %
-vtest_off          3.014 mA  0.300 mA  4.006 mA  0.46 %  0.003 uA  0.050 %    0.000 %
-slow_cold          2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.019 %    0.000 %
-vtest_off_cold     2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.024 %    0.000 %
+================== ========= ========= ========= ======= ========= ========== ========= ========
+fast_hot_low       3.020 mA  0.300 mA  4.019 mA  0.66 %  0.006 uA  0.218 %    0.000 %   75.7 deg
+slow_hot_high      2.993 mA  0.299 mA  3.969 mA  0.84 %  0.003 uA  0.006 %    0.000 %   81.0 deg
+cap_fast_hbt_slow  2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.020 %    0.000 %   84.1 deg
+cap_slow_hbt_fast  3.051 mA  0.303 mA  4.067 mA  1.70 %  0.034 uA  1.972 %    0.000 %   83.5 deg
+tt                 3.014 mA  0.300 mA  4.006 mA  0.46 %  0.003 uA  0.044 %    0.000 %   80.1 deg
+vtest_off          3.014 mA  0.300 mA  4.006 mA  0.46 %  0.003 uA  0.051 %    0.000 %   80.1 deg
+slow_cold          2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.020 %    0.000 %   84.4 deg
+vtest_off_cold     2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.025 %    0.000 %   84.4 deg
 vcc_off            missed
-================== ========= ========= ========= ======= ========= ========== =========
+================== ========= ========= ========= ======= ========= ========== ========= ========
 
 With VTEST off the stage-2 current is 4.006 mA at tt and 3.954 mA at the
 headroom corner, the same as with VTEST on to better than 0.1 uA. The
@@ -178,22 +183,24 @@ collector drop. At the 93.6 ohm that the stage-2 collector resistor has
 at slow_cold (0.435 V at 4.649 mA in the earlier schematic bias_op run),
 3.954 mA drops about 0.370 V, under the 0.4 V line.
 
-The overshoot at cap_slow_hbt_fast and the ringing at fast_hot_low are
-both on bias1 after the IGC step, and the stage currents themselves
-overshoot by under 0.012 %. The overshoot is the one left open at
-fast_cold (failure note "Stage-1 mirror node peak after an IGC step at
-fast_cold"). The ringing at fast_hot_low, where bias1 overshoots by 3.2 % and then swings
-back by 1.65 %, has not been seen at any sign-off corner and is not yet
-analysed.
+Each helper loop integrates through a 300 ohm zero resistor (failure
+note "Stage-1 mirror node peak after an IGC step at fast_cold"). Before
+the zero, bias1 overshot by 13.1 % at cap_slow_hbt_fast and swung back
+by 1.65 % at fast_hot_low. The largest overshoot left at the crossings is
+1.97 % on bias1 at cap_slow_hbt_fast, where the stage currents overshoot
+by 0.011 %, and no run rings by more than 0.0001 %. The least margin,
+75.7 degrees at fast_hot_low, is that of the stage-1 loop at IGC 10 uA.
 
 bias_step at vcc_off runs but misses its rows. The bench forces IREF and
 IGC through 10 Mohm sources while VCC is at zero, so the stages carry
-nothing (100 % error) and the reference collectors of chuq_bias rise to
-17.5 V above their bases, against a Vbc_max of 5.1 V, with 1000 warnings
-in the log. The amplifiers-off state with VCC at zero (both bias currents
-at zero) is covered by sparam_off at vcc_off (17.5 dB). Note that on a tester IREF and IGC must
-not be forced before VCC is up, because the pins then rise to the
-compliance of the current sources.
+nothing (100 % error) and the step figures have no response to measure.
+The pin clamps (XQP1, XQP2) now carry the forced currents into VCC, and
+the log holds no safe-operating-area warning. Without them the reference
+collectors of chuq_bias rose to 17.5 V above their bases, against a
+Vbc_max of 5.1 V, with 1000 warnings in the log. The forced pins are
+judged by bias_pins at the sign-off corners, and the amplifiers-off
+state with VCC at zero (both bias currents at zero) is covered by
+sparam_off at vcc_off (17.5 dB).
 
 3.5 Detectors and mux
 ~~~~~~~~~~~~~~~~~~~~~
@@ -250,10 +257,10 @@ point at fast_cold printed no warning.
 
 The same case appears in bias_step at cap_slow_hbt_fast, where VCC is
 also 1.6 V. During power-up, before stage 1 turns on, its collectors rise
-up to 4.3 mV above the rail, and the 60 stage-1 units of both channels
-give 500 warnings from 43.5 ns to 51.5 ns (largest ``|Vce|`` = 1.60425 V).
-Apart from these two runs and bias_step at vcc_off (section 3.4), no run
-printed a warning.
+up to 4.1 mV above the rail, and the 60 stage-1 units of both channels
+give 500 warnings from 42.5 ns to 50.5 ns (largest ``|Vce|`` = 1.60408 V).
+Apart from these two runs, no run printed a warning. bias_step at vcc_off
+has printed none since the pin clamps were added (section 3.4).
 
 5 Misses and open items
 -----------------------
@@ -268,11 +275,10 @@ fast_hot_low       core_match   amp_input_reflection_on     0.209        0.18
 slow_hot_high      core_match   amp_input_reflection_on     0.257        0.18
 cap_fast_hbt_slow  core_match   amp_input_reflection_on     0.240        0.18
 cap_slow_hbt_fast  core_match   amp_input_reflection_on     0.195        0.18
-fast_hot_low       bias_step    bias_loop_ringing           1.65 %       1 %
-cap_slow_hbt_fast  bias_step    bias_loop_overshoot         13.1 %       10 %
 vcc_off            bias_step    stage_current_max_gain      100 %        10 %
 vcc_off            bias_step    stage_current_min_gain      100 %        10 %
-vcc_off            bias_step    bias_loop_overshoot         56.7 %       10 %
+vcc_off            bias_step    bias_loop_overshoot         no response  10 %
+vcc_off            bias_step    bias_loop_ringing           no response  1 %
 ================== ============ =========================== ============ ==========
 
 The following items are also open:

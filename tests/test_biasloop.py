@@ -160,7 +160,7 @@ def test_break_moves_only_the_follower_gate():
     follower = next(line for line in lines if line.startswith("X71 "))
     assert follower.split()[:5] == ["X71", "vcc", biasloop.BREAK, "bias1", "vss"]
     assert "l=0.13u" in follower
-    assert "Xbias_XQP1 igc igc vcc vss npn13g2 nx=1" in lines
+    assert "Xbias_XQP1 vcc igc igc vss npn13g2 nx=1" in lines
     assert "X30 vcc iref bias2 vss" in broken
     ends = lines.index(".ends chuq_core")
     assert lines[ends - 3].split()[:3] == ["lloop_hold", "igc", biasloop.BREAK]
