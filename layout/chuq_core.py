@@ -44,7 +44,7 @@ VDET_Y = 168.72
 PIN_Y = 0.0
 CLAMP_X = 71.0           # pin clamps, outside both reference resistors
 CLAMP_Y = 26.0
-ZERO_W = 2.0             # integrator zero resistors, under their caps
+ZERO_W = 2.0             # integrator zero resistors, below their caps
 ZERO_L = 2.04
 ZERO_Y = 49.28           # bottom contact lands on the vss track
 
@@ -410,7 +410,7 @@ class Core:
         cd2_top, cd2_bottom = self.cap_tabs(cell, 2.0, 56.0, 26, 24.0, 7.0, 53.3)
         cc2_top, _ = self.cap_tabs(cell, 32.0, 56.0, 36, 53.0, 35.0, 53.3)
 
-        # integrator zeros from the bottom plates of XCC1 and XCC2 to the vss track
+        # integrator zeros, bottom plate to the vss track
         for x in (-53.0, 35.0):
             ends = d.place(cell, d.pcell("rppd", w=f"{ZERO_W}u", l=f"{ZERO_L}u"),
                            x - ZERO_W / 2, ZERO_Y)["Metal1"]
