@@ -4,10 +4,12 @@
 
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from chuq import sparam
+from chuq.pins import GROUND_CURRENT_MIN
 from chuq.post import run_folder
 
 LEVELS = ("igc100", "igc10")
@@ -56,9 +58,34 @@ def figures(folder, band_db=BAND_DB):
     return result
 
 
-def main():
+def ground_current(folder):
+    """Least AC current through the ground impedance over every sweep, in A.
+
+    Each port run of each level writes its own file, and every one must
+    carry the return current.
+    """
+    least = math.inf
+    for level in LEVELS:
+        for port in (1, 2):
+            path = Path(folder) / f"{level}_ground{port}.dat"
+            _, current = sparam.read_wrdata(path, 1)
+            smallest = float(np.min(np.abs(current[:, 0])))
+            if not smallest >= GROUND_CURRENT_MIN:
+                raise ValueError(f"{path}: {smallest:.3g} A through the ground impedance, "
+                                 "so the ground was shorted to node 0")
+            least = min(least, smallest)
+    return least
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     try:
-        result = figures(run_folder())
+        if argv not in ([], ["pins"]):
+            raise ValueError(f"unknown arguments {' '.join(argv)}")
+        folder = run_folder()
+        result = figures(folder)
+        if argv == ["pins"]:
+            result["ground_current_ma"] = 1e3 * ground_current(folder)
         if not all(math.isfinite(value) for value in result.values()):
             raise ValueError("a figure is not finite")
         sparam.print_figures(result)

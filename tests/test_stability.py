@@ -2,12 +2,16 @@
 # test_stability.py  tests of the stability bench reduction
 # ----------------------------------------------------------------------
 
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from chuq import stability
 
 FREQ = np.array([1e7, 1e9, 6e9, 1e11])
+CASES = Path(__file__).parent / "cases"
 
 
 # ======================================================================
@@ -144,9 +148,80 @@ def test_garbled_file_raises(tmp_path):
 
 def test_main_fails_without_files(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert stability.main() != 0
+    assert stability.main([]) != 0
 
 
 def test_main_fails_without_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert stability.main() != 0
+    assert stability.main([]) != 0
+
+
+# ======================================================================
+# Pin bench: ground current
+# ======================================================================
+# Each ground file holds a current of a - 0.5j a, so |i| is 1.118 a.
+
+def test_pins_known_answer(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "stability_pins_known"))
+    assert stability.main(["pins"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["mu_min"]) == pytest.approx(mu_of(UNSTABLE), rel=1e-5)
+    assert float(printed["mu_min_igc100"]) == pytest.approx(4.0, rel=1e-5)
+    assert float(printed["ground_current_ma"]) == pytest.approx(2.0 * 1.25 ** 0.5, rel=1e-5)
+
+
+def test_pins_worst_in_both_orders():
+    first = CASES / "stability_pins_known"
+    second = CASES / "stability_pins_swapped"
+    assert stability.ground_current(first) == pytest.approx(stability.ground_current(second))
+    assert stability.figures(first)["mu_min"] == pytest.approx(stability.figures(second)["mu_min"])
+    assert stability.figures(first)["mu_min_igc10"] == pytest.approx(mu_of(UNSTABLE), rel=1e-5)
+    assert stability.figures(second)["mu_min_igc100"] == pytest.approx(mu_of(UNSTABLE), rel=1e-5)
+
+
+def test_pins_shorted_ground_fails(monkeypatch):
+    folder = CASES / "stability_pins_shorted"
+    with pytest.raises(ValueError, match="shorted"):
+        stability.ground_current(folder)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert stability.main(["pins"]) != 0
+
+
+def test_pins_current_under_floor_fails(tmp_path):
+    shutil.copytree(CASES / "stability_pins_known", tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "igc100_ground1.dat"
+    lines = path.read_text().splitlines()
+    lines[2] = "6.0000000000e+09 1.0000000000e-09 0.0000000000e+00"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="shorted"):
+        stability.ground_current(tmp_path)
+
+
+def test_pins_garbled_ground_fails(tmp_path, monkeypatch):
+    shutil.copytree(CASES / "stability_pins_known", tmp_path, dirs_exist_ok=True)
+    path = tmp_path / "igc10_ground1.dat"
+    path.write_text(path.read_text().replace("e-03", "x-03", 2))
+    with pytest.raises(ValueError):
+        stability.ground_current(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stability.main(["pins"]) != 0
+
+
+def test_pins_missing_ground_fails(tmp_path, monkeypatch):
+    shutil.copytree(CASES / "stability_pins_known", tmp_path, dirs_exist_ok=True)
+    (tmp_path / "igc10_ground2.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stability.main(["pins"]) != 0
+
+
+def test_ideal_bench_needs_no_ground_file(tmp_path, monkeypatch):
+    for level in stability.LEVELS:
+        write_level(tmp_path, level, ATTENUATOR)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stability.main([]) == 0
+    assert stability.main(["pins"]) != 0
+
+
+def test_unknown_argument_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "stability_pins_known"))
+    assert stability.main(["pin"]) != 0
