@@ -70,7 +70,44 @@ The remaining levers lie outside the amplifier alone: stage currents
 that rise with temperature, or gain set by a resistor ratio over both
 stages.
 
-3 Cost
+3 Feedback and load resizing
+----------------------------
+
+Stronger local feedback with larger loads was run as a check of the
+cause, on the same extracted netlist with the rppd lengths rescaled at
+tt, slow_cold and fast_cold, and core_gain at slow_hot and fast_cold. The
+spread between the corners stayed at 7.3 to 7.6 dB in every case, and
+the least mu moved with the fast_cold gain, as the table below shows.
+
+========================================== ============= ============= =========
+Change, both channels                      Gain slow_hot Gain fast_cold mu fast_cold
+========================================== ============= ============= =========
+none                                       12.02 dB      19.60 dB      0.263
+RF2 350 ohm                                11.49 dB      19.06 dB      0.289
+RF2 350 ohm, RC2 120 ohm                   12.02 dB      19.45 dB      0.256
+RF1 170 ohm                                11.06 dB      18.64 dB      0.321
+RF1 170 ohm, RC1 150 ohm                   11.35 dB      18.83 dB      0.311
+RF1 180, RC1 150, RF2 300, RC2 130 ohm     11.33 dB      18.64 dB      0.309
+========================================== ============= ============= =========
+
+The loop gain of each stage is near 2, so its gain follows gm, and gm
+follows 1/T at the fixed mirror currents that the stage-current rows
+hold within 10 %.
+
+4 Ground inductance that holds
+------------------------------
+
+With the landed amplifier, 0.2 ohm in vss and 1 nH and 0.5 ohm in VCC,
+stability_pins was swept in the ground inductance (`signoff sim
+signoff/chuq.toml stability_pins --at l_vss=5p,10p,20p,30p` at tt,
+slow_cold and fast_cold, and 20p and 25p at fast_cold and slow_hot).
+Every corner holds mu 1.0003 or more up to 20 pH, with at least 1.26
+from 4 to 8 GHz. At 25 pH fast_cold falls to 0.984 and at 30 pH to
+0.805, while tt and slow_cold still hold at 30 pH. The datasheet
+therefore asks for at most 20 pH between the core's vss and the ground
+of its source and loads.
+
+5 Cost
 ------
 
 The amplifier schematic and layout are unchanged, so gain, noise figure
