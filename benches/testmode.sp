@@ -48,8 +48,11 @@ meas tran ripple_off_q pp v(det) from=730n to=750n
 meas tran ripple_off_s pp v(det) from=830n to=850n
 
 * readings at -20 dBm, 63.2 mV of open-circuit peak
+* 12.5 ps is 13 points a carrier period. Against 8.33 ps it moved the
+* readout errors by at most 0.044 dB and 0.077 degrees at tt and
+* fast_cold, and takes a quarter off the bench's CPU time.
 alter @vp1[sin] = [ 0 63.25m 6e9 0 0 0 ]
-tran 8.3333p 852n 0 8.3333p
+tran 12.5p 852n 0 12.5p
 meas tran on_i avg v(det) from=630n to=650n
 meas tran on_q avg v(det) from=730n to=750n
 meas tran on_s avg v(det) from=830n to=850n

@@ -14,7 +14,7 @@ wafer tester with only a CW source and a DC meter can screen gain
 control and both imbalances.
 
 The amplifiers, bias, detectors and mux form one drawn cell, chuq_core,
-of 410 um by 336 um. The hybrid with its Q-12 lumped inductors sits
+of 584 um by 336 um, with its VCC decoupling. The hybrid with its Q-12 lumped inductors sits
 outside the drawn core, and the select logic is a routed block of kit
 standard cells on the test rail. Every transistor figure in this sheet
 is simulated from the capacitance extraction of chuq_core, with the
@@ -29,7 +29,7 @@ extracted net loads.
                  chuq_hybrid (schematic, Q-12 inductors)
   RFIN ──► rat-race ring ──► ±45° phase network ──► hyb_i, hyb_q
                │ isolated port
-               └── rppd 50 ohm ── GND
+               └── rppd 50 ohm ── VSS
 
                  chuq_core (drawn, simulated from its extraction)
   hyb_i ──► chuq_amp ──► IOUT ──┐
@@ -51,17 +51,64 @@ RFIN        RF input       50 ohm                         signal input, -20 dBm 
 IOUT, QOUT  RF output      into 50 ohm, AC-coupled        I and Q outputs, QOUT lags IOUT by 90 deg
 VCC         supply         1.4 to 1.6 V                   amplifier rail
 VTEST       supply         1.08 to 1.32 V                 detectors, mux and select logic
-GND         ground                                        only ground and substrate tie
+VSS         ground         at most 20 pH to the loads     only ground and substrate tie
 IREF        bias input     100 uA into the pin            stage-2 and detector bias reference
 IGC         bias input     10 to 100 uA into the pin      gain control, 100 uA is maximum gain
 SEL[1:0]    logic input    VTEST levels, 136 kohm down    00 none, 01 I, 10 Q, 11 I+Q
 DET         analog output  into 10 Mohm and 10 pF         selected detector voltage
 =========== ============== ============================== ==========================================
 
-The IREF and IGC pins sit near 1.57 V at tt, so the bench current
-sources need that compliance, which is above VCC at the low rail. IREF
-and IGC must not be forced before VCC is up, because the follower gates
-of the bias would then see the full compliance of the sources.
+Each bias pin sits at a mirror base plus the VGS of its NMOS follower,
+so the current source that drives it needs the compliance given in the
+following table, which lies above VCC at slow_cold. The figures come
+from the bias_pins bench on the extracted core with VCC on (`signoff sim
+signoff/chuq.toml bias_pins` at each corner).
+
+=========== ============ ============= ============ =============
+Corner      IGC 10 uA    IGC 110 uA    IREF 10 uA   IREF 110 uA
+=========== ============ ============= ============ =============
+tt          1.153 V      1.377 V       1.154 V      1.382 V
+slow_hot    1.110 V      1.372 V       1.113 V      1.384 V
+slow_cold   1.318 V      1.523 V       1.319 V      1.529 V
+fast_cold   1.181 V      1.378 V       1.181 V      1.380 V
+=========== ============ ============= ============ =============
+
+A diode from each bias pin to VCC (the base-collector junction of an
+npn13G2) carries under 1 pA in operation. With VCC at zero and 110 uA
+forced into both pins it holds them at 0.843 V or less (slow_cold), so
+IREF and IGC may be driven before VCC is up.
+
+3.1 Supply and ground connection
+--------------------------------
+
+Both channels share the VCC and VSS pins, and I and Q are 90 degrees
+apart, so a pin impedance that they share moves the imbalance. VCC is
+decoupled inside the core by six low-loss cap_cmim units of 8.1 pF and
+two damped units of 8.1 pF, each behind 28 ohm of rppd. With 1 nH and
+0.5 ohm at the VCC pin the shared VCC impedance stays at most 0.59 ohm
+from 4 to 8 GHz at every corner and peaks at 8.2 to 9.3 ohm near 650 MHz
+(bench sparam_pins).
+
+The limits of the connection are given in the following table. The
+imbalance and return-loss figures come from `make pin-sweep`, which
+steps the inductance of one pin in sparam_pins (the whole front end,
+with the hybrid and core on VSS and the source and loads on the outer
+ground) at tt and slow_cold, the other pin held at 10 pH and 0.05 ohm of
+ground or 1 nH and 0.5 ohm at VCC. Each ground step carries 0.005 ohm a
+picohenry. The stability figure comes from stability_pins swept in its
+ground inductance at the four corners.
+
+====================================== ================== ==============================================
+Connection                             Largest that holds Binding row where it misses
+====================================== ================== ==============================================
+Ground shared with source and loads    40 pH, 0.2 ohm     input return loss at 50 pH, slow_cold, 9.47 dB
+VCC pin inductance, with 0.5 ohm       30 nH (last step)  none up to 30 nH, the largest step run
+Core ground for stability, 0.2 ohm     20 pH              mu 0.984 at 25 pH, fast_cold
+====================================== ================== ==============================================
+
+The ground connection must therefore be 20 pH or less, about 40 um of
+on-chip wire. The stability row of the project with 50 pH of ground is
+not met (section 6).
 
 4 Modes
 -------
@@ -105,8 +152,8 @@ Rating                                 Value          Basis
 RF input power at RFIN, CW             +10 dBm        bad_overdrive at tt and slow_cold: largest HBT VCE 1.425 V
 VCC                                    1.6 V          the specification's rail, which sets the largest VCE
 VTEST                                  1.32 V         sg13_lv core supply with 10 % tolerance
-IREF, IGC                              110 uA         the largest simulated (bias_step), higher was not run
-IREF, IGC before VCC                   not allowed    the bias followers then see the source compliance
+IREF, IGC                              110 uA         the largest simulated (bias_step, bias_pins), higher was not run
+IREF, IGC with VCC at zero             110 uA         bias_pins: the pin clamps hold the pins at 0.843 V or less
 ====================================== ============== ==========================================================
 
 The kit's process specification could not be read on this machine, so
@@ -133,14 +180,20 @@ Amplitude imbalance, with mismatch                  <= 1.0 dB    0.71 dB      fa
 Phase imbalance, with mismatch                      <= 5 deg     4.05 deg     slow_cold s4   sparam, 30 samples     extracted
 Input return loss, amplifiers on                    >= 10 dB     16.2 dB      slow_hot       sparam                 extracted
 Input return loss, amplifiers off                   >= 10 dB     15.9 dB      slow_cold      sparam_off             extracted
+Input return loss, minimum gain (IGC 10 uA)         >= 10 dB     16.2 dB      slow_cold      sparam_min             extracted
 Gain control range at 6 GHz                         >= 8 dB      17.8 dB      slow_cold      gain_control           extracted
 Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.066 dB     slow_cold      testmode               extracted
 Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.25 deg     fast_cold      testmode               extracted
 Amplifier-rail power, tt                            <= 25 mW     21.4 mW      tt             power                  extracted
-Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.79 dB      tt             noise                  extracted
+Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.92 dB      tt             noise                  extracted
 Reverse isolation (stretch)                         >= 30 dB     41.8 dB      slow_hot       sparam                 extracted
 Image rejection, 6 GHz, -20 dBm, transient          >= 22.8 dB   30.8 dB      fast_cold      function               extracted
 Stability, least mu, 10 MHz to 100 GHz              >= 1         1.0003       fast_cold      stability              extracted
+Amplitude imbalance with pin impedances (project)   <= 1.0 dB    0.47 dB      fast_cold      sparam_pins            extracted
+Phase imbalance with pin impedances (project)       <= 5 deg     2.85 deg     fast_cold      sparam_pins            extracted
+Stability with pin impedances (project, unmet)      >= 1         0.263        fast_cold      stability_pins         extracted
+Helper-loop phase margin (project)                  >= 60 deg    77.2 deg     slow_hot       bias_loop              extracted
+Bias pin voltage, VCC at zero, 110 uA (project)     <= 1.32 V    0.843 V      slow_cold      bias_pins              extracted
 Model phase agreement with the circuit              <= 1.5 deg   0.069 deg    slow_hot       model                  model and extracted
 Select logic bench and reset test failures          0            0                           logic                  RTL and routed netlist
 Select logic slack, slow and fast, 5 % derate       >= 0 ns      3.42 ns      slow setup     flow                   routed
@@ -168,13 +221,20 @@ Noise figure at 6 GHz (dB)      8.62   9.40     8.46      8.03
 Phase agreement (deg)           0.062  0.069    0.063     0.063
 =============================== ====== ======== ========= =========
 
+The pin rows hold 50 pH and 0.2 ohm in series with the core's VSS and
+1 nH and 0.5 ohm in series with its VCC (stability_pins), or 10 pH and
+0.05 ohm of ground shared with the source and loads and the same VCC
+pin (sparam_pins).
+
 Two rows of the project's own stay unmet after three recorded attempts
 each. Each amplifier input reflects at most 0.241 with the amplifiers on
 (slow_hot) against its 0.18 budget line, set by the extracted load on
 the first base, while the input return loss at RFIN holds at 16.2 dB.
-The stage-1 helper loop overshoots by 14.8 % after a 1 ns step of IGC at
-fast_cold against 10 %, on the mirror node alone, while the stage
-currents overshoot by 0.004 %.
+With 50 pH in its ground the amplifier is potentially unstable at tt,
+slow_cold and fast_cold (least mu 0.263 at fast_cold), because its gain
+spreads from 12.0 dB at slow_hot to 19.6 dB at fast_cold at fixed mirror
+currents. It holds mu 1 at every corner with 20 pH or less
+(section 3.1).
 
 7 Typical curves
 ----------------
@@ -328,7 +388,12 @@ HBTs in one array. The bias sits at the bottom centre with equal-length
 bias runs to both halves, and the three detectors with their nodes and
 gates at the top centre, drawn as one identical cell placed I, S, Q with
 Q mirrored. Each detector node is shielded by grounded Metal2 and Metal3.
-VCC runs on TopMetal1 and GND on TopMetal2.
+VCC runs on TopMetal1 and VSS on TopMetal2. The VCC decoupling bank
+stands in one column of four cap_cmim units outside each VCC rail, the
+lowest of each column being the damped one, with its own TopMetal2 VSS
+rail joined to both bars. The integrator zeros of the bias loops lie
+under their caps, and the pin clamps outside the two reference
+resistors.
 
 The drawn core has zero DRC errors in the kit's deck and matches its
 schematic in LVS (`signoff run signoff/chuq_core.toml`). The extracted

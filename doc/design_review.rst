@@ -211,8 +211,8 @@ found the cases below.
    * - V2
      - signoff takes a command bench's figures only when the command reads the extracted netlist, so the own LU.b and wide-metal measurement on the GDS cannot be a sign-off bench.
      - low
-     - The rows stay in signoff/chuq_core.toml and in signoff/pending with a reason that starts with 'tool:'. `make rules` runs the measurement in `make check` and fails on any violation.
-     - `make rules` on the drawn core: 154 N+ areas, 0 LU.b violations, 0 wide-metal violations. tests/test_rules.py holds each bound broken by 0.01 um on each side.
+     - The rows stay in signoff/chuq_core.toml and in signoff/pending, where their reason once started with 'tool:'. L9 below found that reason untrue, and the rows are now listed as not yet built as a bench. `make rules` runs the measurement in `make check` and fails on any violation.
+     - `make rules` on the drawn core: 156 N+ areas, 0 LU.b violations, 0 wide-metal violations. tests/test_rules.py holds each bound broken by 0.01 um on each side.
    * - V3
      - The kit's rppd PCell draws no body shorter than 0.5 um, so the 40 um by 0.4 um series input resistor would have been drawn 25 % high with LVS still matching.
      - low
@@ -281,7 +281,109 @@ found the cases below.
      - None. The detectors and the image rejection take the fundamental, and the test level is 7.5 dB under compression.
      - `make model-linearity` at tt: model within 0.38 dB of the whole circuit's gain from -20 to +3 dBm (doc/bad_inputs.rst).
 
-7 CPU time
+7 Findings of the drawn core with real pins
+-------------------------------------------
+
+The review of the drawn core and of its power and ground plan put
+impedances in the pins on copies of the design and read the layout
+script against the kit's ratings. Its findings are listed in the table
+below with their state in this revision. Unless a run is named
+otherwise, the figures come from `signoff sim` of the named bench at the
+four sign-off corners on the extracted core, without mismatch samples.
+L6, L8, L9, N1, G4 and G5 are not addressed yet, and their rows stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 28 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - L6
+     - The ground drop of the stage emitter buses starves every stage mirror to about 0.6 of its reference, which a capacitance-only extraction cannot show.
+     - high
+     - Not yet built. A ground plane over each array, via arrays on each emitter row, separate stage returns and the references tied where their outputs' current leaves.
+     - Open. The power_grid rows are listed in signoff/pending as not yet built.
+   * - L7
+     - With 50 pH and 0.2 ohm in vss and 1 nH and 0.5 ohm in VCC the amplifier is potentially unstable (mu 0.263 at fast_cold, 0.627 at slow_cold, 0.788 at tt, IGC 100 uA).
+     - high
+     - Stage-2 degeneration, less gain above the band and temperature-tracking loads were each tried on the extracted netlist at four corners, and resized feedback and loads were run as a check of the cause. Each reaches mu 1 at fast_cold only by taking core_gain at slow_hot under 12 dB, because the gain spreads by 7.6 dB over the corners at fixed mirror currents. No change was kept.
+     - Row stability_pins: out of reach after three recorded attempts, best 0.263 at fast_cold, slow_hot met, IGC 10 uA met at every corner (doc/failures/amp-ground-return.rst). With the other pins as in the row, mu holds at every corner up to 20 pH of ground and falls to 0.984 at 25 pH (fast_cold), which the datasheet states as the ground connection that the IP needs.
+   * - L8
+     - Wires carry up to ten times their rated current (stage 1's collector on 0.3 um Metal1 at 3 mA).
+     - high
+     - Not yet built.
+     - Open, with L6 under the power_grid key of signoff/pending.
+   * - L9
+     - The 'tool:' reason of the three rule rows is untrue, because a command bench with no cell and no_corners can draw and measure the GDS.
+     - medium
+     - The rows are listed as not yet built as a bench. The bench itself is not built yet.
+     - Open. `make rules` in `make check`: 0 LU.b and 0 wide-metal violations.
+   * - L10
+     - With no VCC decoupling in the core, 1 nH in VCC took the imbalance at tt to 1.00 dB and 9.8 degrees.
+     - high
+     - Six 74 um cap_cmim units (8.1 pF each) from VCC to vss, and two more behind 28 ohm of rppd each as the damped bank, drawn outside both VCC rails with a TopMetal2 vss rail of their own.
+     - Rows sparam_pins_amplitude and sparam_pins_phase: at most 0.47 dB and 2.85 degrees (fast_cold). The shared VCC impedance is at most 0.59 ohm from 4 to 8 GHz and peaks at 9.3 ohm near 650 MHz. `make pin-sweep`: the rows hold up to 40 pH and 0.2 ohm of shared ground and up to 30 nH at VCC, the largest step run (doc/datasheet.rst, section 3).
+   * - C1
+     - The helper-loop integrators had no zero, so bias1 overshot by 14.8 % after an IGC step at fast_cold.
+     - medium
+     - 300 ohm of rppd in series with XCC1 and with XCC2 (a zero near 265 MHz), drawn.
+     - Row bias_loop: least phase margin 77.2 degrees (slow_hot, stage-1 loop at IGC 10 uA). bias_loop_overshoot at most 4.68 % (fast_cold) and bias_loop_ringing under 0.00001 %, both now met with no out_of_reach record. `make crossings` bias runs: met at every crossing with VCC on (doc/crossings.rst, doc/failures/bias-loop-feedthrough.rst).
+   * - C2
+     - The noise figure was computed at the simulation temperature rather than against a 290 K source.
+     - low
+     - F = 1 + (F_sim - 1) T_sim / 290, with a known-answer test at 300.15 K in tests/test_post.py.
+     - Row noise_figure at tt: 8.917 dB against the 9 dB stretch line.
+   * - C3
+     - With VCC at zero nothing sank a forced IGC or IREF current, and the datasheet gave a pin voltage of 1.57 V that no run made.
+     - medium
+     - An npn13G2 base-collector diode from each pin to VCC (base and emitter on the pin), drawn. It carries under 1 pA in normal operation.
+     - Row bias_pins: at most 0.843 V with VCC at zero and 110 uA forced (slow_cold), against 1.32 V. The pin voltages at 10 and 110 uA at every corner are in doc/datasheet.rst, section 3 (doc/failures/bias-pin-clamp-emitter.rst).
+   * - C4
+     - At minimum gain the amplifier input reflects about 0.30, and the return-loss row was judged at maximum gain only.
+     - medium
+     - The bench sparam_min (IGC 10 uA) for the locked row input_return_loss_min_gain.
+     - Row input_return_loss_min_gain: at least 16.2 dB (slow_cold).
+   * - N1
+     - The README's commands did not work on a fresh clone with an empty HOME, because make neither builds the venv nor depends on the GDS.
+     - medium
+     - Not yet built. .ci/run builds the venv before `make check`.
+     - Open.
+   * - N2
+     - The out_of_reach entries were sentences, so signoff reported an error and no figure for the row.
+     - low
+     - Each entry of amp_input_reflection_on and stability_pins names one attempt's record file in doc/failures. bias_loop_overshoot is met and has none.
+     - `signoff validate signoff/chuq.toml` and the sign-off run, which reports both rows measured and unmet with their figures.
+   * - G1
+     - A ground port named gnd is node 0 in ngspice, so no bench could put an impedance in the core's ground.
+     - high
+     - The ground is vss in every cell, in the select logic's netlist and on the layout's pin, and every bench ties vss to node 0 (doc/failures/ground-net-name.rst).
+     - stability_pins and sparam_pins print the AC current through their ground impedance, and their posts fail under 1 uA (tests/test_stability.py, tests/test_pins.py). Least current: 0.27 mA (stability_pins) and 8.9 mA (sparam_pins, amplifiers off).
+   * - G2
+     - An impedance that both channels share moves the imbalance far more than one channel's gain.
+     - high
+     - The whole-front-end rows sparam_pins_amplitude and sparam_pins_phase, the damped VCC bank of L10 and the recorded sweep.
+     - As L10.
+   * - G3
+     - A compliance 0.3 V below VCC cannot be met with the follower helpers.
+     - high
+     - No such row. The datasheet gives the pin voltage at 10 and 110 uA at every corner, and the clamps of C3 hold the pins with VCC at zero.
+     - As C3. The pins reach 1.53 V at 110 uA at slow_cold.
+   * - G4
+     - A drop computed path by path misses the current that shared metal carries.
+     - high
+     - Not yet built.
+     - Open, under power_grid in signoff/pending.
+   * - G5
+     - A drop computed at typical resistance misses the via spread and the corners.
+     - medium
+     - Not yet built.
+     - Open, under power_grid in signoff/pending.
+
+8 CPU time
 ----------
 
 The whole CI of this revision was measured as `/usr/bin/time -v bash

@@ -6,11 +6,13 @@ CHUQ wafer test procedure
 
 The die is tested with a CW source on RFIN behind 50 ohm, 50-ohm loads on
 IOUT and QOUT, and a DC meter on DET (10 Mohm and 10 pF with its probe).
-VCC is 1.5 V, VTEST 1.2 V, IREF 100 uA and IGC 100 uA. VCC and VTEST
-must be up before IREF and IGC are forced, because with no rail the bias
-followers cannot carry the reference currents and their gates rise to
-the compliance of the sources. The current sources need about 1.6 V of
-compliance.
+VCC is 1.5 V, VTEST 1.2 V, IREF 100 uA and IGC 100 uA. The current
+sources need 1.6 V of compliance, because the pins reach 1.53 V at
+110 uA at slow_cold (bench bias_pins). A diode from each bias pin to VCC
+holds the pins under 0.85 V if they are forced before VCC is up, and no
+reading is taken until VCC, VTEST and both currents are on. The VSS
+probe connection must stay within 20 pH of the ground of the source and
+loads, as the datasheet gives.
 
 The meter must resolve 1 uV on DET, which sits between 110 mV and 200 mV
 over the corners, and its noise after averaging must be below 1 uV. A

@@ -8,7 +8,7 @@ vss pin, and the emitters of stage 1 sit on the same pin. With 50 pH and
 channel two-port. At fast_cold and 10 GHz the open-circuit transimpedance
 Z21 of the extracted channel is 540 ohm lagging by 120 degrees. Its
 product with the pin impedance (0.2 + j3.1 ohm) is then mostly real, and
-the Rollett condition 2 Re(Z11) Re(Z22) >= |Z12 Z21| + Re(Z12 Z21), with
+the Rollett condition 2 Re(Z11) Re(Z22) >= abs(Z12 Z21) + Re(Z12 Z21), with
 the pin impedance in every term, misses by a factor of 1.9 (1546 against
 2944 ohm squared). The VCC bank does not help, because the ground pin and
 not the supply carries the return.
@@ -79,16 +79,16 @@ tt, slow_cold and fast_cold, and core_gain at slow_hot and fast_cold. The
 spread between the corners stayed at 7.3 to 7.6 dB in every case, and
 the least mu moved with the fast_cold gain, as the table below shows.
 
-========================================== ============= ============= =========
-Change, both channels                      Gain slow_hot Gain fast_cold mu fast_cold
-========================================== ============= ============= =========
-none                                       12.02 dB      19.60 dB      0.263
-RF2 350 ohm                                11.49 dB      19.06 dB      0.289
-RF2 350 ohm, RC2 120 ohm                   12.02 dB      19.45 dB      0.256
-RF1 170 ohm                                11.06 dB      18.64 dB      0.321
-RF1 170 ohm, RC1 150 ohm                   11.35 dB      18.83 dB      0.311
-RF1 180, RC1 150, RF2 300, RC2 130 ohm     11.33 dB      18.64 dB      0.309
-========================================== ============= ============= =========
+======================================== ============== =============== =============
+Change, both channels                    Gain slow_hot  Gain fast_cold  mu fast_cold
+======================================== ============== =============== =============
+none                                     12.02 dB       19.60 dB        0.263
+RF2 350 ohm                              11.49 dB       19.06 dB        0.289
+RF2 350 ohm, RC2 120 ohm                 12.02 dB       19.45 dB        0.256
+RF1 170 ohm                              11.06 dB       18.64 dB        0.321
+RF1 170 ohm, RC1 150 ohm                 11.35 dB       18.83 dB        0.311
+RF1 180, RC1 150, RF2 300, RC2 130 ohm   11.33 dB       18.64 dB        0.309
+======================================== ============== =============== =============
 
 The loop gain of each stage is near 2, so its gain follows gm, and gm
 follows 1/T at the fixed mirror currents that the stage-current rows
