@@ -176,14 +176,14 @@ from the logic flow.
 Parameter                                           Limit        Worst        Where          Run                    Source
 =================================================== ============ ============ ============== ====================== ==========
 Gain, 4 to 8 GHz, maximum gain                      >= 5 dB      6.84 dB      slow_hot       sparam                 extracted
-Amplitude imbalance, with mismatch                  <= 1.0 dB    0.71 dB      fast_cold s19  sparam, 30 samples     extracted
-Phase imbalance, with mismatch                      <= 5 deg     4.05 deg     slow_cold s4   sparam, 30 samples     extracted
+Amplitude imbalance, with mismatch                  <= 1.0 dB    0.65 dB      fast_cold s21  sparam, 30 samples     extracted
+Phase imbalance, with mismatch                      <= 5 deg     3.91 deg     slow_cold s19  sparam, 30 samples     extracted
 Input return loss, amplifiers on                    >= 10 dB     16.2 dB      slow_hot       sparam                 extracted
 Input return loss, amplifiers off                   >= 10 dB     15.9 dB      slow_cold      sparam_off             extracted
 Input return loss, minimum gain (IGC 10 uA)         >= 10 dB     16.2 dB      slow_cold      sparam_min             extracted
 Gain control range at 6 GHz                         >= 8 dB      17.8 dB      slow_cold      gain_control           extracted
-Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.066 dB     slow_cold      testmode               extracted
-Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.25 deg     fast_cold      testmode               extracted
+Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.084 dB     slow_cold      testmode               extracted
+Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.28 deg     slow_cold      testmode               extracted
 Amplifier-rail power, tt                            <= 25 mW     21.4 mW      tt             power                  extracted
 Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.92 dB      tt             noise                  extracted
 Reverse isolation (stretch)                         >= 30 dB     41.8 dB      slow_hot       sparam                 extracted

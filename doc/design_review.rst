@@ -94,7 +94,7 @@ specification are kept below in the same form.
      - Detector accuracy is judged only with three identical detectors, while conversion-gain and resistor mismatch move the readout directly.
      - high
      - The detectors and network resistors are sized for matching, and the project rows detector_mismatch_amplitude and detector_mismatch_phase hold the detector group to 0.5 dB and 5 degrees over 30 fixed-seed samples at every corner.
-     - `det` on the extracted core, worst of 120 samples: 0.33 dB and 2.26 degrees, both at slow_hot.
+     - `det` on the extracted core, worst of 120 samples: 0.33 dB and 2.58 degrees, both at slow_hot.
 
 3 First-cut review
 ------------------
@@ -145,7 +145,7 @@ Its findings are kept below.
      - The detector-group bench stood in an ideal current source for chuq_bias.
      - low
      - The bench drives IOUT and QOUT of the core, so chuq_bias sets the detector gate bias.
-     - Rows detector_mismatch_amplitude and detector_mismatch_phase on the extracted core: 0.33 dB and 2.26 degrees.
+     - Rows detector_mismatch_amplitude and detector_mismatch_phase on the extracted core: 0.33 dB and 2.58 degrees.
 
 4 Layout, model and CPU review
 ------------------------------
@@ -186,7 +186,7 @@ findings are kept below.
      - The schematic hybrid missed the cap_cmim bottom plates that fall on the Q path alone (about 12 fF each, 1.4 degrees at 6 GHz).
      - medium
      - The sizer carries each plate on the node where it lands (7.136 aF/um2, 27.527 aF/um, 0.6 um Metal5 enclosure), with a test against CH worked by hand (12.196 fF), and the phase network is recentred with them (ring 5.68 GHz, high-pass T 4.73 GHz, low-pass pi 4.80 GHz). chuq_top keeps only the 100 um runs from the hybrid to the core edge (7.4 fF each).
-     - `hybrid` at the four corners (R5), and `sparam` on the extracted core: nominal phase imbalance 1.54 to 2.77 degrees, 4.05 degrees worst with samples.
+     - `hybrid` at the four corners (R5), and `sparam` on the extracted core: nominal phase imbalance 1.54 to 2.77 degrees, 3.91 degrees worst with samples.
 
 5 Findings of the drawn core
 ----------------------------

@@ -118,6 +118,13 @@ it at all four corners in 49 s.
 4 Monte Carlo
 -------------
 
+The figures of this section were made by `make model-mc` before the
+VCC decoupling bank, the integrator zeros and the pin clamps were added
+to the core. Those devices changed the order in which ngspice draws
+mismatch, so the same seeds now give other samples (worst sparam sample
+0.65 dB and 3.91 degrees in place of 0.71 dB and 4.05 degrees). The
+Monte Carlo was not rerun for that revision.
+
 4.1 Spreads
 ~~~~~~~~~~~
 
