@@ -388,19 +388,20 @@ signoff/pending.
 
 The whole CI of this revision was measured as `/usr/bin/time -v bash
 .ci/run` in a clean clone, with an empty HOME and only PATH, PDK_ROOT,
-PYTHON_EXE and FLOW_HOME in the environment, on 8 cores: 4039 s user and
-73 s system CPU, 68.5 CPU-minutes in all, and 12 min 10 s of wall time.
+PYTHON_EXE and FLOW_HOME in the environment, on 8 cores: 3173 s user and
+102 s system CPU, 54.6 CPU-minutes in all, and 9 min 15 s of wall time.
 Both configurations ended SIGNOFF OPEN and the run exited 0. On 2 cores
-this gives about 40 minutes with the parts that run on one core, inside
-the 120-minute stop. Three earlier
-runs, before the model and the logic flow and with decoder_swap on the
-testmode row, took 65.9 to 80.3 CPU-minutes. The table below counts the
-runs of this revision. CPU seconds a run are ngspice's own totals from
-the run logs where the bench prints them (det, testmode, stability,
-bias_step, core_match, power, core_gain, model), the figure that the
-flow script prints for itself, and otherwise one `signoff sim` call of
-that bench at slow_cold on one core, which includes about 3 s of
-signoff's own set-up that a sample inside `signoff run` does not repeat.
+this gives about 30 minutes with the parts that run on one core. The
+revision before it took 68.5 CPU-minutes and 12 min 10 s, and three
+runs before the model and the logic flow took 65.9 to 80.3 CPU-minutes.
+The table below counts the runs of this revision. CPU seconds a run are
+ngspice's own totals from the run logs where the bench prints them (det,
+testmode, stability, stability_pins, bias_step, bias_pins, core_match,
+power, core_gain, model), the figure that the flow script prints for
+itself, and otherwise one `signoff sim` call of that bench at slow_cold
+on one core, which includes about 3 s of signoff's own set-up that a
+sample inside `signoff run` does not repeat. Rows not marked as this
+revision's were counted on the revision before and not measured again.
 
 .. list-table::
    :header-rows: 1
@@ -417,10 +418,14 @@ signoff's own set-up that a sample inside `signoff run` does not repeat.
      - 120
      - 9.2
      - 1101
-   * - testmode, with the 550 ns wait under RF
+   * - testmode, with the 550 ns wait under RF, 12.5 ps steps (this revision)
      - 4
-     - 361
-     - 1443
+     - 305 to 341
+     - about 1290
+   * - sparam_min, sparam_pins, stability_pins, bias_loop, bias_pins (this revision)
+     - 20
+     - 3.7, 3.7, 1.4, 4.7 and 4.3
+     - about 70
    * - function
      - 4
      - 43
@@ -459,6 +464,9 @@ signoff's own set-up that a sample inside `signoff run` does not repeat.
      - the rest, about 690
 
 testmode takes a third of the whole, because the first RF-on reading
-waits 550 ns with the RF on (F1). The decoder fault now reruns only the
+waits 550 ns with the RF on (F1). Its RF-on step went from 8.33 ps to
+12.5 ps in this revision, which moved its readout errors by at most
+0.044 dB and 0.077 degrees at tt and fast_cold and took about a quarter
+off each run. The decoder fault now reruns only the
 logic bench, which took 1291 s off the earlier runs, and the model,
 its fault and four runs of the stock flow added about 245 s.
