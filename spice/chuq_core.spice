@@ -23,7 +23,7 @@ xcout_q amp_q qout  cap_cmim w=45u l=45u         $ same as I
 * VCC decoupling
 * ======================================================================
 * Both collector loads of each channel hang on vcc, so any supply
-* impedance left here is shared by I and Q. Six low-loss units of 8.2 pF
+* impedance left here is shared by I and Q. Six low-loss units of 8.1 pF
 * (49 pF, 0.8 ohm at 4 GHz with 1 nH at the pin) are placed three on each
 * side, next to the rail that feeds that channel. 74 um is the largest
 * square under the kit's 5625 um2 MIM limit.
@@ -35,7 +35,7 @@ xdc5    vcc   vss   cap_cmim w=74u l=74u
 xdc6    vcc   vss   cap_cmim w=74u l=74u
 
 * The low-loss bank resonates with 1 nH near 700 MHz at 4.5 ohm, a 31 ohm
-* peak with only the 0.5 ohm of the pin. One 8.2 pF unit a side behind
+* peak with only the 0.5 ohm of the pin. One 8.1 pF unit a side behind
 * 28 ohm of rppd (14 ohm for the pair) takes the peak down to 16 ohm.
 * The 0.5 um body is the kit's shortest, so the width sets the value.
 xdd1    vcc   dmp1  cap_cmim w=74u l=74u

@@ -14,7 +14,8 @@ The core now holds a bank from VCC to vss outside both VCC rails: six
 74 um cap_cmim units (8.1 pF each, 49 pF) with their bottom plates
 straight to a TopMetal2 vss rail, and two more units each behind 28 ohm
 of rppd. The low-loss bank alone would resonate with 1 nH near 700 MHz at
-a 31 ohm peak, which the damped units take down to about 9 ohm.
+a 31 ohm peak. With the damped units beside it and the amplifiers running,
+the peak on the extraction is 8.2 to 9.3 ohm.
 
 The bench sparam_pins runs the whole front end with 1 nH and 0.5 ohm in
 VCC and 10 pH and 0.05 ohm of ground shared with the source and loads.
