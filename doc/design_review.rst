@@ -58,7 +58,7 @@ at the corners tt, slow_hot, slow_cold and fast_cold.
      - The CI time budget did not add up.
      - medium
      - Runs are counted per bench and corner, faults are aimed at short rows.
-     - One whole `.ci/run` in a clean clone under GNU time, section 7.
+     - One whole `.ci/run` in a clean clone under GNU time, section 8.
    * - R9
      - With the amplifiers off each collector reaches vce_max of 1.6 V at fast_cold.
      - low
@@ -125,7 +125,7 @@ Its findings are kept below.
      - The stability row read the passive low-frequency limit of a stand-in load, and the helper loops of chuq_bias had no stability figure.
      - medium
      - stability is a two-port of the core from hyb_i to IOUT with hyb_q and QOUT in 50 ohm and the real detector network, and prints the least mu where ``|S21|`` is above -10 dB. `bias_step` steps IGC and IREF by 10 % with 1 ns edges and prints overshoot and ringing of the mirror nodes and stage currents.
-     - `stability` at every corner: mu_min 1.0003 at 10 MHz, least mu with gain 1.002 to 1.005, at least 2.0 from 4 to 8 GHz. `bias_step`: ringing at most 0.00001 %, overshoot under 0.06 % except bias1 at fast_cold, 14.8 % against 10 % (row bias_loop_overshoot, open after three attempts, doc/failures/bias-loop-feedthrough.rst).
+     - `stability` at every corner: mu_min 1.0003 at 10 MHz, least mu with gain 1.002 to 1.005, at least 2.0 from 4 to 8 GHz. `bias_step`: ringing at most 0.00001 %, overshoot under 0.06 % except bias1 at fast_cold, 14.8 % against 10 % at that revision, since met by the integrator zeros of section 7, C1 (4.68 %).
    * - F4
      - The make targets ran ngspice through a corner header of their own.
      - low
@@ -140,7 +140,7 @@ Its findings are kept below.
      - The CPU time did not fit a 2-core machine (detector group 34 s a run, 120 runs).
      - medium
      - The detector-group bench reads the three detector outputs at once in one RF window with offsets from operating points.
-     - `det` takes about 9 CPU seconds a run. The whole CI is in section 7.
+     - `det` takes about 9 CPU seconds a run. The whole CI is in section 8.
    * - F7
      - The detector-group bench stood in an ideal current source for chuq_bias.
      - low
@@ -171,7 +171,7 @@ findings are kept below.
      - The CPU budget did not close (about 230 CPU-minutes).
      - high
      - The detector group reads the three outputs at once. swapped_quadrature is aimed at function_typical, the layout fault at lvs, decoder_swap at logic_bench and hybrid_shunt_slip at model_phase_agreement.
-     - One whole `.ci/run` under GNU time, section 7.
+     - One whole `.ci/run` under GNU time, section 8.
    * - L3
      - Benches that include a child file bypass the extracted core.
      - high
