@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import post, sparam
-from .model import signoff_paths, simulate
+from .model import ngspice_cpu, signoff_paths, simulate
 
 # pin net of each loop, which is also the follower gate
 LOOPS = ("igc", "iref")
@@ -218,11 +217,8 @@ def run(folder):
 def main():
     try:
         folder = post.run_folder()
-        try:
+        with ngspice_cpu("bias_loop"):
             result = run(folder)
-        finally:
-            used = resource.getrusage(resource.RUSAGE_CHILDREN)
-            print(f"bias_loop cpu {used.ru_utime + used.ru_stime:.1f} s in ngspice")
         sparam.print_figures(result)
     except (OSError, ValueError, RuntimeError, KeyError) as error:
         print(f"biasloop failed: {error}", file=sys.stderr)

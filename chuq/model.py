@@ -9,6 +9,7 @@ and not the model.
 
 import math
 import os
+from contextlib import contextmanager
 import re
 import resource
 import subprocess
@@ -492,6 +493,16 @@ def hybrid_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+@contextmanager
+def ngspice_cpu(bench):
+    """Print the CPU time of every ngspice child, even when a run fails."""
+    try:
+        yield
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"{bench} cpu {used.ru_utime + used.ru_stime:.1f} s in ngspice")
+
+
 def simulate(deck, folder, name):
     """Run one deck in its own folder. Any ngspice error raises."""
     folder = Path(folder)
@@ -654,11 +665,8 @@ def main(argv=None):
         if tuple(argv) not in modes:
             raise ValueError(f"unknown arguments {' '.join(argv)} (none, hybrid, off or reflection)")
         folder = post.run_folder()
-        try:
+        with ngspice_cpu("model"):
             figures = modes[tuple(argv)](folder)
-        finally:
-            used = resource.getrusage(resource.RUSAGE_CHILDREN)
-            print(f"model cpu {used.ru_utime + used.ru_stime:.1f} s in ngspice")
         if not argv:
             print("nf_db is the core's .noise at 6 GHz cascaded with the hybrid element form's"
                   " available gain at the corner temperature")

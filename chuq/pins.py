@@ -13,18 +13,22 @@ from . import sparam
 GROUND_CURRENT_MIN = 1e-6
 
 
+def least_ground_current(path, current):
+    """Least |current| through the ground impedance, refused when shorted."""
+    least = float(np.min(np.abs(current)))
+    if not least >= GROUND_CURRENT_MIN:
+        raise ValueError(f"{path}: {least:.3g} A through the ground impedance, "
+                         "so the ground was shorted to node 0")
+    return least
+
+
 def read_case(path):
     """S11, S21, S31 and the ground current of one sweep with 1 V behind 50 ohm."""
     freq, values = sparam.read_wrdata(path, 4)
     s11 = 2.0 * values[:, 0] - 1.0
     s21 = 2.0 * values[:, 1]
     s31 = 2.0 * values[:, 2]
-    current = np.abs(values[:, 3])
-    least = float(np.min(current))
-    if not least >= GROUND_CURRENT_MIN:
-        raise ValueError(f"{path}: {least:.3g} A through the ground impedance, "
-                         "so the ground was shorted to node 0")
-    return freq, s11, s21, s31, least
+    return freq, s11, s21, s31, least_ground_current(path, values[:, 3])
 
 
 BAND = (4e9, 8e9)

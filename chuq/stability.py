@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from chuq import sparam
-from chuq.pins import GROUND_CURRENT_MIN
+from chuq.pins import least_ground_current
 from chuq.post import run_folder
 
 LEVELS = ("igc100", "igc10")
@@ -69,11 +69,7 @@ def ground_current(folder):
         for port in (1, 2):
             path = Path(folder) / f"{level}_ground{port}.dat"
             _, current = sparam.read_wrdata(path, 1)
-            smallest = float(np.min(np.abs(current[:, 0])))
-            if not smallest >= GROUND_CURRENT_MIN:
-                raise ValueError(f"{path}: {smallest:.3g} A through the ground impedance, "
-                                 "so the ground was shorted to node 0")
-            least = min(least, smallest)
+            least = min(least, least_ground_current(path, current[:, 0]))
     return least
 
 

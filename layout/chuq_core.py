@@ -412,8 +412,7 @@ class Core:
 
         # integrator zeros, bottom plate to the vss track
         for x in (-53.0, 35.0):
-            ends = d.place(cell, d.pcell("rppd", w=f"{ZERO_W}u", l=f"{ZERO_L}u"),
-                           x - ZERO_W / 2, ZERO_Y)["Metal1"]
+            ends = self.rppd(cell, x - ZERO_W / 2, ZERO_Y, ZERO_W, ZERO_L)
             bottom, top = ends[0].center(), ends[1].center()
             d.via(cell, x, bottom.y, "Metal1", "Metal2")
             d.via(cell, x, top.y, "Metal1", "Metal5")
