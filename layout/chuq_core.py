@@ -2,6 +2,7 @@
 # chuq_core.py  drawn CHUQ core from the kit's PCells
 # ----------------------------------------------------------------------
 import argparse
+import math
 import os
 import sys
 
@@ -15,15 +16,50 @@ HBT_PITCH_X = 6.7        # npn13G2 pSD edges abut
 HBT_PITCH_Y = 7.11
 HBT_BASE = (-1.26, -1.02)       # base line, the cell's own strip
 HBT_COLLECTOR = (1.01, 1.8)     # collector line, widened above the cell's own strip
-HBT_EMITTER = 0.5               # half width of the emitter bus on Metal2
+EMITTER = (-0.35, -0.785, 0.35, 0.77)   # emitter Metal1 strip in the cell
+UNIT_CURRENT = 0.11             # mA a unit at IREF and IGC 110 uA
+ROW_CURRENT = 1.1               # mA a row of ten
+ROW_DENSITY = 0.76              # mA/um of Metal1 drawn for, under 0.8 of the rating
+STRAP_SHARE = 0.433             # Metal1's share beside equal Metal2, by sheet resistance
+PLANE_MARGIN = 3.0              # TopMetal1 plane past the outer unit centres
+PLANE_BELOW = 2.0
+PLANE_ABOVE = 2.0
 STRAP = 1.0                     # width of Metal1 straps
 SPINE = 3.0                     # width of the Metal3 ground spines
 WIRE = 0.4                      # ordinary Metal2 to Metal4 wires
-RAIL_TM1 = 8.0                  # VCC rail on TopMetal1
+GRID = 0.01                     # drawing grid kept by computed widths
+VIA_PITCH = 0.46                # Via1 to Via4 pitch in the kit's via stack
+BRIDGE_DEPTH = 2.7              # collector pad below a load's head
 
 VSS_INNER = 4.0          # inner ground spine, from the column edge
 VSS_OUTER = 114.0        # outer ground spine
-VCC_RAIL = 122.0         # centre of the VCC rail
+
+# supply rail and the stage returns, channel u
+RF1_U = 85.5                     # stage-1 feedback resistor beside its collector strap
+RF2_U = 66.0                     # stage-2 feedback resistor beside its cap, f2 is the more sensitive node
+RF2_L = 3.75                     # 521 ohm, recentred for the grid's collector load
+RAIL = (118.0, 126.0)            # VCC rail, TopMetal1 and TopMetal2
+RAIL_INNER = 101.0               # rail widened below the interstage cap, under the slit width
+RAIL_WIDE_TOP = 117.0
+RAIL_TM2_BOTTOM = 1.0
+RAIL_VIAS = (10.0, 45.0, 80.0, 115.0, 150.0, 185.0, 201.0)
+VCC2_STRAP = (196.5, 206.0)      # stage-2 supply on TopMetal2, over the plane that shields the array
+PLANE2_CUT_TOP = 186.0           # stage-2 plane clear of the output tap line below this
+RETURN1 = (75.0, 90.0)           # stage-1 return, 5 um clear of the input block's top plate
+RETURN1_TM1_BOTTOM = 12.0
+RETURN2 = (0.0, 12.0)            # stage-2 return, TopMetal1 to the top bar
+KELVIN1_BAND = (4.0, 6.5)        # stage-1 sense, TopMetal1, top-cell y
+KELVIN1_U = (1.0, 3.5)           # its corridor, channel u
+KELVIN1_ENTRY = (99.0, 101.5)
+KELVIN1_PLANE = 19.5
+KELVIN2_BAND = (3.5, 6.5)        # stage-2 sense, TopMetal2, 5 um over the bar
+KELVIN2_U = (6.0, 9.0)
+KELVIN2_ENTRY = (176.0, 179.0)
+KELVIN2_VIA_U = 60.0
+KELVIN2_VIA_Y = 183.0
+RETURN2_TOP = 314.0
+RETURN2_VIA_Y = 311.0
+RETURN2_VIA_U = 10.0             # clear of the inner spine's own stack at u = 4
 
 
 # bias block tracks and exits
@@ -68,6 +104,14 @@ MUX_VSS_REACH = 66.0
 DET_PIN_X = 0.5
 
 
+def snap(um):
+    return round(um / GRID) * GRID
+
+
+def snap_up(um):
+    return math.ceil(um / GRID - 1e-9) * GRID
+
+
 def cap_size(um):
     return {"w": f"{um}u", "l": f"{um}u"}
 
@@ -81,8 +125,10 @@ class Core:
     # ------------------------------------------------------------------
     # building blocks
     # ------------------------------------------------------------------
-    def hbt_array(self, cell, u0, y0, columns, rows, base_side):
-        """Unit npn13G2 array with base, collector and emitter lines.
+    def hbt_array(self, cell, u0, y0, columns, rows, base_side, name, collector_net, attach_y,
+                  plane_cuts=(), plane_tabs=()):
+        """Unit npn13G2 array with base and collector lines, a via stack
+        from every emitter to the TopMetal1 plane, and substrate ties.
 
         Returns the u of the base and collector straps and the y of the
         top row.
@@ -94,10 +140,20 @@ class Core:
         right_strap = last + 5.5
         base_strap, collector_strap = ((left_strap, right_strap) if base_side == "left"
                                        else (right_strap, left_strap))
+        top = y0 + (rows - 1) * HBT_PITCH_Y
+        unit = 0
         for row in range(rows):
             y = y0 + row * HBT_PITCH_Y
             for column in range(columns):
-                d.place(cell, npn, u0 + column * HBT_PITCH_X, y)
+                u = u0 + column * HBT_PITCH_X
+                unit += 1
+                d.place(cell, npn, u, y)
+                self.emitter_stack(cell, u, y)
+                device = f"{name}_{unit:02d}"
+                d.terminal(cell, device, "vss", "Metal1", (u + EMITTER[0], y + EMITTER[1],
+                                                           u + EMITTER[2], y + EMITTER[3]))
+                d.terminal(cell, device, collector_net, "Metal1",
+                           (u - 0.925, y + HBT_COLLECTOR[0], u + 0.925, y + 1.25))
 
             # base and collector lines run to their straps
             base_from = min(base_strap, u0 - 0.975)
@@ -108,13 +164,48 @@ class Core:
             d.box(cell, "Metal1", collector_from, y + HBT_COLLECTOR[0], collector_to,
                   y + HBT_COLLECTOR[1])
 
-            # emitters to the inner ground spine
-            d.box(cell, "Metal2", VSS_INNER, y - HBT_EMITTER, last + 0.925, y + HBT_EMITTER)
-            d.via(cell, VSS_INNER, y, "Metal2", "Metal3", columns=2, rows=2)
+            # The row's collector current grows by one unit's 0.11 mA at
+            # each unit toward the strap. The 0.79 um line holds five units
+            # within 0.8 of the Metal1 rating and is widened in steps past
+            # that, since Metal2 beside it added about 7 fF a row.
+            step = 1.0 if collector_strap > u0 else -1.0
+            units = [u0 + column * HBT_PITCH_X for column in range(columns)]
+            if step < 0:
+                units.reverse()
+            ends = units[1:] + [collector_strap]
+            for count, (start, end) in enumerate(zip(units, ends), start=1):
+                width = snap_up(count * UNIT_CURRENT / ROW_DENSITY)
+                if width > HBT_COLLECTOR[1] - HBT_COLLECTOR[0]:
+                    d.box(cell, "Metal1", start, y + HBT_COLLECTOR[0], end, y + HBT_COLLECTOR[0] + width)
 
-        top = y0 + (rows - 1) * HBT_PITCH_Y
         for y_strap in (base_strap, collector_strap):
             d.vline(cell, "Metal1", y_strap, y0 + HBT_BASE[0], top + HBT_COLLECTOR[1], STRAP)
+
+        # Collector strap on Metal1 and Metal2, each as wide as the current
+        # it carries toward the load's bridge at attach_y needs.
+        inner = -1.0 if collector_strap > u0 else 1.0
+        taps = [y0 + row * HBT_PITCH_Y + 1.4 for row in range(rows)]
+        nodes = sorted(taps + [attach_y])
+        for a, b in zip(nodes, nodes[1:]):
+            far = sum(1 for tap in taps if (tap <= a if b <= attach_y else tap >= b))
+            width = max(STRAP, snap_up(STRAP_SHARE * far * ROW_CURRENT / ROW_DENSITY))
+            edge = collector_strap - inner * STRAP / 2
+            x1, x2 = sorted((edge, edge + inner * width))
+            for metal in ("Metal1", "Metal2"):
+                d.box(cell, metal, x1, a - 0.5, x2, b + 0.5)
+            if width > 1.5:
+                d.via(cell, snap((x1 + x2) / 2), snap((a + b) / 2), "Metal1", "Metal2",
+                      columns=int((width - 0.4) / VIA_PITCH), rows=int((b - a - 0.6) / VIA_PITCH))
+
+        # TopMetal1 ground plane over the units
+        plane = db.Region(db.DBox(u0 - PLANE_MARGIN, y0 - PLANE_BELOW, last + PLANE_MARGIN,
+                                  top + PLANE_ABOVE).to_itype(d.layout.dbu))
+        for cut in plane_cuts:
+            plane -= db.Region(db.DBox(*cut).to_itype(d.layout.dbu))
+        for tab in plane_tabs:
+            plane += db.Region(db.DBox(*tab).to_itype(d.layout.dbu))
+        cell.shapes(d.layer["TopMetal1"]).insert(plane.merged())
+        plane_box = (u0 - PLANE_MARGIN, y0 - PLANE_BELOW, last + PLANE_MARGIN, top + PLANE_ABOVE)
 
         # substrate ties below and above, tied to the inner spine
         width = round(last - u0 + 2.0, 2)
@@ -124,7 +215,15 @@ class Core:
             d.via(cell, u0 - 0.4, y_tap + 0.5, "Metal1", "Metal2")
             d.hline(cell, "Metal2", VSS_INNER, u0 - 0.4, y_tap + 0.5, WIRE)
             d.via(cell, VSS_INNER, y_tap + 0.5, "Metal2", "Metal3")
-        return base_strap, collector_strap, top
+        return base_strap, collector_strap, top, plane_box
+
+    def emitter_stack(self, cell, x, y, top="TopMetal1"):
+        """Emitter pad to the ground plane; every unit and every mirror
+        reference has the same stack, so their drops match."""
+        stack = self.d.pcell("via_stack", b_layer="Metal2", t_layer=top,
+                             vn_columns=3, vn_rows=3, vt1_columns=2, vt1_rows=2,
+                             vt2_columns=2, vt2_rows=2)
+        self.d.place(cell, stack, x, y)
 
     def cap(self, cell, u, y, size):
         """cap_cmim with its MIM corner at (u, y); returns the MIM box."""
@@ -178,7 +277,9 @@ class Core:
         # --------------------------------------------------------------
         # stage 1, 30 units
         # --------------------------------------------------------------
-        base1, coll1, span1 = self.hbt_array(cell, 22.0, 95.0, 10, 3, "left")
+        rc1 = self.rppd(cell, 94.0, 100.0, 8, 3.27)
+        attach1 = rc1[0].top - BRIDGE_DEPTH / 2
+        base1, coll1, span1, plane1 = self.hbt_array(cell, 22.0, 95.0, 10, 3, "left", "xq1", "c1", attach1)
         self.plate_tab(cell, base1 - 0.7, cin[3] - 0.3, cin[0] + 1.0, 86.0, base1, 85.2)
         d.vline(cell, "Metal1", base1, 84.8, 95.0, STRAP)
 
@@ -187,10 +288,19 @@ class Core:
         pins["bias1"] = ("Metal1", rb1[0].center().x, rb1[0].center().y)
         d.hline(cell, "Metal1", rb1[1].left, base1, rb1[1].center().y, 0.3)
 
-        # collector load to VCC
-        rc1 = self.rppd(cell, 94.0, 100.0, 8, 3.27)
-        d.hline(cell, "Metal1", coll1, rc1[0].right, rc1[0].center().y, 0.3)
-        self.to_vcc(cell, rc1[1].center().x, rc1[1].center().y)
+        # collector load, fed from the rail through a via farm on its top head
+        d.terminal(cell, "xrc1", "c1", "Metal1", rc1[0])
+        d.terminal(cell, "xrc1", "vcc", "Metal1", rc1[1])
+        self.collector_bridge(cell, rc1[0], coll1)
+        self.vcc_farm(cell, rc1[1], 12.0, "TopMetal1")
+        d.box(cell, "TopMetal1", rc1[1].left, rc1[1].top, RAIL_INNER, rc1[1].top + 11.5)
+
+        # stage-1 return to the bottom bar, beside the input DC block
+        # It crosses the input resistor's heads on TopMetal2, which put
+        # 1.5 fF on n1 when the strap ran there on TopMetal1.
+        d.box(cell, "TopMetal1", RETURN1[0], RETURN1_TM1_BOTTOM, RETURN1[1], plane1[1] + 1.0)
+        d.box(cell, "TopMetal2", RETURN1[0], VSS_BAR_BOTTOM[0], RETURN1[1], RETURN1_TM1_BOTTOM + 7.0)
+        d.via(cell, sum(RETURN1) / 2, RETURN1_TM1_BOTTOM + 3.5, "TopMetal1", "TopMetal2", columns=6, rows=3)
 
         # --------------------------------------------------------------
         # stage-1 feedback (230 ohm, 2.4 pF) and 3.8 pF interstage
@@ -200,7 +310,9 @@ class Core:
         d.vline(cell, "Metal1", base1, span1, 121.0, STRAP)
         self.top_tab(cell, base1 - 1.4, 116.6, base1 + 1.4, cf1[1] + 1.5, base1, 117.6)
 
-        rf1 = self.rppd(cell, 52.0, 117.0, 2, 1.5, rotation=90)
+        # The feedback resistor sits at the collector, so the long run to
+        # the cap is on f1, where a few fF only move a pole far above the band.
+        rf1 = self.rppd(cell, RF1_U, 117.0, 2, 1.5, rotation=90)
         left_end, right_end = sorted(rf1, key=lambda box: box.center().x)
         self.plate_tab(cell, 45.9, 116.9, 47.3, cf1[1] + 1.0, 46.6, 117.6)
         d.hline(cell, "Metal1", 46.6, left_end.right, 117.6, 0.3)
@@ -211,7 +323,17 @@ class Core:
         # --------------------------------------------------------------
         # stage 2, 40 units
         # --------------------------------------------------------------
-        base2, coll2, span2 = self.hbt_array(cell, 22.0, 183.0, 10, 4, "right")
+        # The plane keeps clear of the output's tap line and drop, which
+        # cost 3 fF on IOUT and QOUT under it; the first-row stacks reach
+        # it over the tap line by short tabs.
+        rc2 = self.rppd(cell, 5.0, 183.0, 10, 3.04)
+        attach2 = rc2[0].top - BRIDGE_DEPTH / 2
+        cuts = [(0.0, 180.0, OUT_DROP_U + 2.9, PLANE2_CUT_TOP),
+                (OUT_DROP_U - 0.9, 180.0, OUT_DROP_U + 2.9, 204.0)]
+        tabs = [(22.0 + column * HBT_PITCH_X - 1.05, 183.0, 22.0 + column * HBT_PITCH_X + 1.05,
+                 PLANE2_CUT_TOP + 0.5) for column in range(5)]
+        base2, coll2, span2, plane2 = self.hbt_array(cell, 22.0, 183.0, 10, 4, "right", "xq2", "out",
+                                                     attach2, cuts, tabs)
         self.plate_tab(cell, base2 - 0.7, cc[3] - 0.3, base2 + 1.2, 176.0, base2, 175.2)
         d.vline(cell, "Metal1", base2, 175.0, 183.0, STRAP)
 
@@ -220,13 +342,26 @@ class Core:
         pins["bias2"] = ("Metal1", rb2[0].center().x, rb2[0].center().y)
         d.hline(cell, "Metal1", base2, rb2[1].right, rb2[1].center().y, 0.3)
 
-        # collector load to VCC over the array on Metal4
-        rc2 = self.rppd(cell, 5.0, 183.0, 10, 3.04)
-        d.hline(cell, "Metal1", rc2[0].left, coll2, rc2[0].center().y, 0.3)
-        vcc_y = rc2[1].center().y
-        d.via(cell, 10.0, vcc_y, "Metal1", "Metal4")
-        d.hline(cell, "Metal4", 10.0, VCC_RAIL, vcc_y, 1.0)
-        d.via(cell, VCC_RAIL, vcc_y, "Metal4", "TopMetal1", columns=2, rows=2)
+        # collector load, fed over the array on TopMetal2 from the rail
+        d.terminal(cell, "xrc2", "out", "Metal1", rc2[0])
+        d.terminal(cell, "xrc2", "vcc", "Metal1", rc2[1])
+        self.collector_bridge(cell, rc2[0], coll2)
+        farm = self.vcc_farm(cell, rc2[1], 13.0, "TopMetal2")
+        d.box(cell, "TopMetal2", farm.left, farm.bottom, farm.right, VCC2_STRAP[1])
+        d.box(cell, "TopMetal2", farm.left, VCC2_STRAP[0], RAIL[1], VCC2_STRAP[1])
+
+        # stage-2 return up the inner corridor to the top bar
+        d.box(cell, "TopMetal1", RETURN2[0], plane2[3] - 3.8, plane2[0] + 0.5, plane2[3])
+        d.box(cell, "TopMetal1", RETURN2[0], plane2[3] - 3.8, RETURN2[1], RETURN2_TOP)
+        d.via(cell, RETURN2_VIA_U, RETURN2_VIA_Y, "TopMetal1", "TopMetal2", columns=2, rows=3)
+
+        # VCC rail on TopMetal1, widened below the interstage cap, with
+        # TopMetal2 over it up to the stage-2 feed
+        d.box(cell, "TopMetal1", RAIL[0], VCC_BAR[0], RAIL[1], DET_BASE + TOP_PIN_Y)
+        d.box(cell, "TopMetal1", RAIL_INNER, VCC_BAR[0], RAIL[0], RAIL_WIDE_TOP)
+        d.box(cell, "TopMetal2", RAIL[0], RAIL_TM2_BOTTOM, RAIL[1], VCC2_STRAP[1])
+        for y_via in RAIL_VIAS:
+            d.via(cell, sum(RAIL) / 2, y_via, "TopMetal1", "TopMetal2", columns=3, rows=3)
 
         # --------------------------------------------------------------
         # stage-2 feedback, 500 ohm and 1.0 pF
@@ -234,7 +369,7 @@ class Core:
         cf2 = self.cap(cell, 70.0, 219.0, 26)
         d.vline(cell, "Metal1", base2, span2, 218.0, STRAP)
         self.plate_tab(cell, base2 - 0.7, 216.5, base2 + 1.2, cf2[1], base2, 217.2)
-        rf2 = self.rppd(cell, 66.0, 212.0, 2, 3.59, rotation=90)
+        rf2 = self.rppd(cell, RF2_U, 212.0, 2, RF2_L, rotation=90)
         left_end, right_end = sorted(rf2, key=lambda box: box.center().x)
         self.top_tab(cell, 70.5, 212.0, 73.5, cf2[1] + 1.0, 72.0, 213.0)
         d.hline(cell, "Metal1", right_end.right - 0.1, 72.0, 213.0, 0.3)
@@ -266,6 +401,7 @@ class Core:
         trans = d.trans(x, y)
         cell.insert(db.DCellInstArray(child.cell_index(), trans))
         left, right = d.metal1_strips(child, trans)
+        self.strips = (left, right)
         gate = d.poly_boxes(child, trans)[0]
         top = left.top
         bottom = left.bottom
@@ -304,10 +440,15 @@ class Core:
             d.via(cell, x, track_y, "Metal2", "Metal3")
         d.hline(cell, "Metal2", min(xs), max(xs), track_y, WIRE)
 
-    def npn(self, cell, x, y):
+    def npn(self, cell, x, y, device=None, emitter_net="vss", collector_net=None):
         """Single npn13G2 with base, collector and emitter points."""
         d = self.d
         d.place(cell, d.fixed("npn13G2"), x, y)
+        if device and emitter_net:
+            d.terminal(cell, device, emitter_net, "Metal1",
+                       (x + EMITTER[0], y + EMITTER[1], x + EMITTER[2], y + EMITTER[3]))
+        if device and collector_net:
+            d.terminal(cell, device, collector_net, "Metal1", (x - 0.925, y + 1.01, x + 0.925, y + 1.25))
         d.box(cell, "Metal1", x - 2.4, y - 1.26, x - 0.9, y - 1.02)
         d.box(cell, "Metal1", x + 0.9, y + 1.01, x + 2.4, y + 1.25)
         return (x - 2.2, y - 1.14), (x + 2.2, y + 1.13), (x, y)
@@ -318,6 +459,7 @@ class Core:
         d = self.d
         ends = d.place(cell, d.pcell(kind, w=f"{w}u", l=f"{l}u"), x, y)["Metal1"]
         bottom, top = ends[0], ends[1]
+        self.ends = (bottom, top)
         jog_x = (bottom.left - 0.9) if side < 0 else (bottom.right + 0.9)
         by = bottom.center().y
         d.box(cell, "Metal1", min(jog_x, bottom.left) - 0.21, by - 0.15,
@@ -331,6 +473,34 @@ class Core:
         self.top_tab(cell, top_x - 1.4, via_y - 1.0, top_x + 1.4, y + 1.5, top_x, via_y, low)
         self.plate_tab(cell, bottom_x - 0.7, via_y - 0.6, bottom_x + 0.7, y, bottom_x, via_y, low)
         return (top_x, via_y, "Metal3"), (bottom_x, via_y, "Metal3")
+
+    # ------------------------------------------------------------------
+    # mirror sense lines, top-cell x
+    # ------------------------------------------------------------------
+    def kelvin_lines(self, cell, stage1_ref, stage2_refs):
+        """Sense lines from the mirror references to their stage planes.
+
+        Each line carries only the reference's own current, and meets the
+        plane on the side away from the stage's return.
+        """
+        d = self.d
+        for metal, band, corridor, entry, refs in (
+                ("TopMetal1", KELVIN1_BAND, KELVIN1_U, KELVIN1_ENTRY, (stage1_ref,)),
+                ("TopMetal2", KELVIN2_BAND, KELVIN2_U, KELVIN2_ENTRY, stage2_refs)):
+            for x_ref, y_ref in refs:
+                d.box(cell, metal, x_ref - 1.0, band[0], x_ref + 1.0, y_ref + 1.0)
+            reach = CHANNEL_X + corridor[1]
+            d.box(cell, metal, -reach, band[0], reach, band[1])
+            end = KELVIN1_PLANE if metal == "TopMetal1" else KELVIN2_VIA_U + 1.5
+            for sign in (-1.0, 1.0):
+                x1, x2 = sorted((sign * (CHANNEL_X + corridor[0]), sign * (CHANNEL_X + corridor[1])))
+                d.box(cell, metal, x1, band[0], x2, entry[1])
+                x1, x2 = sorted((sign * (CHANNEL_X + corridor[0]), sign * (CHANNEL_X + end)))
+                d.box(cell, metal, x1, entry[0], x2, entry[1])
+        for sign in (-1.0, 1.0):
+            x = sign * (CHANNEL_X + KELVIN2_VIA_U)
+            d.box(cell, "TopMetal2", x - 1.5, KELVIN2_ENTRY[0], x + 1.5, KELVIN2_VIA_Y)
+            d.via(cell, x, KELVIN2_VIA_Y, "TopMetal1", "TopMetal2", columns=2, rows=2)
 
     # ------------------------------------------------------------------
     # bias, centred on x = 0
@@ -362,13 +532,18 @@ class Core:
 
         # device row
         rk1_bottom, rk1_top = self.rppd_points(cell, -66.0, 18.0, 1, 15.2, side=-1)
-        qr1_b, qr1_c, qr1_e = self.npn(cell, -58.0, 26.0)
-        qb1_b, qb1_c, qb1_e = self.npn(cell, -48.0, 26.0)
+        qr1_b, qr1_c, qr1_e = self.npn(cell, -58.0, 26.0, "xbias.xqr1")
+        qb1_b, qb1_c, qb1_e = self.npn(cell, -48.0, 26.0, "xbias.xqb1")
         mf1_s, mf1_d, mf1_g = self.mos(cell, "nmos", -42.0, 21.0, 10, 0.13)
+        d.terminal(cell, "xbias.xmf1", "vcc", "Metal1", self.strips[1])
         mp1_s, mp1_d, mp1_g = self.mos(cell, "pmos", -36.0, 24.0, 4, 0.5)
+        d.terminal(cell, "xbias.xmp1", "vtest", "Metal1", self.strips[0])
         mp2_s, mp2_d, mp2_g = self.mos(cell, "pmos", -26.0, 24.0, 4, 0.5)
+        d.terminal(cell, "xbias.xmp2", "vtest", "Metal1", self.strips[0])
         mn1_s, mn1_d, mn1_g = self.mos(cell, "nmos", -18.0, 24.0, 1, 2.5)
+        d.terminal(cell, "xbias.xmn1", "vss", "Metal1", self.strips[0])
         rd_bottom, rd_top = self.rppd_points(cell, 8.0, 20.0, 1, 7.8, side=+1)
+        d.terminal(cell, "xbias.xrd", "vss", "Metal1", self.ends[0])
 
         # detector-bias sink base feed, 370 kohm in series segments
         d.place(cell, d.pcell("rppd", w="0.5u", l=f"{RQD_SEGMENT}u", NumberOfSegments=RQD_SEGMENTS),
@@ -378,9 +553,10 @@ class Core:
         d.via(cell, rqd_bias2[0], rqd_bias2[1], "Metal1", "Metal4")
         d.vline(cell, "Metal4", rqd_bias2[0], BIAS2_Y, rqd_bias2[1], WIRE)
         qd_b, qd_c, qd_e = self.npn(cell, 20.0, 26.0)
-        qr2_b, qr2_c, qr2_e = self.npn(cell, 30.0, 26.0)
-        qb2_b, qb2_c, qb2_e = self.npn(cell, 40.0, 26.0)
+        qr2_b, qr2_c, qr2_e = self.npn(cell, 30.0, 26.0, "xbias.xqr2")
+        qb2_b, qb2_c, qb2_e = self.npn(cell, 40.0, 26.0, "xbias.xqb2")
         mf2_s, mf2_d, mf2_g = self.mos(cell, "nmos", 48.0, 21.0, 10, 0.13)
+        d.terminal(cell, "xbias.xmf2", "vcc", "Metal1", self.strips[1])
         rk2_bottom, rk2_top = self.rppd_points(cell, 56.0, 18.0, 1, 15.2, side=+1)
 
         # n-well of the detector-bias mirror with its tie
@@ -389,9 +565,15 @@ class Core:
         d.box(cell, "NWell", -39.8, 23.69, -24.51, 28.31)
         ntap_point = (-39.0, 25.5)
 
-        # grounded emitters and the degeneration resistor on the tie row
-        for x_e, _ in (qr1_e, qb1_e, qr2_e, qb2_e):
-            d.vline(cell, "Metal2", x_e, 14.5, 26.0, 0.6)
+        # Mirror references sense their own stage planes, so the stage
+        # return drop never appears between reference and units. QB1 and
+        # QB2 sit on the stage-2 reference base and go with QR2.
+        self.emitter_stack(cell, *qr1_e)
+        for point in (qb1_e, qr2_e, qb2_e):
+            self.emitter_stack(cell, *point, top="TopMetal2")
+        self.kelvin_lines(cell, qr1_e, (qb1_e, qr2_e, qb2_e))
+
+        # MN1 and the degeneration resistor on the tie row
         d.via(cell, mn1_s[0], mn1_s[1], "Metal1", "Metal2")
         d.vline(cell, "Metal2", mn1_s[0], 14.5, mn1_s[1], WIRE)
         d.vline(cell, "Metal1", rd_bottom[0], 14.5, rd_bottom[1], 0.3)
@@ -401,8 +583,10 @@ class Core:
         d.path(cell, "Metal2", [rd_top, (12.0, rd_top[1]), (12.0, 26.0), (20.0, 26.0)], WIRE)
 
         # pin clamps, base and emitter on the pin, collector on VCC
-        qp1_b, qp1_c, qp1_e = self.npn(cell, -CLAMP_X, CLAMP_Y)
-        qp2_b, qp2_c, qp2_e = self.npn(cell, CLAMP_X, CLAMP_Y)
+        qp1_b, qp1_c, qp1_e = self.npn(cell, -CLAMP_X, CLAMP_Y, "xbias.xqp1", emitter_net=None,
+                                        collector_net="vcc")
+        qp2_b, qp2_c, qp2_e = self.npn(cell, CLAMP_X, CLAMP_Y, "xbias.xqp2", emitter_net=None,
+                                        collector_net="vcc")
 
         # capacitors, two rows above the tracks
         cc1_top, _ = self.cap_tabs(cell, -68.0, 56.0, 36, -64.0, -53.0, 53.3)
@@ -529,6 +713,7 @@ class Core:
             d.box(cell, "Metal1", rend.left, rend.bottom, rend.right, NODE_Y)
         points["node"] = (-4.0, NODE_Y)
         out_point, vtest_point, _ = self.mos(cell, "nmos", -0.405, NODE_Y + 1.4, 6, 0.13)
+        d.terminal(cell, "xdet_{name}.xm1", "vtest", "Metal1", self.strips[1])
 
         # grounded shield over the node, tied to the local substrate tie
         d.box(cell, "Metal2", -9.0, NODE_Y - 2.6, 9.0, NODE_Y + 1.3)
@@ -542,6 +727,7 @@ class Core:
 
         # load and 2 pF filter
         load = self.rppd(cell, -7.0, NODE_Y + 10.4, 2, 6.65)
+        d.terminal(cell, "xdet_{name}.xr1", "vss", "Metal1", load[1])
         d.path(cell, "Metal1", [out_point, (out_point[0], load[0].center().y), (-6.0, load[0].center().y)], 0.26)
         d.vline(cell, "Metal1", out_point[0], out_point[1], NODE_Y + 18.7, 0.26)
         self.cap(cell, -18.25, NODE_Y + 20.4, 36.5)
@@ -597,13 +783,38 @@ class Core:
         d.vline(cell, "Metal2", MUX_N_X - 6.5, MUX_Y + 2.5, MUX_Y + MUX_VSS_LINE, WIRE)
         return cell, points
 
-    def to_vcc(self, cell, x, y):
-        """Metal2 run from a Metal1 contact out to the VCC rail."""
+    def collector_bridge(self, cell, head, strap_u):
+        """Collector head of a load resistor to its stage's collector strap
+        on Metal1 and Metal2, through a pad below the head."""
         d = self.d
-        d.via(cell, x, y, "Metal1", "Metal2")
-        d.hline(cell, "Metal2", x, VCC_RAIL, y, WIRE)
-        d.via(cell, VCC_RAIL, y, "Metal2", "TopMetal1")
+        pad = (head.left, head.bottom - BRIDGE_DEPTH, head.right, head.top)
+        d.box(cell, "Metal1", *pad)
+        columns = min(17, int((head.width() - 0.4) / VIA_PITCH))
+        d.via(cell, head.center().x, (pad[1] + pad[3]) / 2, "Metal1", "Metal2", columns=columns, rows=4)
+        for metal in ("Metal1", "Metal2"):
+            if strap_u > head.right:
+                d.box(cell, metal, head.right - 0.5, pad[1], strap_u + STRAP / 2, pad[3])
+            else:
+                d.box(cell, metal, strap_u - STRAP / 2, pad[1], head.left + 0.5, pad[3])
 
+    def vcc_farm(self, cell, head, height, top):
+        """Via farm from a load resistor's supply head up to top.
+
+        The kit's LEF puts Via1 to Via4 at 20 ohm a cut, so a few
+        hundred cuts a level are needed to keep 4 mA within 1 mV.
+        Returns the farm's box.
+        """
+        d = self.d
+        box = db.DBox(head.left, head.bottom, head.right, head.top + height)
+        d.box(cell, "Metal1", box.left, box.bottom, box.right, box.top)
+        columns = min(18, int((head.width() - 0.4) / VIA_PITCH))
+        rows = int((height - 0.3) / VIA_PITCH)
+        stack = d.pcell("via_stack", b_layer="Metal1", t_layer=top,
+                        vn_columns=columns, vn_rows=rows,
+                        vt1_columns=columns // 2, vt1_rows=rows // 2,
+                        vt2_columns=columns // 4, vt2_rows=rows // 4)
+        d.place(cell, stack, head.center().x, head.top + height / 2)
+        return box
 
 # ======================================================================
 # Core assembly
@@ -676,8 +887,12 @@ def draw_core(path):
     # amplifier channels, Q drawn and I mirrored about x = 0
     channel = d.cell("chuq_channel")
     pins = core.channel(channel)
-    d.place(top, channel, CHANNEL_X, 0.0)
-    d.place(top, channel, -CHANNEL_X, 0.0, rotation=180, mirror=True)
+    for side, (x0, rotation, mirror) in (("q", (CHANNEL_X, 0, False)), ("i", (-CHANNEL_X, 180, True))):
+        d.place(top, channel, x0, 0.0, rotation=rotation, mirror=mirror)
+        nets = {"c1": f"xamp_{side}_c1", "out": f"amp_{side}"}
+        d.adopt(top, channel, d.trans(x0, 0.0, rotation, mirror),
+                device=lambda name, side=side: f"xamp_{side}.{name}",
+                net=lambda name, nets=nets: nets.get(name, name))
 
     def both(u, y):
         return (-(CHANNEL_X + u), y), (CHANNEL_X + u, y)
@@ -695,13 +910,15 @@ def draw_core(path):
                 if u == VSS_OUTER and y < 0:
                     continue
                 d.via(top, x, y, "Metal3", "TopMetal2", columns=3, rows=3)
-    for x, _ in both(VCC_RAIL, 0.0):
-        d.vline(top, "TopMetal1", x, VCC_BAR[0], TOP_PIN_Y + DET_BASE, RAIL_TM1)
-    d.box(top, "TopMetal1", -(CHANNEL_X + VCC_RAIL + RAIL_TM1 / 2), VCC_BAR[0],
-          CHANNEL_X + VCC_RAIL + RAIL_TM1 / 2, VCC_BAR[1])
+    d.box(top, "TopMetal1", -(CHANNEL_X + RAIL[1]), VCC_BAR[0], CHANNEL_X + RAIL[1], VCC_BAR[1])
     for bar in (VSS_BAR_BOTTOM, VSS_BAR_TOP):
         d.box(top, "TopMetal2", -CORE_HALF_WIDTH, bar[0], CORE_HALF_WIDTH, bar[1])
-    labels += [("TopMetal1", (CHANNEL_X + VCC_RAIL, 150.0), "vcc"),
+
+    # Both supplies enter along the bottom edge, VCC on TopMetal1 below
+    # the TopMetal2 ground bar, so each pin is its whole bar.
+    pin_boxes = {"vcc": (-(CHANNEL_X + RAIL[1]), VCC_BAR[0], CHANNEL_X + RAIL[1], VCC_BAR[1]),
+                 "vss": (-CORE_HALF_WIDTH, VSS_BAR_BOTTOM[0], CORE_HALF_WIDTH, VSS_BAR_BOTTOM[1])}
+    labels += [("TopMetal1", (0.0, sum(VCC_BAR) / 2), "vcc"),
                ("TopMetal2", (0.0, sum(VSS_BAR_BOTTOM) / 2), "vss")]
 
     # VCC decoupling outside both rails
@@ -712,7 +929,7 @@ def draw_core(path):
 
     # bias at the bottom centre
     bias = core.bias(top)
-    d.via(top, VCC_DROP_X, VCC_BAR_Y, "Metal3", "TopMetal1")
+    d.via(top, VCC_DROP_X, VCC_BAR_Y, "Metal3", "TopMetal1", columns=2, rows=2)
     labels += [("Metal3", bias["igc"][1:], "igc"), ("Metal3", bias["iref"][1:], "iref")]
 
     # bias1 and bias2 runs of equal length to both channels
@@ -741,6 +958,8 @@ def draw_core(path):
 
     for name, (x0, mirrored) in places.items():
         d.place(top, detector, x0, DET_BASE, rotation=180 if mirrored else 0, mirror=mirrored)
+        d.adopt(top, detector, d.trans(x0, DET_BASE, 180 if mirrored else 0, mirrored),
+                device=lambda device, name=name: device.format(name=name))
         labels += [("Metal1", at(name, det["node"]), f"det_{name}")]
 
     # vdet feed
@@ -781,7 +1000,7 @@ def draw_core(path):
     d.hline(top, "Metal2", -DET_PITCH - 4.0, DET_PITCH + 4.0, det_y, WIRE)
     d.hline(top, "Metal2", -MUX_VSS_REACH, MUX_VSS_REACH, gnd_y, WIRE)
     d.vline(top, "Metal3", 10.0, VTEST_TOP, vtest_y, WIRE)
-    d.via(top, 10.0, vtest_y, "Metal2", "Metal3")
+    d.via(top, 10.0, vtest_y, "Metal2", "Metal3", columns=2, rows=2)
     d.vline(top, "Metal3", 10.0, vtest_y, TOP_PIN_Y + DET_BASE + 0.5, WIRE)
     d.via(top, DET_PIN_X, det_y, "Metal2", "Metal3")
     d.vline(top, "Metal3", DET_PIN_X, det_y, TOP_PIN_Y + DET_BASE + 0.5, WIRE)
@@ -808,8 +1027,9 @@ def draw_core(path):
         labels += [("Metal3", (outer.center().x, pin_y), name)]
 
     for metal, (x, y), text in labels:
-        d.label(top, metal, x, y, text, pin=text in PORTS, size=0.2)
+        d.label(top, metal, x, y, text, pin=text in PORTS, size=0.2, box=pin_boxes.get(text))
     drawing.write(path)
+    drawing.write_terminals(os.path.splitext(path)[0] + ".terminals.json")
     return labels
 
 

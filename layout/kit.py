@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # kit.py  SG13G2 layers, PCell access and straight-wire drawing
 # ----------------------------------------------------------------------
+import json
 import os
 import sys
 
@@ -68,6 +69,7 @@ class Drawing:
         self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self._pcells = {}
         self._fixed = {}
+        self.terminals = {}
 
     # ------------------------------------------------------------------
     # cells
@@ -151,14 +153,38 @@ class Drawing:
             self.box(cell, metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         return stack
 
-    def label(self, cell, metal, x, y, text, pin=False, size=0.5):
+    def label(self, cell, metal, x, y, text, pin=False, size=0.5, box=None):
         layer, _ = LAYERS[metal]
         text_layer = self.layout.layer(layer, TEXT_DATATYPE)
         cell.shapes(text_layer).insert(db.DText(text, db.DTrans(x, y)))
         if pin:
             pin_layer = self.layout.layer(layer, PIN_DATATYPE)
             half = size / 2
-            cell.shapes(pin_layer).insert(db.DBox(x - half, y - half, x + half, y + half))
+            shape = db.DBox(*box) if box else db.DBox(x - half, y - half, x + half, y + half)
+            cell.shapes(pin_layer).insert(shape)
+
+    # ------------------------------------------------------------------
+    # device terminals for the grid measurement
+    # ------------------------------------------------------------------
+    def terminal(self, cell, device, net, layer, box):
+        """Record where a device's connection to a supply or load net lands."""
+        if not isinstance(box, db.DBox):
+            box = db.DBox(*box)
+        self.terminals.setdefault(cell.name, []).append((device, net, layer, box))
+
+    def adopt(self, parent, child, trans, device=lambda name: name, net=lambda name: name):
+        """Copy a placed child's terminal records into parent, renamed."""
+        for name, net_name, layer, box in self.terminals.get(child.name, []):
+            self.terminals.setdefault(parent.name, []).append(
+                (device(name), net(net_name), layer, trans * box))
+
+    def write_terminals(self, path):
+        records = [{"device": device, "net": net, "layer": layer,
+                    "box": [round(value, 4) for value in (box.left, box.bottom, box.right, box.top)]}
+                   for device, net, layer, box in self.terminals.get(self.top.name, [])]
+        with open(path, "w") as handle:
+            json.dump({"cell": self.top.name, "terminals": records}, handle, indent=1)
+            handle.write("\n")
 
     def metal1_strips(self, child, trans):
         """Metal1 drawing boxes of a placed device, left to right."""
