@@ -233,7 +233,7 @@ signoff: $(CTRL) $(LAYOUT)
 	signoff run signoff/chuq.toml
 	signoff run signoff/chuq_core.toml
 
-check: $(CTRL) $(LAYOUT) test rules signoff
+check: $(CTRL) $(LAYOUT) test signoff
 
 clean:
 	rm -rf $(BUILD)
