@@ -1,19 +1,45 @@
 # ----------------------------------------------------------------------
 # Makefile  CHUQ targets at typical and the project check
 # ----------------------------------------------------------------------
-PYTHON  ?= python3
-CORNER  ?= tt
 BUILD   := build
+VENV    := $(abspath $(BUILD)/venv)
+PYTHON  ?= $(VENV)/bin/python3
+CORNER  ?= tt
 CTRL    := $(BUILD)/ctrl/chuq_ctrl.spice
+LAYOUT  := $(BUILD)/layout/chuq_core.gds
+
+# signoff's post and command benches call python3 -m chuq..., so the
+# project's environment must come first on PATH for every recipe.
+export PATH := $(VENV)/bin:$(PATH)
 
 # Runs go through signoff so that make and sign-off share one header.
 # signoff keeps each run in OUT/spec/BENCH/CORNER.
 SIM     := signoff sim signoff/chuq.toml
 NOMINAL := --samples 0 -j 1
 
-.PHONY: all ctrl layout rules layout-plot pin-sweep sparams gain-control readout gc-readout corners model-mc model-reflection model-linearity model-spectra bad-inputs crossings test signoff check clean
+.PHONY: all venv ctrl layout rules layout-plot pin-sweep sparams gain-control readout gc-readout corners model-mc model-reflection model-linearity model-spectra bad-inputs crossings test signoff check clean
 
 all: sparams gain-control readout
+
+# ======================================================================
+# Python environment
+# ======================================================================
+# The stamp is written only after pip succeeds, so an interrupted
+# install is repeated on the next call.
+
+PYENV   := $(VENV)/installed
+
+venv: $(PYENV)
+
+$(PYENV): requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	PIP_CACHE_DIR=$(abspath $(BUILD)/pip-cache) $(VENV)/bin/pip install -q \
+	    --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Every run of the whole circuit extracts the drawn core and includes
+# the routed select logic.
+BUILT   := $(PYENV) $(CTRL) $(LAYOUT)
 
 # ======================================================================
 # Select logic
@@ -26,7 +52,7 @@ FLOW_IN := rtl/chuq_ctrl.sv $(wildcard flow/*) chuq/flow.py
 
 ctrl: $(CTRL)
 
-$(CTRL): $(FLOW_IN) rtl/routed_ctrl.tcl rtl/ctrl_spice.py
+$(CTRL): $(FLOW_IN) rtl/routed_ctrl.tcl rtl/ctrl_spice.py | $(PYENV)
 	mkdir -p $(BUILD)/ctrl
 	$(PYTHON) -m chuq.flow --out $(BUILD)/ctrl
 	CTRL_DIR=$(BUILD)/ctrl yosys -q -l $(BUILD)/ctrl/yosys.log -c rtl/routed_ctrl.tcl
@@ -36,8 +62,6 @@ $(CTRL): $(FLOW_IN) rtl/routed_ctrl.tcl rtl/ctrl_spice.py
 # Drawn core
 # ======================================================================
 # KLayout's own Python draws the core from the kit's PCells.
-
-LAYOUT  := $(BUILD)/layout/chuq_core.gds
 
 layout: $(LAYOUT)
 
@@ -56,29 +80,29 @@ layout-plot: $(LAYOUT)
 # Typical-corner records
 # ======================================================================
 
-sparams: $(CTRL)
+sparams: $(BUILT)
 	$(SIM) sparam --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/sparam/$(CORNER)
 	$(SIM) hybrid --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/hybrid/$(CORNER)
 	$(SIM) stability --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/stability/$(CORNER)
 	$(PYTHON) -m chuq.plots sparams $(CORNER)
 
-gain-control: $(CTRL)
+gain-control: $(BUILT)
 	$(SIM) gain_control --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/gain_control/$(CORNER)
 	$(SIM) gain_sweep --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/gain_sweep/$(CORNER)
 	$(PYTHON) -m chuq.plots gain-control $(CORNER)
 
-readout: $(CTRL)
+readout: $(BUILT)
 	$(SIM) testmode --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/testmode/$(CORNER)
 	$(PYTHON) -m chuq.plots readout $(CORNER)
 
 # Gain-control range read through the detectors, as the tester does
-gc-readout: $(CTRL)
+gc-readout: $(BUILT)
 	$(SIM) gc_readout --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/gc_readout/$(CORNER)
 
 # Gain and both imbalances at every corner, for the datasheet
 CORNERS := tt slow_hot slow_cold fast_cold
 
-corners: $(CTRL)
+corners: $(BUILT)
 	for corner in $(CORNERS); do \
 	    $(SIM) sparam --corner $$corner $(NOMINAL) --out $(BUILD)/make/sparam/$$corner || exit 1; \
 	done
@@ -91,7 +115,7 @@ corners: $(CTRL)
 # upward at tt and slow_cold until a pin row misses, each with the other
 # pin at its nominal impedance. The result goes in doc/datasheet.rst.
 
-pin-sweep: $(CTRL) $(LAYOUT)
+pin-sweep: $(BUILT)
 	$(PYTHON) -m chuq.pinsweep --out $(BUILD)/pin_sweep
 
 # ======================================================================
@@ -103,14 +127,14 @@ pin-sweep: $(CTRL) $(LAYOUT)
 
 MODEL_MC := $(BUILD)/model_mc/$(CORNER)
 
-model-mc: $(CTRL) $(LAYOUT)
+model-mc: $(BUILT)
 	$(SIM) model --corner $(CORNER) $(NOMINAL) --out $(MODEL_MC)/nominal
 	$(SIM) model --corner $(CORNER) --samples 30 -j 1 --out $(MODEL_MC)/samples
 	$(SIM) sparam --corner $(CORNER) --samples 30 -j 1 --out $(MODEL_MC)/sparam
 	$(PYTHON) -m chuq.montecarlo $(CORNER) --nominal $(MODEL_MC)/nominal/spec/model/$(CORNER) \
 	    --samples $(MODEL_MC)/samples/spec/model --sparam $(MODEL_MC)/sparam/spec/sparam
 
-model-reflection: $(CTRL) $(LAYOUT)
+model-reflection: $(BUILT)
 	$(PYTHON) -m chuq.model reflection
 	for corner in $(CORNERS); do \
 	    $(SIM) model_off --corner $$corner $(NOMINAL) --out $(BUILD)/model_off/$$corner || exit 1; \
@@ -130,7 +154,7 @@ BAD_CORNERS  := tt slow_cold fast_cold
 IRR_CORNERS  := tt slow_hot slow_cold fast_cold
 CORE_FREQS   := 4e9 6e9 8e9
 
-bad-inputs: $(CTRL) $(LAYOUT)
+bad-inputs: $(BUILT)
 	@failed=""; \
 	for corner in $(BAD_CORNERS); do for bench in bad_pins bad_overdrive; do \
 	    out=$(RECORDED)/$$bench/$$corner; mkdir -p $(RECORDED)/$$bench; \
@@ -143,7 +167,7 @@ bad-inputs: $(CTRL) $(LAYOUT)
 
 # The core runs at each frequency and the whole circuit at 6 GHz, then
 # the model combines the core curves with the hybrid's element form.
-model-linearity: $(CTRL) $(LAYOUT)
+model-linearity: $(BUILT)
 	@failed=""; mkdir -p $(RECORDED)/lin_core $(RECORDED)/lin_top; \
 	for freq in $(CORE_FREQS); do \
 	    out=$(RECORDED)/lin_core/tt_$$freq; \
@@ -164,7 +188,7 @@ model-linearity: $(CTRL) $(LAYOUT)
 
 # Image rejection over the band from the sparam bench at every corner.
 # The long output spectrum comes from lin_top in model-linearity.
-model-spectra: $(CTRL) $(LAYOUT)
+model-spectra: $(BUILT)
 	@failed=""; mkdir -p $(RECORDED)/sparam; \
 	for corner in $(IRR_CORNERS); do \
 	    out=$(RECORDED)/sparam/$$corner; \
@@ -203,7 +227,7 @@ TIMED       := /usr/bin/time -a -f "cpu %U s user, %S s system"
 # The amplifiers-off transient at fast_cold (function) runs with both
 # bias currents at zero. The count of safe-operating-area warnings and the
 # largest |Vce| of every run are added to its log.
-crossings: $(CTRL) $(LAYOUT)
+crossings: $(BUILT)
 	@failed=""; \
 	for run in $(CROSSINGS); do \
 	    bench=$${run%@*}; corner=$${run#*@}; extra=""; \
@@ -226,14 +250,15 @@ crossings: $(CTRL) $(LAYOUT)
 # Check
 # ======================================================================
 
-test:
+# The model tests read the routed logic netlist.
+test: $(PYENV) $(CTRL)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(CTRL) $(LAYOUT)
+signoff: $(BUILT)
 	signoff run signoff/chuq.toml
 	signoff run signoff/chuq_core.toml
 
-check: $(CTRL) $(LAYOUT) test signoff
+check: $(BUILT) test signoff
 
 clean:
 	rm -rf $(BUILD)
