@@ -19,8 +19,11 @@ HBT_COLLECTOR = (1.01, 1.8)     # collector line, widened above the cell's own s
 EMITTER = (-0.35, -0.785, 0.35, 0.77)   # emitter Metal1 strip in the cell
 UNIT_CURRENT = 0.11             # mA a unit at IREF and IGC 110 uA
 ROW_CURRENT = 1.1               # mA a row of ten
-ROW_DENSITY = 0.76              # mA/um of Metal1 drawn for, under 0.8 of the rating
-STRAP_SHARE = 0.433             # Metal1's share beside equal Metal2, by sheet resistance
+ROW_DENSITY = 0.72              # mA/um of Metal1 drawn for, margin under 0.8 for crowding at the steps
+ROW_DENSITY_END = 0.62
+STRAP_DENSITY = 1.4             # mA/um of Metal2 drawn for, 0.7 of the rating for crowding at steps
+STRAP_MIN = 1.2                 # narrowest collector strap, room for a two-cut array
+COLLECTOR_TOP = 2.79            # row line top where it turns into the strap
 PLANE_MARGIN = 3.0              # TopMetal1 plane past the outer unit centres
 PLANE_BELOW = 2.0
 PLANE_ABOVE = 2.0
@@ -28,8 +31,9 @@ STRAP = 1.0                     # width of Metal1 straps
 SPINE = 3.0                     # width of the Metal3 ground spines
 WIRE = 0.4                      # ordinary Metal2 to Metal4 wires
 GRID = 0.01                     # drawing grid kept by computed widths
+VTEST_FEED = 0.8                # VTEST pin to the detectors, 0.6 mA
 VIA_PITCH = 0.46                # Via1 to Via4 pitch in the kit's via stack
-BRIDGE_DEPTH = 2.7              # collector pad below a load's head
+BRIDGE_DEPTH = 3.7              # collector block below a load's head
 
 VSS_INNER = 4.0          # inner ground spine, from the column edge
 VSS_OUTER = 114.0        # outer ground spine
@@ -52,11 +56,11 @@ KELVIN1_BAND = (4.0, 6.5)        # stage-1 sense, TopMetal1, top-cell y
 KELVIN1_U = (1.0, 3.5)           # its corridor, channel u
 KELVIN1_ENTRY = (99.0, 101.5)
 KELVIN1_PLANE = 19.5
-KELVIN2_BAND = (3.5, 6.5)        # stage-2 sense, TopMetal2, 5 um over the bar
-KELVIN2_U = (6.0, 9.0)
-KELVIN2_ENTRY = (176.0, 179.0)
-KELVIN2_VIA_U = 60.0
-KELVIN2_VIA_Y = 183.0
+KELVIN2_BAND = (3.5, 8.5)        # stage-2 sense, TopMetal2, 5 um over the bar
+KELVIN2_U = (6.0, 11.0)
+KELVIN2_ENTRY = (174.5, 179.5)
+KELVIN2_VIA_U = 40.0             # near the plane's mid potential, between its far corner and its return
+KELVIN2_VIA_Y = 190.0
 RETURN2_TOP = 314.0
 RETURN2_VIA_Y = 311.0
 RETURN2_VIA_U = 10.0             # clear of the inner spine's own stack at u = 4
@@ -174,28 +178,43 @@ class Core:
                 units.reverse()
             ends = units[1:] + [collector_strap]
             for count, (start, end) in enumerate(zip(units, ends), start=1):
-                width = snap_up(count * UNIT_CURRENT / ROW_DENSITY)
+                # Half the next unit's current enters before each step, and the
+                # last segment turns into the strap, where the current crowds.
+                density = ROW_DENSITY if count < columns else ROW_DENSITY_END
+                width = snap_up((count + 0.5) * UNIT_CURRENT / density)
                 if width > HBT_COLLECTOR[1] - HBT_COLLECTOR[0]:
                     d.box(cell, "Metal1", start, y + HBT_COLLECTOR[0], end, y + HBT_COLLECTOR[0] + width)
 
-        for y_strap in (base_strap, collector_strap):
-            d.vline(cell, "Metal1", y_strap, y0 + HBT_BASE[0], top + HBT_COLLECTOR[1], STRAP)
+        d.vline(cell, "Metal1", base_strap, y0 + HBT_BASE[0], top + HBT_COLLECTOR[1], STRAP)
 
-        # Collector strap on Metal1 and Metal2, each as wide as the current
-        # it carries toward the load's bridge at attach_y needs.
+        # Collector strap on Metal2 alone, as wide as the current it carries
+        # toward the load's bridge at attach_y needs. Metal2 carries twice
+        # Metal1's rating for its width, and through 20 ohm cuts a Metal1
+        # strap beside it took most of the current anyway.
         inner = -1.0 if collector_strap > u0 else 1.0
+        edge = collector_strap - inner * STRAP / 2
         taps = [y0 + row * HBT_PITCH_Y + 1.4 for row in range(rows)]
         nodes = sorted(taps + [attach_y])
+        widths = {}
         for a, b in zip(nodes, nodes[1:]):
             far = sum(1 for tap in taps if (tap <= a if b <= attach_y else tap >= b))
-            width = max(STRAP, snap_up(STRAP_SHARE * far * ROW_CURRENT / ROW_DENSITY))
-            edge = collector_strap - inner * STRAP / 2
+            width = max(STRAP_MIN, snap_up(far * ROW_CURRENT / STRAP_DENSITY))
             x1, x2 = sorted((edge, edge + inner * width))
-            for metal in ("Metal1", "Metal2"):
-                d.box(cell, metal, x1, a - 0.5, x2, b + 0.5)
-            if width > 1.5:
-                d.via(cell, snap((x1 + x2) / 2), snap((a + b) / 2), "Metal1", "Metal2",
-                      columns=int((width - 0.4) / VIA_PITCH), rows=int((b - a - 0.6) / VIA_PITCH))
+            d.box(cell, "Metal2", x1, a - 0.5, x2, b + 0.5)
+            for y_node in (a, b):
+                widths[y_node] = max(widths.get(y_node, 0.0), width)
+
+        # each row's line reaches across the strap and climbs to it
+        # A row that meets the load's bridge block climbs through its cuts.
+        block = (attach_y - BRIDGE_DEPTH / 2 - 0.3, attach_y + BRIDGE_DEPTH / 2)
+        for row, tap in enumerate(taps):
+            y = y0 + row * HBT_PITCH_Y
+            x1, x2 = sorted((edge, edge + inner * widths[tap]))
+            d.box(cell, "Metal1", x1, y + HBT_COLLECTOR[0], x2, y + COLLECTOR_TOP)
+            if y + COLLECTOR_TOP > block[0] and y + HBT_COLLECTOR[0] < block[1]:
+                continue
+            d.via(cell, snap((x1 + x2) / 2), snap(y + (HBT_COLLECTOR[0] + COLLECTOR_TOP) / 2), "Metal1", "Metal2",
+                  columns=max(2, int((x2 - x1 - 0.4) / VIA_PITCH)), rows=2)
 
         # TopMetal1 ground plane over the units
         plane = db.Region(db.DBox(u0 - PLANE_MARGIN, y0 - PLANE_BELOW, last + PLANE_MARGIN,
@@ -215,7 +234,8 @@ class Core:
             d.via(cell, u0 - 0.4, y_tap + 0.5, "Metal1", "Metal2")
             d.hline(cell, "Metal2", VSS_INNER, u0 - 0.4, y_tap + 0.5, WIRE)
             d.via(cell, VSS_INNER, y_tap + 0.5, "Metal2", "Metal3")
-        return base_strap, collector_strap, top, plane_box
+        strap_far = edge + inner * widths[attach_y]
+        return base_strap, collector_strap, top, plane_box, strap_far
 
     def emitter_stack(self, cell, x, y, top="TopMetal1"):
         """Emitter pad to the ground plane; every unit and every mirror
@@ -279,7 +299,8 @@ class Core:
         # --------------------------------------------------------------
         rc1 = self.rppd(cell, 94.0, 100.0, 8, 3.27)
         attach1 = rc1[0].top - BRIDGE_DEPTH / 2
-        base1, coll1, span1, plane1 = self.hbt_array(cell, 22.0, 95.0, 10, 3, "left", "xq1", "c1", attach1)
+        base1, coll1, span1, plane1, far1 = self.hbt_array(cell, 22.0, 95.0, 10, 3, "left", "xq1", "c1",
+                                                            attach1)
         self.plate_tab(cell, base1 - 0.7, cin[3] - 0.3, cin[0] + 1.0, 86.0, base1, 85.2)
         d.vline(cell, "Metal1", base1, 84.8, 95.0, STRAP)
 
@@ -291,7 +312,7 @@ class Core:
         # collector load, fed from the rail through a via farm on its top head
         d.terminal(cell, "xrc1", "c1", "Metal1", rc1[0])
         d.terminal(cell, "xrc1", "vcc", "Metal1", rc1[1])
-        self.collector_bridge(cell, rc1[0], coll1)
+        self.collector_bridge(cell, rc1[0], far1)
         self.vcc_farm(cell, rc1[1], 12.0, "TopMetal1")
         d.box(cell, "TopMetal1", rc1[1].left, rc1[1].top, RAIL_INNER, rc1[1].top + 11.5)
 
@@ -332,8 +353,8 @@ class Core:
                 (OUT_DROP_U - 0.9, 180.0, OUT_DROP_U + 2.9, 204.0)]
         tabs = [(22.0 + column * HBT_PITCH_X - 1.05, 183.0, 22.0 + column * HBT_PITCH_X + 1.05,
                  PLANE2_CUT_TOP + 0.5) for column in range(5)]
-        base2, coll2, span2, plane2 = self.hbt_array(cell, 22.0, 183.0, 10, 4, "right", "xq2", "out",
-                                                     attach2, cuts, tabs)
+        base2, coll2, span2, plane2, far2 = self.hbt_array(cell, 22.0, 183.0, 10, 4, "right", "xq2", "out",
+                                                            attach2, cuts, tabs)
         self.plate_tab(cell, base2 - 0.7, cc[3] - 0.3, base2 + 1.2, 176.0, base2, 175.2)
         d.vline(cell, "Metal1", base2, 175.0, 183.0, STRAP)
 
@@ -345,7 +366,7 @@ class Core:
         # collector load, fed over the array on TopMetal2 from the rail
         d.terminal(cell, "xrc2", "out", "Metal1", rc2[0])
         d.terminal(cell, "xrc2", "vcc", "Metal1", rc2[1])
-        self.collector_bridge(cell, rc2[0], coll2)
+        self.collector_bridge(cell, rc2[0], far2)
         farm = self.vcc_farm(cell, rc2[1], 13.0, "TopMetal2")
         d.box(cell, "TopMetal2", farm.left, farm.bottom, farm.right, VCC2_STRAP[1])
         d.box(cell, "TopMetal2", farm.left, VCC2_STRAP[0], RAIL[1], VCC2_STRAP[1])
@@ -390,7 +411,7 @@ class Core:
     # ------------------------------------------------------------------
     # MOS devices with their three terminals brought to via points
     # ------------------------------------------------------------------
-    def mos(self, cell, kind, x, y, w, l, jog=1.2):
+    def mos(self, cell, kind, x, y, w, l, jog=1.2, wide_right=False):
         """sg13_lv MOS, one finger, gate contact below.
 
         Returns via points on Metal1: left strip (up and left), right
@@ -420,6 +441,8 @@ class Core:
         right_point = (rx + jog, top + 1.3)
         d.path(cell, "Metal1", [(lx, top - 0.1), (lx, top + 0.65), left_point], 0.26)
         d.path(cell, "Metal1", [(rx, top - 0.1), (rx, top + 1.3), right_point], 0.26)
+        if wide_right:
+            d.box(cell, "Metal1", rx - 0.13, bottom, rx + 0.13, top)
         return left_point, right_point, gate_point
 
     def comb(self, cell, points, track_y, extra=()):
@@ -491,7 +514,7 @@ class Core:
                 d.box(cell, metal, x_ref - 1.0, band[0], x_ref + 1.0, y_ref + 1.0)
             reach = CHANNEL_X + corridor[1]
             d.box(cell, metal, -reach, band[0], reach, band[1])
-            end = KELVIN1_PLANE if metal == "TopMetal1" else KELVIN2_VIA_U + 1.5
+            end = KELVIN1_PLANE if metal == "TopMetal1" else KELVIN2_VIA_U + 2.5
             for sign in (-1.0, 1.0):
                 x1, x2 = sorted((sign * (CHANNEL_X + corridor[0]), sign * (CHANNEL_X + corridor[1])))
                 d.box(cell, metal, x1, band[0], x2, entry[1])
@@ -499,8 +522,8 @@ class Core:
                 d.box(cell, metal, x1, entry[0], x2, entry[1])
         for sign in (-1.0, 1.0):
             x = sign * (CHANNEL_X + KELVIN2_VIA_U)
-            d.box(cell, "TopMetal2", x - 1.5, KELVIN2_ENTRY[0], x + 1.5, KELVIN2_VIA_Y)
-            d.via(cell, x, KELVIN2_VIA_Y, "TopMetal1", "TopMetal2", columns=2, rows=2)
+            d.box(cell, "TopMetal2", x - 2.5, KELVIN2_ENTRY[0], x + 2.5, KELVIN2_VIA_Y)
+            d.via(cell, x, KELVIN2_VIA_Y, "TopMetal1", "TopMetal2", columns=3, rows=3)
 
     # ------------------------------------------------------------------
     # bias, centred on x = 0
@@ -532,9 +555,10 @@ class Core:
 
         # device row
         rk1_bottom, rk1_top = self.rppd_points(cell, -66.0, 18.0, 1, 15.2, side=-1)
+        d.terminal(cell, "xbias.xrk1", "igc", "Metal1", self.ends[0])
         qr1_b, qr1_c, qr1_e = self.npn(cell, -58.0, 26.0, "xbias.xqr1")
         qb1_b, qb1_c, qb1_e = self.npn(cell, -48.0, 26.0, "xbias.xqb1")
-        mf1_s, mf1_d, mf1_g = self.mos(cell, "nmos", -42.0, 21.0, 10, 0.13)
+        mf1_s, mf1_d, mf1_g = self.mos(cell, "nmos", -42.0, 21.0, 10, 0.13, wide_right=True)
         d.terminal(cell, "xbias.xmf1", "vcc", "Metal1", self.strips[1])
         mp1_s, mp1_d, mp1_g = self.mos(cell, "pmos", -36.0, 24.0, 4, 0.5)
         d.terminal(cell, "xbias.xmp1", "vtest", "Metal1", self.strips[0])
@@ -544,6 +568,7 @@ class Core:
         d.terminal(cell, "xbias.xmn1", "vss", "Metal1", self.strips[0])
         rd_bottom, rd_top = self.rppd_points(cell, 8.0, 20.0, 1, 7.8, side=+1)
         d.terminal(cell, "xbias.xrd", "vss", "Metal1", self.ends[0])
+        d.terminal(cell, "xbias.xrd", "xbias_ed", "Metal1", self.ends[1])
 
         # detector-bias sink base feed, 370 kohm in series segments
         d.place(cell, d.pcell("rppd", w="0.5u", l=f"{RQD_SEGMENT}u", NumberOfSegments=RQD_SEGMENTS),
@@ -552,12 +577,13 @@ class Core:
         rqd_bias2 = (RQD_X + 0.25 + 2.0 * (RQD_SEGMENTS - 1), RQD_Y + RQD_SEGMENT + 0.28)
         d.via(cell, rqd_bias2[0], rqd_bias2[1], "Metal1", "Metal4")
         d.vline(cell, "Metal4", rqd_bias2[0], BIAS2_Y, rqd_bias2[1], WIRE)
-        qd_b, qd_c, qd_e = self.npn(cell, 20.0, 26.0)
+        qd_b, qd_c, qd_e = self.npn(cell, 20.0, 26.0, "xbias.xqd", emitter_net="xbias_ed")
         qr2_b, qr2_c, qr2_e = self.npn(cell, 30.0, 26.0, "xbias.xqr2")
         qb2_b, qb2_c, qb2_e = self.npn(cell, 40.0, 26.0, "xbias.xqb2")
-        mf2_s, mf2_d, mf2_g = self.mos(cell, "nmos", 48.0, 21.0, 10, 0.13)
+        mf2_s, mf2_d, mf2_g = self.mos(cell, "nmos", 48.0, 21.0, 10, 0.13, wide_right=True)
         d.terminal(cell, "xbias.xmf2", "vcc", "Metal1", self.strips[1])
         rk2_bottom, rk2_top = self.rppd_points(cell, 56.0, 18.0, 1, 15.2, side=+1)
+        d.terminal(cell, "xbias.xrk2", "iref", "Metal1", self.ends[0])
 
         # n-well of the detector-bias mirror with its tie
         ntap = d.pcell("ntap1", w="1u", l="1u")
@@ -583,9 +609,9 @@ class Core:
         d.path(cell, "Metal2", [rd_top, (12.0, rd_top[1]), (12.0, 26.0), (20.0, 26.0)], WIRE)
 
         # pin clamps, base and emitter on the pin, collector on VCC
-        qp1_b, qp1_c, qp1_e = self.npn(cell, -CLAMP_X, CLAMP_Y, "xbias.xqp1", emitter_net=None,
+        qp1_b, qp1_c, qp1_e = self.npn(cell, -CLAMP_X, CLAMP_Y, "xbias.xqp1", emitter_net="igc",
                                         collector_net="vcc")
-        qp2_b, qp2_c, qp2_e = self.npn(cell, CLAMP_X, CLAMP_Y, "xbias.xqp2", emitter_net=None,
+        qp2_b, qp2_c, qp2_e = self.npn(cell, CLAMP_X, CLAMP_Y, "xbias.xqp2", emitter_net="iref",
                                         collector_net="vcc")
 
         # capacitors, two rows above the tracks
@@ -712,7 +738,9 @@ class Core:
         for rend in (ra[1], rb[1], rf[1]):
             d.box(cell, "Metal1", rend.left, rend.bottom, rend.right, NODE_Y)
         points["node"] = (-4.0, NODE_Y)
-        out_point, vtest_point, _ = self.mos(cell, "nmos", -0.405, NODE_Y + 1.4, 6, 0.13)
+        # The drain strip carries the follower's 0.18 mA, over the rating
+        # of the PCell's 0.16 um Metal1, so it is widened to 0.26 um.
+        out_point, vtest_point, _ = self.mos(cell, "nmos", -0.405, NODE_Y + 1.4, 6, 0.13, wide_right=True)
         d.terminal(cell, "xdet_{name}.xm1", "vtest", "Metal1", self.strips[1])
 
         # grounded shield over the node, tied to the local substrate tie
@@ -783,19 +811,20 @@ class Core:
         d.vline(cell, "Metal2", MUX_N_X - 6.5, MUX_Y + 2.5, MUX_Y + MUX_VSS_LINE, WIRE)
         return cell, points
 
-    def collector_bridge(self, cell, head, strap_u):
-        """Collector head of a load resistor to its stage's collector strap
-        on Metal1 and Metal2, through a pad below the head."""
+    def collector_bridge(self, cell, head, strap_far):
+        """Collector head of a load resistor to the far side of its stage's
+        collector strap: one Metal1 and Metal2 block, with cuts over all of
+        it so that the two layers share the stage current."""
         d = self.d
-        pad = (head.left, head.bottom - BRIDGE_DEPTH, head.right, head.top)
-        d.box(cell, "Metal1", *pad)
-        columns = min(17, int((head.width() - 0.4) / VIA_PITCH))
-        d.via(cell, head.center().x, (pad[1] + pad[3]) / 2, "Metal1", "Metal2", columns=columns, rows=4)
+        if strap_far > head.right:
+            x1, x2 = head.left, strap_far
+        else:
+            x1, x2 = strap_far, head.right
+        y1, y2 = head.bottom - BRIDGE_DEPTH, head.top
         for metal in ("Metal1", "Metal2"):
-            if strap_u > head.right:
-                d.box(cell, metal, head.right - 0.5, pad[1], strap_u + STRAP / 2, pad[3])
-            else:
-                d.box(cell, metal, strap_u - STRAP / 2, pad[1], head.left + 0.5, pad[3])
+            d.box(cell, metal, x1, y1, x2, y2)
+        d.via(cell, snap((x1 + x2) / 2), snap((y1 + y2) / 2), "Metal1", "Metal2",
+              columns=int((x2 - x1 - 0.4) / VIA_PITCH), rows=int((y2 - y1 - 0.4) / VIA_PITCH))
 
     def vcc_farm(self, cell, head, height, top):
         """Via farm from a load resistor's supply head up to top.
@@ -1001,7 +1030,7 @@ def draw_core(path):
     d.hline(top, "Metal2", -MUX_VSS_REACH, MUX_VSS_REACH, gnd_y, WIRE)
     d.vline(top, "Metal3", 10.0, VTEST_TOP, vtest_y, WIRE)
     d.via(top, 10.0, vtest_y, "Metal2", "Metal3", columns=2, rows=2)
-    d.vline(top, "Metal3", 10.0, vtest_y, TOP_PIN_Y + DET_BASE + 0.5, WIRE)
+    d.vline(top, "Metal3", 10.0, vtest_y, TOP_PIN_Y + DET_BASE + 0.5, VTEST_FEED)
     d.via(top, DET_PIN_X, det_y, "Metal2", "Metal3")
     d.vline(top, "Metal3", DET_PIN_X, det_y, TOP_PIN_Y + DET_BASE + 0.5, WIRE)
     for x in (-MUX_VSS_REACH, MUX_VSS_REACH):
