@@ -4,6 +4,10 @@ CHUQ bad inputs, overdrive and linearity records
 1 Records
 ---------
 
+Every record below was made on the first drawn core, before its supply
+grid was redrawn and the stage-2 feedback resistor recentred from 500 to
+521 ohm, and none was run again on the present core.
+
 These records cover what the sign-off rows do not: RF overdrive up to
 +10 dBm and the recovery after it, open or unpowered pins, the front
 end's compression and intercept points, its output spectrum and its

@@ -49,9 +49,9 @@ Pin         Type           Range                          Function
 =========== ============== ============================== ==========================================
 RFIN        RF input       50 ohm                         signal input, -20 dBm CW in test mode
 IOUT, QOUT  RF output      into 50 ohm, AC-coupled        I and Q outputs, QOUT lags IOUT by 90 deg
-VCC         supply         1.4 to 1.6 V                   amplifier rail
+VCC         supply         1.4 to 1.6 V                   amplifier rail, TopMetal1 bar along the bottom edge
 VTEST       supply         1.08 to 1.32 V                 detectors, mux and select logic
-VSS         ground         at most 20 pH to the loads     only ground and substrate tie
+VSS         ground         at most 20 pH to the loads     only ground and substrate tie, TopMetal2 bar along the bottom edge
 IREF        bias input     100 uA into the pin            stage-2 and detector bias reference
 IGC         bias input     10 to 100 uA into the pin      gain control, 100 uA is maximum gain
 SEL[1:0]    logic input    VTEST levels, 136 kohm down    00 none, 01 I, 10 Q, 11 I+Q
@@ -108,7 +108,57 @@ Core ground for stability, 0.2 ohm     20 pH              mu 0.984 at 25 pH, fas
 
 The ground connection must therefore be 20 pH or less, about 40 um of
 on-chip wire. The stability row of the project with 50 pH of ground is
-not met (section 6).
+not met (section 6). The sweeps were run again on the core with its
+redrawn supply grid and gave the same limits: 50 pH of shared ground
+takes the input return loss at slow_cold to 9.45 dB, and 25 pH in the
+core's ground gives mu 0.985 at fast_cold.
+
+3.2 Supply currents and the drawn grid
+--------------------------------------
+
+The DC current of each pin is given in the following table. The
+receive-mode figures come from the power bench at tt (IREF and IGC
+100 uA), and the figures at 110 uA from the operating point that the
+power_grid bench takes from a 3 us power-up transient of the extracted
+core at tt.
+
+=========== ===================== ======================= =========================================
+Pin         IREF, IGC 100 uA      IREF, IGC 110 uA        Path inside the core
+=========== ===================== ======================= =========================================
+VCC         14.3 mA (21.4 mW)     15.7 mA                 rail, via farms on the four collector loads
+VSS         the sum of the others 16.5 mA                 stage planes, return straps, bars
+VTEST       not run               0.62 mA                 detector followers and bias replica
+IREF, IGC   100 uA each           110 uA each             mirror references
+=========== ===================== ======================= =========================================
+
+Both supplies enter along the bottom edge, so the VCC pin is the whole
+TopMetal1 bar below the TopMetal2 ground bar, and the VSS pin is that
+ground bar. The integrator must tie each bar along its length. The grid
+was drawn to the ratings and drops in the following table, which the
+power_grid bench (signoff/chuq.toml) checks on the drawn shapes with the
+larger of the kit's LEF and typical ITF resistance of every layer and
+cut, raised by 20 % for 85 C (0.162 ohm/sq Metal1, 0.124 Metal2 to
+Metal5, 0.025 TopMetal1, 0.017 TopMetal2; 24 ohm a cut Via1 to Via4, 4.8
+TopVia1, 2.6 TopVia2).
+
+===================================================== ============================== ===========
+Bound                                                 Limit                          Drawn
+===================================================== ============================== ===========
+Current density of a wire or cut over 0.1 mA          0.8 of the LEF rating          0.785
+Mirror reference to its farthest output unit          1 mV                           0.42 mV
+VCC pin to a collector resistor                       5 mV                           3.85 mV
+===================================================== ============================== ===========
+
+The LEF ratings are 1 mA/um for Metal1, 2 mA/um for Metal2 to Metal5,
+15 and 16 mA/um for TopMetal1 and TopMetal2, and 0.4, 1.4 and 10 mA a
+cut for Via1 to Via4, TopVia1 and TopVia2. Each stage-1 and stage-2
+array returns through a TopMetal1 plane of its own, stage 1 to the
+bottom bar and stage 2 to the top bar, and each mirror reference (XQR1,
+and XQR2 with the sinks XQB1 and XQB2) senses its stage plane through a
+line that carries only its own current, so the stage returns stay out of
+the mirror drop. A stage-2 sense via placed on the stage-1 line instead
+reads 5.2 mV (planted fault reference_on_stage1_ground), and a stage-2
+supply strap drawn 1 um wide reads 11.2 mV to the loads (narrowed_supply_strap).
 
 4 Modes
 -------
@@ -176,29 +226,32 @@ from the logic flow.
 Parameter                                           Limit        Worst        Where          Run                    Source
 =================================================== ============ ============ ============== ====================== ==========
 Gain, 4 to 8 GHz, maximum gain                      >= 5 dB      6.84 dB      slow_hot       sparam                 extracted
-Amplitude imbalance, with mismatch                  <= 1.0 dB    0.65 dB      fast_cold s21  sparam, 30 samples     extracted
-Phase imbalance, with mismatch                      <= 5 deg     3.91 deg     slow_cold s19  sparam, 30 samples     extracted
+Amplitude imbalance, with mismatch                  <= 1.0 dB    0.72 dB      fast_cold s15  sparam, 30 samples     extracted
+Phase imbalance, with mismatch                      <= 5 deg     3.69 deg     fast_cold s5   sparam, 30 samples     extracted
 Input return loss, amplifiers on                    >= 10 dB     16.2 dB      slow_hot       sparam                 extracted
 Input return loss, amplifiers off                   >= 10 dB     15.9 dB      slow_cold      sparam_off             extracted
 Input return loss, minimum gain (IGC 10 uA)         >= 10 dB     16.2 dB      slow_cold      sparam_min             extracted
 Gain control range at 6 GHz                         >= 8 dB      17.8 dB      slow_cold      gain_control           extracted
 Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.084 dB     slow_cold      testmode               extracted
-Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.28 deg     slow_cold      testmode               extracted
+Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.29 deg     slow_cold      testmode               extracted
 Amplifier-rail power, tt                            <= 25 mW     21.4 mW      tt             power                  extracted
 Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.92 dB      tt             noise                  extracted
-Reverse isolation (stretch)                         >= 30 dB     41.8 dB      slow_hot       sparam                 extracted
+Reverse isolation (stretch)                         >= 30 dB     41.9 dB      slow_hot       sparam                 extracted
 Image rejection, 6 GHz, -20 dBm, transient          >= 22.8 dB   30.8 dB      fast_cold      function               extracted
 Stability, least mu, 10 MHz to 100 GHz              >= 1         1.0003       fast_cold      stability              extracted
 Amplitude imbalance with pin impedances (project)   <= 1.0 dB    0.47 dB      fast_cold      sparam_pins            extracted
-Phase imbalance with pin impedances (project)       <= 5 deg     2.85 deg     fast_cold      sparam_pins            extracted
-Stability with pin impedances (project, unmet)      >= 1         0.263        fast_cold      stability_pins         extracted
+Phase imbalance with pin impedances (project)       <= 5 deg     2.87 deg     fast_cold      sparam_pins            extracted
+Stability with pin impedances (project, unmet)      >= 1         0.271        fast_cold      stability_pins         extracted
 Helper-loop phase margin (project)                  >= 60 deg    77.2 deg     slow_hot       bias_loop              extracted
 Bias pin voltage, VCC at zero, 110 uA (project)     <= 1.32 V    0.843 V      slow_cold      bias_pins              extracted
-Model phase agreement with the circuit              <= 1.5 deg   0.069 deg    slow_hot       model                  model and extracted
+Model phase agreement with the circuit              <= 1.5 deg   0.070 deg    slow_hot       model                  model and extracted
 Select logic bench and reset test failures          0            0                           logic                  RTL and routed netlist
 Select logic slack, slow and fast, 5 % derate       >= 0 ns      3.42 ns      slow setup     flow                   routed
 Select logic routing violations                     0            0                           flow                   routed
 Sizer element values at 5.6 GHz                     <= 3 %       2.07 %                      sizer                  ideal elements
+Grid current density over the rating (project)      <= 0.8       0.785        tt             power_grid             drawn, extracted currents
+Grid mirror drop (project)                          <= 1 mV      0.42 mV      tt             power_grid             drawn, extracted currents
+Grid VCC drop (project)                             <= 5 mV      3.85 mV      tt             power_grid             drawn, extracted currents
 =================================================== ============ ============ ============== ====================== ==========
 
 The least mu lies at 10 MHz, where the output coupling cap blocks and
@@ -207,18 +260,20 @@ mu is at least 1.002, and from 4 to 8 GHz at least 2.0.
 
 The model's own figures at each corner are listed in the following
 table (bench model, no mismatch). The noise figure comes from the core's
-.noise cascaded with the hybrid's available gain, and reads 0.13 to
-0.21 dB under the whole circuit's, because the core is characterised
-from a 50-ohm source.
+.noise cascaded with the hybrid's available gain, and reads from 0.37 dB
+under the whole circuit's (slow_hot) to 0.03 dB over it (fast_cold),
+because the core is characterised from a 50-ohm source. Only the tt
+figure is a row of the specification.
 
 =============================== ====== ======== ========= =========
 Model figure                    tt     slow_hot slow_cold fast_cold
 =============================== ====== ======== ========= =========
-Amplitude imbalance (dB)        0.285  0.434    0.294     0.434
-Phase imbalance (deg)           1.991  1.473    2.711     2.576
-Image rejection at 6 GHz (dB)   33.70  34.72    31.76     33.02
-Noise figure at 6 GHz (dB)      8.62   9.40     8.46      8.03
-Phase agreement (deg)           0.062  0.069    0.063     0.063
+Amplitude imbalance (dB)        0.288  0.439    0.295     0.433
+Phase imbalance (deg)           2.004  1.477    2.719     2.592
+Image rejection at 6 GHz (dB)   33.65  34.67    31.70     32.97
+Noise figure at 6 GHz (dB)      8.72   10.06    8.09      7.69
+Circuit noise figure (dB)       8.92   10.43    8.13      7.66
+Phase agreement (deg)           0.062  0.070    0.064     0.064
 =============================== ====== ======== ========= =========
 
 The pin rows hold 50 pH and 0.2 ohm in series with the core's VSS and
@@ -227,11 +282,11 @@ The pin rows hold 50 pH and 0.2 ohm in series with the core's VSS and
 pin (sparam_pins).
 
 Two rows of the project's own stay unmet after three recorded attempts
-each. Each amplifier input reflects at most 0.241 with the amplifiers on
+each. Each amplifier input reflects at most 0.244 with the amplifiers on
 (slow_hot) against its 0.18 budget line, set by the extracted load on
 the first base, while the input return loss at RFIN holds at 16.2 dB.
 With 50 pH in its ground the amplifier is potentially unstable at tt,
-slow_cold and fast_cold (least mu 0.263 at fast_cold), because its gain
+slow_cold and fast_cold (least mu 0.271 at fast_cold), because its gain
 spreads from 12.0 dB at slow_hot to 19.6 dB at fast_cold at fixed mirror
 currents. It holds mu 1 at every corner with 20 pH or less
 (section 3.1).
@@ -269,7 +324,10 @@ kit's mismatch for their sizes, the inductors with 1 % each (an
 assumption, since the kit has no inductor model), and the core's I and
 Q gain and phase as pairs with the covariance of its 30 transistor
 samples. The results are listed in the following table, with the worst
-point taken at the 0.13 % tail.
+point taken at the 0.13 % tail. They were made on the first drawn core,
+before the supply grid was redrawn and the stage-2 feedback resistor
+recentred, and were not run again on this revision. The nominal model
+figures of section 6 are of this revision.
 
 ================================== ======== ========= ========== ==========
 Figure                             tt       slow_hot  slow_cold  fast_cold
@@ -388,7 +446,13 @@ HBTs in one array. The bias sits at the bottom centre with equal-length
 bias runs to both halves, and the three detectors with their nodes and
 gates at the top centre, drawn as one identical cell placed I, S, Q with
 Q mirrored. Each detector node is shielded by grounded Metal2 and Metal3.
-VCC runs on TopMetal1 and VSS on TopMetal2. The VCC decoupling bank
+VCC runs on TopMetal1 rails with TopMetal2 over them, and VSS on
+TopMetal2 bars. Every unit emitter and every mirror reference has the
+same via stack to a TopMetal1 ground plane over its array, and the
+references sense their planes through lines of their own (section 3.2).
+The collector lines widen in steps toward a Metal2 strap sized for its
+current, and each collector load is fed through a via farm of a few
+hundred cuts a level. The VCC decoupling bank
 stands in one column of four cap_cmim units outside each VCC rail, the
 lowest of each column being the damped one, with its own TopMetal2 VSS
 rail joined to both bars. The integrator zeros of the bias loops lie
@@ -399,7 +463,7 @@ The drawn core has zero DRC errors in the kit's deck and matches its
 schematic in LVS (`signoff run signoff/chuq_core.toml`). The extracted
 detector nodes agree within 0.002 fF, with no coupling extracted from the
 opposite output. The own measurement of LU.b and of the wide-metal
-spacing (`make rules`) finds no violation.
+spacing (bench layout_rules) finds no violation.
 
 .. image:: figures/chuq_core_layout.png
 
@@ -416,8 +480,7 @@ and the pass limits. It cannot see the sign of the quadrature.
 
 signoff/pending lists what is not met. At this revision it holds the
 two project rows of section 6 that stay unmet after three recorded
-attempts, the three own layout-rule rows that signoff cannot take as a
-command bench (`make rules` runs them in CI and finds no violation),
-and the misses of the corner crossings run outside CI
-(doc/crossings.rst). Every row of the specification is met on the
+attempts and the misses of the corner crossings run outside CI
+(doc/crossings.rst). The HBT arrays have no dummy units and no common
+centroid, and the core has no guard rings. Every row of the specification is met on the
 extraction at the four sign-off corners.

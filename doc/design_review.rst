@@ -38,7 +38,7 @@ at the corners tt, slow_hot, slow_cold and fast_cold.
      - Unequal output match of the hybrid returns equal amplifier reflections unequally, and the sum path of the detector network pulls the phase.
      - high
      - The hybrid share is judged with its real loads. Amplifier input reflection at most 0.18 when on. Network resistors are 4.5 kohm and the phase network is centred 0.4 degrees high.
-     - `core_match` on the extracted core: on-state input reflection 0.201 to 0.241, over the 0.18 line (row amp_input_reflection_on, open after three attempts, doc/failures/core-input-reflection.rst). `sparam` with the extracted amplifiers and network: at most 0.44 dB and 2.77 degrees nominal, and 0.71 dB and 4.05 degrees over 30 samples at every corner.
+     - `core_match` on the extracted core: on-state input reflection 0.203 to 0.244, over the 0.18 line (row amp_input_reflection_on, open after three attempts, doc/failures/core-input-reflection.rst). `sparam` with the extracted amplifiers and network: at most 0.44 dB and 2.77 degrees nominal, and 0.71 dB and 4.05 degrees over 30 samples at every corner.
    * - R5
      - Q-12 inductors make the hybrid lose more than budgeted, with a high-pass to low-pass loss slope at the slow corner.
      - medium
@@ -94,7 +94,7 @@ specification are kept below in the same form.
      - Detector accuracy is judged only with three identical detectors, while conversion-gain and resistor mismatch move the readout directly.
      - high
      - The detectors and network resistors are sized for matching, and the project rows detector_mismatch_amplitude and detector_mismatch_phase hold the detector group to 0.5 dB and 5 degrees over 30 fixed-seed samples at every corner.
-     - `det` on the extracted core, worst of 120 samples: 0.33 dB and 2.58 degrees, both at slow_hot.
+     - `det` on the extracted core, worst of 120 samples: 0.27 dB and 2.55 degrees, both at slow_hot (this revision).
 
 3 First-cut review
 ------------------
@@ -135,7 +135,7 @@ Its findings are kept below.
      - Covering runs of the amplifier input reflection, hybrid and stage currents were not in CI.
      - low
      - Rows of the project's own on the core: amp_input_reflection_on and _off (core_match), stage_current_max_gain, _min_gain and _off (bias_step). The hybrid alone is a make-target run with recorded results (doc/crossings.rst).
-     - On the extracted core at every corner: on-state reflection 0.241 (unmet, see R4), off-state 0.484, stage currents within 1.70 %, off at most 0.034 uA.
+     - On the extracted core at every corner: on-state reflection 0.244 (unmet, see R4), off-state 0.486, stage currents within 1.70 %, off at most 0.034 uA.
    * - F6
      - The CPU time did not fit a 2-core machine (detector group 34 s a run, 120 runs).
      - medium
@@ -145,7 +145,7 @@ Its findings are kept below.
      - The detector-group bench stood in an ideal current source for chuq_bias.
      - low
      - The bench drives IOUT and QOUT of the core, so chuq_bias sets the detector gate bias.
-     - Rows detector_mismatch_amplitude and detector_mismatch_phase on the extracted core: 0.33 dB and 2.58 degrees.
+     - Rows detector_mismatch_amplitude and detector_mismatch_phase on the extracted core: 0.27 dB and 2.55 degrees.
 
 4 Layout, model and CPU review
 ------------------------------
@@ -186,7 +186,7 @@ findings are kept below.
      - The schematic hybrid missed the cap_cmim bottom plates that fall on the Q path alone (about 12 fF each, 1.4 degrees at 6 GHz).
      - medium
      - The sizer carries each plate on the node where it lands (7.136 aF/um2, 27.527 aF/um, 0.6 um Metal5 enclosure), with a test against CH worked by hand (12.196 fF), and the phase network is recentred with them (ring 5.68 GHz, high-pass T 4.73 GHz, low-pass pi 4.80 GHz). chuq_top keeps only the 100 um runs from the hybrid to the core edge (7.4 fF each).
-     - `hybrid` at the four corners (R5), and `sparam` on the extracted core: nominal phase imbalance 1.54 to 2.77 degrees, 3.91 degrees worst with samples.
+     - `hybrid` at the four corners (R5), and `sparam` on the extracted core: nominal phase imbalance 1.54 to 2.78 degrees, 3.69 degrees worst with samples.
 
 5 Findings of the drawn core
 ----------------------------
@@ -211,8 +211,8 @@ found the cases below.
    * - V2
      - signoff takes a command bench's figures only when the command reads the extracted netlist, so the own LU.b and wide-metal measurement on the GDS cannot be a sign-off bench.
      - low
-     - The rows stay in signoff/chuq_core.toml and in signoff/pending, where their reason once started with 'tool:'. L9 below found that reason untrue, and the rows are now listed as not yet built as a bench. `make rules` runs the measurement in `make check` and fails on any violation.
-     - `make rules` on the drawn core: 156 N+ areas, 0 LU.b violations, 0 wide-metal violations. tests/test_rules.py holds each bound broken by 0.01 um on each side.
+     - The reason was untrue (L9 below): a command bench with no cell and no_corners is accepted. The measurement is now the bench layout_rules of signoff/chuq.toml, and its rows are met.
+     - Bench layout_rules on the drawn core: 156 N+ areas, 0 LU.b violations, 0 wide-metal violations. tests/test_rules.py holds each bound broken by 0.01 um on each side.
    * - V3
      - The kit's rppd PCell draws no body shorter than 0.5 um, so the 40 um by 0.4 um series input resistor would have been drawn 25 % high with LVS still matching.
      - low
@@ -290,8 +290,10 @@ script against the kit's ratings. Its findings are listed in the table
 below with their state in this revision. Unless a run is named
 otherwise, the figures come from `signoff sim` of the named bench at the
 four sign-off corners on the extracted core, without mismatch samples.
-L6, L8, L9, N1, G4 and G5 are not addressed yet, and their rows stand in
-signoff/pending.
+L6, L8, L9, N1, G4 and G5 are answered by the redrawn supply grid, the
+power_grid and layout_rules benches and the Makefile of this revision,
+and the power_grid and layout_rules rows are met in `signoff run
+signoff/chuq.toml`.
 
 .. list-table::
    :header-rows: 1
@@ -305,28 +307,28 @@ signoff/pending.
    * - L6
      - The ground drop of the stage emitter buses starves every stage mirror to about 0.6 of its reference, which a capacitance-only extraction cannot show.
      - high
-     - Not yet built. A ground plane over each array, via arrays on each emitter row, separate stage returns and the references tied where their outputs' current leaves.
-     - Open. The power_grid rows are listed in signoff/pending as not yet built.
+     - Every unit emitter and every mirror reference has the same Metal2 to TopMetal1 stack onto a TopMetal1 plane over its array. Stage 1 returns to the bottom bar and stage 2 to the top bar, each by a strap of its own. XQR1 senses the stage-1 planes through a TopMetal1 line, and XQR2 with XQB1 and XQB2 the stage-2 planes through a TopMetal2 line, each carrying only its own current and landing near its plane's mid potential.
+     - Row power_grid_mirror_drop (bench power_grid at tt, worst-case resistance set, IREF and IGC 110 uA): 0.28 mV (stage 1) and 0.42 mV (stage 2) against 1 mV. On the first drawn core the same bench read 21.0 and 22.1 mV, and 13.8 and 14.7 mV with typical resistance, which checks the hand estimate (doc/failures/grid-landed-core.rst). The planted fault reference_on_stage1_ground reads 5.2 mV and is caught.
    * - L7
      - With 50 pH and 0.2 ohm in vss and 1 nH and 0.5 ohm in VCC the amplifier is potentially unstable (mu 0.263 at fast_cold, 0.627 at slow_cold, 0.788 at tt, IGC 100 uA).
      - high
      - Stage-2 degeneration, less gain above the band and temperature-tracking loads were each tried on the extracted netlist at four corners, and resized feedback and loads were run as a check of the cause. Each reaches mu 1 at fast_cold only by taking core_gain at slow_hot under 12 dB, because the gain spreads by 7.6 dB over the corners at fixed mirror currents. No change was kept.
-     - Row stability_pins: out of reach after three recorded attempts, best 0.263 at fast_cold, slow_hot met, IGC 10 uA met at every corner (doc/failures/amp-ground-return.rst). With the other pins as in the row, mu holds at every corner up to 20 pH of ground and falls to 0.984 at 25 pH (fast_cold), which the datasheet states as the ground connection that the IP needs.
+     - Row stability_pins: out of reach after three recorded attempts, 0.271 at fast_cold on this revision (0.263 on the first drawn core), slow_hot met, IGC 10 uA met at every corner (doc/failures/amp-ground-return.rst). With the other pins as in the row, mu holds at every corner up to 20 pH of ground and falls to 0.985 at 25 pH (fast_cold, run again on this revision), which the datasheet states as the ground connection that the IP needs.
    * - L8
      - Wires carry up to ten times their rated current (stage 1's collector on 0.3 um Metal1 at 3 mA).
      - high
-     - Not yet built.
-     - Open, with L6 under the power_grid key of signoff/pending.
+     - The collector lines widen in steps toward their strap, each collector strap is Metal2 sized for its current, each load meets its strap through a Metal1 and Metal2 block with cuts over all of it, each load is fed from VCC through a via farm of a few hundred cuts a level, and the detector and follower drain strips are widened to 0.26 um. The extra collector metal cost 0.06 dB of core gain at 8 GHz, so the stage-1 feedback resistor was moved to its strap and the stage-2 feedback resistor recentred from 500 to 521 ohm.
+     - Rows power_grid_density and power_grid_vcc_drop: 0.785 of the LEF rating (stage-2 collector strap) over every wire and cut above 0.1 mA of vss, vcc, vtest and the four collector nets, and 3.85 mV from the VCC pin to the stage-2 loads. The first drawn core read 14.7 and 428 mV. Row core_gain: 12.02 dB at slow_hot. The planted fault narrowed_supply_strap reads 11.2 mV and is caught.
    * - L9
      - The 'tool:' reason of the three rule rows is untrue, because a command bench with no cell and no_corners can draw and measure the GDS.
      - medium
-     - The rows are listed as not yet built as a bench. The bench itself is not built yet.
-     - Open. `make rules` in `make check`: 0 LU.b and 0 wide-metal violations.
+     - The command bench layout_rules of signoff/chuq.toml, with no cell and no_corners, draws the core into its run folder and measures it. The rows layout_rules_lu_b, layout_rules_wide_metal and layout_rules_measured replace the three rows of signoff/chuq_core.toml, which left the pending list.
+     - Rows layout_rules_*: 0 LU.b and 0 wide-metal violations, 156 N+ areas measured. tests/test_layoutrules.py holds a drawn case of known counts and the missing-input cases.
    * - L10
      - With no VCC decoupling in the core, 1 nH in VCC took the imbalance at tt to 1.00 dB and 9.8 degrees.
      - high
      - Six 74 um cap_cmim units (8.1 pF each) from VCC to vss, and two more behind 28 ohm of rppd each as the damped bank, drawn outside both VCC rails with a TopMetal2 vss rail of their own.
-     - Rows sparam_pins_amplitude and sparam_pins_phase: at most 0.47 dB and 2.85 degrees (fast_cold). The shared VCC impedance is at most 0.59 ohm from 4 to 8 GHz and peaks at 9.3 ohm near 650 MHz. `make pin-sweep`: the rows hold up to 40 pH and 0.2 ohm of shared ground and up to 30 nH at VCC, the largest step run (doc/datasheet.rst, section 3).
+     - Rows sparam_pins_amplitude and sparam_pins_phase: at most 0.47 dB and 2.87 degrees (fast_cold). The shared VCC impedance is at most 0.59 ohm from 4 to 8 GHz and peaks at 9.3 ohm near 650 MHz. `make pin-sweep`, run again on this revision: the rows hold up to 40 pH and 0.2 ohm of shared ground and up to 30 nH at VCC, the largest step run (doc/datasheet.rst, section 3).
    * - C1
      - The helper-loop integrators had no zero, so bias1 overshot by 14.8 % after an IGC step at fast_cold.
      - medium
@@ -350,8 +352,8 @@ signoff/pending.
    * - N1
      - The README's commands did not work on a fresh clone with an empty HOME, because make neither builds the venv nor depends on the GDS.
      - medium
-     - Not yet built. .ci/run builds the venv before `make check`.
-     - Open.
+     - make builds build/venv from requirements.txt, the select logic and the core's GDS as prerequisites and puts the venv first on PATH, and .ci/run only installs Debian packages and calls `make check`.
+     - `make` in a fresh clone with an empty HOME and only PATH, PDK_ROOT, PYTHON_EXE and FLOW_HOME set: exit 0 in 5 min 37 s. `make check` in a fresh clone: section 8.
    * - N2
      - The out_of_reach entries were sentences, so signoff reported an error and no figure for the row.
      - low
@@ -375,13 +377,32 @@ signoff/pending.
    * - G4
      - A drop computed path by path misses the current that shared metal carries.
      - high
-     - Not yet built.
-     - Open, under power_grid in signoff/pending.
+     - power_grid (chuq/powergrid.py, chuq/grid.py, layout/gridshapes.py) meshes the drawn vss, VCC, VTEST and collector nets from the GDS, joins them through every cut, injects each device's current from the extracted core's operating point at its drawn contact, and solves the network with scipy's sparse solver. It fails on a short between named nets, on a contact with no shape under it or on metal that reaches no pin, and on current that the terminal map does not account for.
+     - Tests in tests/test_grid.py and tests/test_powergrid.py: 10 um of 1 um Metal2 at 1 mA (0.88 ohm and 0.88 mV typical, half the rating), two currents sharing a strap, a wire over its rating, too few cuts, a contact with no shape, missing and garbled inputs. Both planted faults are caught.
    * - G5
      - A drop computed at typical resistance misses the via spread and the corners.
      - medium
-     - Not yet built.
-     - Open, under power_grid in signoff/pending.
+     - The network uses the larger of the LEF and typical ITF figure of every layer and cut, raised by 20 % for 85 C (Via1 to Via4 at 24 ohm a cut), with IREF and IGC at 110 uA, once at tt.
+     - As L6 and L8. Each VCC feed holds a few hundred cuts a level for this reason.
+
+Layout items that no finding names are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Item
+     - State
+     - Reason
+   * - Dummy units at the ends of the HBT arrays
+     - open
+     - Not drawn. A dummy at each row end moves the base and collector straps by 6.7 um into the collector loads (rc1 at stage 1, rc2's via farm and rb2 at stage 2), and a dummy row meets the DC-block caps and their tabs, so neither fits without moving the loads and caps.
+   * - Common-centroid HBT arrays
+     - open
+     - Each stage is one array of its own channel, mirrored between I and Q. The kit draws one 10 % area factor per instance, so matching follows the count of units (doc/failures/amp-hbt-mismatch.rst), and the mismatch rows hold over 30 samples.
+   * - Guard rings
+     - open
+     - Not drawn. The arrays have substrate tie rows above and below, and LU.b is met everywhere (bench layout_rules).
 
 8 CPU time
 ----------

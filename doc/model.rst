@@ -4,6 +4,12 @@ CHUQ channel model
 1 Model
 -------
 
+The Monte Carlo and reflection records below were made on the first
+drawn core, before its supply grid was redrawn and the stage-2 feedback
+resistor recentred, and were not run again on the present core. The
+model's nominal figures at each corner on the present core are in the
+datasheet, section 6.
+
 The channel model is the hybrid in its element form cascaded with the
 extracted core, and it is run as the command bench ``model``
 (``python3 -m chuq.model``) at every sign-off corner. The element form

@@ -21,8 +21,11 @@ Everything after the hybrid is one drawn cell, chuq_core, laid out by a
 KLayout Python script from the kit's PCells and its fixed npn13G2 cell.
 The I and Q halves are exact mirror images, the bias sits at the bottom
 centre and the three detectors at the top centre, each drawn as one
-identical cell. Every transistor figure below comes from the extraction
-of that cell, with the hybrid as its schematic.
+identical cell. Each stage array returns through a TopMetal1 ground plane
+of its own, and each mirror reference senses its stage's plane through a
+line that carries only its own current, so the drawn grid holds every
+mirror within 0.42 mV of its units. Every transistor figure below comes
+from the extraction of that cell, with the hybrid as its schematic.
 
 ## 1 Block diagram
 
@@ -38,6 +41,8 @@ of that cell, with the hybrid as its schematic.
                                          └──► chuq_detnet ──► chuq_det x3 ──► chuq_mux ──► DET
   IREF, IGC ──► chuq_bias ──► stage-1, stage-2 and detector bias
   VCC ──► 49 pF low-loss and 16 pF damped cap_cmim bank to VSS
+  VCC, VSS pins along the bottom edge; stage planes, return straps and
+  reference sense lines in the top metals
 
   SEL[1:0] ──► chuq_ctrl (routed kit cells on VTEST) ──► mux enables
 ```
@@ -63,14 +68,14 @@ signoff/pending.
 | Row | Limit | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|
 | Gain RFIN to weaker output, 4 to 8 GHz | at least 5 dB | 6.84 dB | slow_hot | bench sparam | extracted |
-| Amplitude imbalance, with mismatch | at most 1.0 dB | 0.65 dB | fast_cold sample 21 | bench sparam, 30 samples | extracted |
-| Phase imbalance, with mismatch | at most 5 deg | 3.91 deg | slow_cold sample 19 | bench sparam, 30 samples | extracted |
+| Amplitude imbalance, with mismatch | at most 1.0 dB | 0.72 dB | fast_cold sample 15 | bench sparam, 30 samples | extracted |
+| Phase imbalance, with mismatch | at most 5 deg | 3.69 deg | fast_cold sample 5 | bench sparam, 30 samples | extracted |
 | Input return loss, amplifiers on | at least 10 dB | 16.2 dB | slow_hot | bench sparam | extracted |
 | Input return loss, amplifiers off | at least 10 dB | 15.9 dB | slow_cold | bench sparam_off | extracted |
 | Input return loss, minimum gain (IGC 10 uA) | at least 10 dB | 16.2 dB | slow_cold | bench sparam_min | extracted |
 | Gain control range at 6 GHz | at least 8 dB | 17.8 dB | slow_cold | bench gain_control | extracted |
 | Detector amplitude error, test mode | at most 0.5 dB | 0.084 dB | slow_cold | bench testmode | extracted |
-| Detector phase error, test mode | at most 5 deg | 0.28 deg | slow_cold | bench testmode | extracted |
+| Detector phase error, test mode | at most 5 deg | 0.29 deg | slow_cold | bench testmode | extracted |
 | Amplifier-rail power, typical | at most 25 mW | 21.4 mW | tt | bench power | extracted |
 | Noise figure at 6 GHz, typical (stretch), referred to 290 K | at most 9 dB | 8.92 dB | tt | bench noise, from .noise | extracted |
 | Reverse isolation (stretch) | at least 30 dB | 41.8 dB | slow_hot | bench sparam | extracted |
@@ -81,7 +86,7 @@ signoff/pending.
 | Sizer split, ideal | at most 0.01 dB | 0.000 dB | ideal | python3 -m chuq.sizer | ideal elements |
 | Sizer quadrature, ideal | at most 0.1 deg | 0.000 deg | ideal | python3 -m chuq.sizer | ideal elements |
 | Sizer match, ideal | at most -60 dB | -194 dB | ideal | python3 -m chuq.sizer | ideal elements |
-| Model phase agreement with the circuit | at most 1.5 deg | 0.069 deg | slow_hot | bench model | model against extracted |
+| Model phase agreement with the circuit | at most 1.5 deg | 0.070 deg | slow_hot | bench model | model against extracted |
 | Logic bench and reset test failures | 0 | 0 | | bench logic (Icarus) | RTL and routed netlist |
 | Logic slack, slow and fast, 5 % derate | at least 0 ns | 3.42 ns | slow corner, setup | bench flow (stock OpenROAD flow) | routed |
 | Logic routing violations | 0 | 0 | | bench flow | routed |
@@ -96,26 +101,30 @@ The project's own rows, from the same run and from
 
 | Row | Limit | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|
-| Detector group amplitude error, with mismatch | at most 0.5 dB | 0.33 dB | slow_hot sample 7 | bench det, 30 samples | extracted |
-| Detector group phase error, with mismatch | at most 5 deg | 2.58 deg | slow_hot sample 30 | bench det, 30 samples | extracted |
-| Amplifier input reflection, on | at most 0.18 | **0.241, unmet** | slow_hot | bench core_match | extracted |
-| Amplifier input reflection, off | at most 0.5 | 0.484 | slow_cold | bench core_match | extracted |
+| Detector group amplitude error, with mismatch | at most 0.5 dB | 0.27 dB | slow_hot sample 26 | bench det, 30 samples | extracted |
+| Detector group phase error, with mismatch | at most 5 deg | 2.55 deg | slow_hot sample 22 | bench det, 30 samples | extracted |
+| Amplifier input reflection, on | at most 0.18 | **0.244, unmet** | slow_hot | bench core_match | extracted |
+| Amplifier input reflection, off | at most 0.5 | 0.486 | slow_cold | bench core_match | extracted |
 | Phase difference of the two off-state input reflections | at most 41 deg | 0 deg | | bench core_match | extracted |
 | Stage current against its mirror, IGC 100 uA | at most 10 % | 1.70 % | fast_cold | bench bias_step | extracted |
 | Stage current against its mirror, IGC 10 uA | at most 10 % | 1.67 % | fast_cold | bench bias_step | extracted |
 | Stage current, bias currents at zero | at most 1 uA | 0.034 uA | fast_cold | bench bias_step | extracted |
-| Helper-loop overshoot after a 10 % step | at most 10 % | 4.68 % | fast_cold | bench bias_step | extracted |
+| Helper-loop overshoot after a 10 % step | at most 10 % | 4.71 % | fast_cold | bench bias_step | extracted |
 | Helper-loop ringing after a 10 % step | at most 1 % | 0.00001 % | fast_cold | bench bias_step | extracted |
 | Helper-loop phase margin, broken loop | at least 60 deg | 77.2 deg | slow_hot | bench bias_loop | extracted |
 | Bias pin voltage, VCC at zero, 110 uA forced | at most 1.32 V | 0.843 V | slow_cold | bench bias_pins | extracted |
-| Stability, 50 pH and 0.2 ohm in VSS, 1 nH and 0.5 ohm in VCC | at least 1 | **0.263, unmet** | fast_cold | bench stability_pins | extracted |
+| Stability, 50 pH and 0.2 ohm in VSS, 1 nH and 0.5 ohm in VCC | at least 1 | **0.271, unmet** | fast_cold | bench stability_pins | extracted |
 | Amplitude imbalance, 10 pH and 0.05 ohm of shared ground, 1 nH and 0.5 ohm in VCC | at most 1.0 dB | 0.47 dB | fast_cold | bench sparam_pins | extracted |
-| Phase imbalance, same pins | at most 5 deg | 2.85 deg | fast_cold | bench sparam_pins | extracted |
+| Phase imbalance, same pins | at most 5 deg | 2.87 deg | fast_cold | bench sparam_pins | extracted |
+| Current density over the kit's LEF rating, every wire and via over 0.1 mA of vss, VCC, VTEST and the collector nets, IREF and IGC 110 uA | at most 0.8 | 0.785 | stage-2 collector strap | bench power_grid, at tt | drawn, with extracted currents |
+| Drop between a mirror reference and its farthest unit | at most 1 mV | 0.42 mV | stage-2 mirror | bench power_grid | drawn, with extracted currents |
+| Drop from the VCC pin to a collector resistor | at most 5 mV | 3.85 mV | stage-2 load | bench power_grid | drawn, with extracted currents |
 | Core gain, hybrid port to output, 4 to 8 GHz | at least 12 dB | 12.02 dB | slow_hot | bench core_gain (chuq_core.toml) | extracted |
 | Detector node capacitance spread | at most 0.1 fF | 0.002 fF | | bench detnodes (chuq_core.toml) | extracted |
 | Coupling from the opposite output into a node | at most 0.02 fF | 0 fF | | bench detnodes (chuq_core.toml) | extracted |
-| LU.b, N+ area more than 20 um from a tie | 0 | 0 | | make rules | drawn |
-| Wide-metal spacing violations | 0 | 0 | | make rules | drawn |
+| LU.b, N+ area more than 20 um from a tie | 0 | 0 | | bench layout_rules | drawn |
+| Wide-metal spacing violations | 0 | 0 | | bench layout_rules | drawn |
+| N+ areas measured, so that an empty measurement cannot pass | at least 1 | 156 | | bench layout_rules | drawn |
 
 The two unmet rows stay open in signoff/pending after three recorded
 attempts each (doc/failures/core-input-reflection.rst and
@@ -123,11 +132,20 @@ doc/failures/amp-ground-return.rst). With 50 pH in its ground the
 amplifier is potentially unstable at tt, slow_cold and fast_cold,
 because its gain spreads from 12.0 dB at slow_hot to 19.6 dB at
 fast_cold at fixed mirror currents. It holds mu 1 at every corner with
-20 pH or less, which the datasheet states as the ground connection that
-the IP needs (doc/datasheet.rst, section 3.1). The own rule measurement
-runs in `make check` until its command bench is built.
+20 pH or less (0.985 at 25 pH, fast_cold), which the datasheet states as
+the ground connection that the IP needs (doc/datasheet.rst, section 3.1).
 chuq_core has zero DRC errors and an LVS match in
 `signoff run signoff/chuq_core.toml`.
+
+The power_grid bench is the project's own DC measurement of the drawn
+core, because the extraction holds capacitance only. It draws the core
+into its run folder, builds a resistor network of the vss, VCC, VTEST
+and collector nets from the drawn shapes and cuts, feeds it with the idle
+currents of the extracted core at IREF and IGC 110 uA, and solves it
+with the kit's worst-case sheet and via resistance raised by 20 % for
+85 C. On the first drawn core it read a density of 14.7 times the
+rating, mirror drops of 21 and 22 mV and a VCC drop of 428 mV
+(doc/failures/grid-landed-core.rst).
 
 The change that extraction made is given below, nominal and without
 mismatch, from `signoff sim signoff/chuq.toml sparam sparam_off --corner
@@ -137,10 +155,10 @@ loads.
 
 | Corner | Gain (dB) | Amplitude imbalance (dB) | Phase imbalance (deg) | Return loss on (dB) | Return loss off (dB) |
 |---|---|---|---|---|---|
-| tt | 12.64 to 11.11 (-1.53) | 0.17 to 0.29 (+0.12) | 1.82 to 1.97 (+0.15) | 17.54 to 17.57 (+0.02) | 17.17 to 17.52 (+0.35) |
-| slow_hot | 8.45 to 6.84 (-1.61) | 0.23 to 0.44 (+0.21) | 1.30 to 1.54 (+0.23) | 16.23 to 16.25 (+0.02) | 15.99 to 16.23 (+0.24) |
-| slow_cold | 13.99 to 12.40 (-1.60) | 0.11 to 0.30 (+0.18) | 2.09 to 2.77 (+0.68) | 16.22 to 16.26 (+0.04) | 15.57 to 15.91 (+0.35) |
-| fast_cold | 16.53 to 15.07 (-1.46) | 0.42 to 0.44 (+0.02) | 2.47 to 2.56 (+0.09) | 19.25 to 19.27 (+0.02) | 19.44 to 19.17 (-0.27) |
+| tt | 12.70 to 11.11 (-1.60) | 0.17 to 0.30 (+0.13) | 1.83 to 1.98 (+0.15) | 17.54 to 17.56 (+0.02) | 17.17 to 17.53 (+0.36) |
+| slow_hot | 8.51 to 6.83 (-1.68) | 0.23 to 0.45 (+0.22) | 1.31 to 1.54 (+0.23) | 16.22 to 16.25 (+0.02) | 15.98 to 16.24 (+0.25) |
+| slow_cold | 14.04 to 12.38 (-1.66) | 0.11 to 0.30 (+0.19) | 2.07 to 2.78 (+0.71) | 16.22 to 16.26 (+0.04) | 15.57 to 15.92 (+0.36) |
+| fast_cold | 16.59 to 15.07 (-1.52) | 0.42 to 0.44 (+0.02) | 2.48 to 2.57 (+0.09) | 19.25 to 19.27 (+0.02) | 18.68 to 19.18 (+0.50) |
 
 The two channels are exact mirror images and their detector nodes agree
 within 0.002 fF, so the imbalance that extraction adds does not come
@@ -148,7 +166,7 @@ from drawn asymmetry. It comes from the extracted load at each amplifier
 input (about 66 fF on the first base), which the hybrid returns
 unequally near the band edges. It is over the 0.1 dB and 0.4 degree
 layout line of the imbalance budget at slow_hot and slow_cold, and the
-rows with mismatch hold at 0.65 dB and 3.91 degrees.
+rows with mismatch hold at 0.72 dB and 3.69 degrees.
 
 The curves below were made by `make corners` (bench sparam, extracted
 core, nominal, IGC 100 uA, at the four corners). The PNG is generated by
@@ -169,7 +187,7 @@ The commands are listed below. Every simulation goes through
 
 | Command | What it does |
 |---|---|
-| `make` | builds the select logic and runs `make sparams`, `make gain-control` and `make readout` at tt on the extracted core |
+| `make` | builds the Python environment of requirements.txt (build/venv), the select logic and the core's GDS, then runs `make sparams`, `make gain-control` and `make readout` at tt on the extracted core |
 | `make ctrl` | runs the stock OpenROAD flow on the select logic (chuq/flow.py, flow/) and writes the SPICE netlist of its routed block with extracted net loads (build/ctrl) |
 | `make sparams` | Touchstone files of the front end, the hybrid and one amplifier in build/touchstone, and doc/figures/sparams_tt.png |
 | `make corners` | sparam at the four corners and doc/figures/sparams_corners.png |
@@ -180,11 +198,11 @@ The commands are listed below. Every simulation goes through
 | `make model-reflection` | the off-state reflection phase sweep of the model, outside CI (doc/model.rst) |
 | `make model-linearity`, `make model-spectra` | compression, intercept, output spectrum and image rejection over the band, outside CI (doc/bad_inputs.rst) |
 | `make bad-inputs` | RF overdrive to +10 dBm with recovery, open IREF and IGC, floating SEL and VTEST off, outside CI (doc/bad_inputs.rst) |
-| `make layout` | draws chuq_core into build/layout/chuq_core.gds |
-| `make rules` | measures LU.b and the wide-metal spacing on that GDS and fails on any violation |
+| `make layout` | draws chuq_core into build/layout/chuq_core.gds, with the terminal map of its supply and load connections beside it |
+| `make rules` | measures LU.b and the wide-metal spacing on that GDS and fails on any violation (the same measurement is the bench layout_rules) |
 | `make pin-sweep` | the largest shared ground and VCC inductance under which the imbalance and return-loss rows of sparam_pins hold at tt and slow_cold, outside CI (doc/datasheet.rst) |
 | `make crossings` | runs each block's shortest bench at the corner crossings, outside CI (doc/crossings.rst) |
-| `make check` | builds everything, runs the pytest suite, `make rules`, and `signoff run` on signoff/chuq.toml and signoff/chuq_core.toml; this is the test command that .ci/run calls |
+| `make check` | builds everything, runs the pytest suite and `signoff run` on signoff/chuq.toml and signoff/chuq_core.toml; this is the test command that .ci/run calls |
 
 The tools needed are ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT
 (ihp-sg13g2), KLayout's Python with the klayout module as $PYTHON_EXE,
@@ -194,9 +212,9 @@ the packages of requirements.txt, and `signoff`, the project's sign-off
 command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. This commit ends `SIGNOFF OPEN` on both configurations, because of
 the items in signoff/pending: two project rows unmet after three
-recorded attempts, three own layout-rule rows not yet built as a bench
-(their measurement runs in `make rules`), the power-grid rows not yet
-built, and the misses of the corner crossings outside CI. The CPU and
+recorded attempts and the misses of the corner crossings outside CI.
+The two commands `make` and `make check` work in a fresh clone with an
+empty HOME, because make builds its own environment first. The CPU and
 wall time of one whole `.ci/run` are given in doc/design_review.rst,
 section 8.
 
@@ -207,11 +225,11 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file; chuq_core and chuq_top are included by the benches |
-| layout/ | chuq_core.py and kit.py (the drawn core), rules.py (own LU.b and wide-metal measurement), plot.py |
+| layout/ | chuq_core.py and kit.py (the drawn core and its terminal map), rules.py (own LU.b and wide-metal measurement), gridshapes.py (supply and load nets of the GDS for power_grid), grid_stand_in_map.py (terminal map of a GDS drawn without one), plot.py |
 | rtl/ | chuq_ctrl.sv, its self-checking Icarus bench, and the yosys script and writer that turn the routed netlist into SPICE (build/ctrl, not committed) |
 | flow/ | stock OpenROAD flow configuration, constraints and timing script of chuq_ctrl |
 | benches/ | one ngspice deck a bench, named as in signoff/chuq.toml and signoff/chuq_core.toml, and the configurations of the crossings and of the records outside CI |
-| chuq/ | sizer, S-parameter reduction, bench reductions, detector readout, channel model and Monte Carlo, logic and flow runners, records, plots |
+| chuq/ | sizer, S-parameter reduction, bench reductions, detector readout, channel model and Monte Carlo, grid solver and power_grid bench, layout_rules bench, logic and flow runners, records, plots |
 | signoff/ | chuq.toml, chuq_core.toml, the locked limits files, pending |
 | tests/ | pytest cases, own test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | datasheet, tester procedure, design review table, model and bad-input records, crossings, design failure notes, figures |
