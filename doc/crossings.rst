@@ -34,6 +34,10 @@ reaches the model's vce_max (section 4).
 2 Runs
 ------
 
+The whole set was run again on the core with its redrawn supply grid
+(5 min of wall time on one core), and the tables of section 3 give that
+run. The same crossings miss as on the first drawn core.
+
 Every run is one bench at one corner with no mismatch samples, in its own
 folder build/crossings/BENCH/CORNER, as in this example::
 
@@ -104,12 +108,12 @@ isolation at least 30 dB).
 ================== ========= ========= ========= ========= ========= =========
 Corner             Gain      Amplitude Phase     RL on     RL off    Isolation
 ================== ========= ========= ========= ========= ========= =========
-fast_hot_low       8.98 dB   0.48 dB   1.18 deg  19.3 dB   19.3 dB   42.2 dB
-slow_hot_high      8.37 dB   0.41 dB   3.25 deg  16.3 dB   15.9 dB   42.0 dB
-cap_fast_hbt_slow  12.65 dB  0.46 dB   2.63 deg  19.3 dB   19.3 dB   43.3 dB
-cap_slow_hbt_fast  14.84 dB  0.20 dB   2.42 deg  16.2 dB   15.8 dB   44.4 dB
-vtest_off          11.11 dB  0.29 dB   1.98 deg  17.6 dB             42.9 dB
-vtest_off_cold     12.40 dB  0.30 dB   2.77 deg  16.3 dB             43.5 dB
+fast_hot_low       8.99 dB   0.48 dB   1.19 deg  19.3 dB   19.4 dB   42.3 dB
+slow_hot_high      8.35 dB   0.41 dB   3.26 deg  16.3 dB   15.9 dB   42.0 dB
+cap_fast_hbt_slow  12.64 dB  0.45 dB   2.65 deg  19.3 dB   19.3 dB   43.4 dB
+cap_slow_hbt_fast  14.84 dB  0.20 dB   2.43 deg  16.2 dB   15.8 dB   44.5 dB
+vtest_off          11.11 dB  0.30 dB   1.99 deg  17.6 dB             43.0 dB
+vtest_off_cold     12.38 dB  0.30 dB   2.77 deg  16.3 dB             43.5 dB
 vcc_off                                                    17.5 dB
 fast_cold                                                  19.2 dB
 ================== ========= ========= ========= ========= ========= =========
@@ -133,10 +137,10 @@ figure lies at 8 GHz, and the two channels agree to 0.0002.
 ================== ========== ==========
 Corner             On         Off
 ================== ========== ==========
-fast_hot_low       0.209      0.415
-slow_hot_high      0.257      0.482
-cap_fast_hbt_slow  0.240      0.486
-cap_slow_hbt_fast  0.195      0.467
+fast_hot_low       0.211      0.418
+slow_hot_high      0.260      0.484
+cap_fast_hbt_slow  0.242      0.488
+cap_slow_hbt_fast  0.197      0.469
 ================== ========== ==========
 
 The on-state budget is missed at all four crossings, as it is at the
@@ -165,9 +169,9 @@ Corner             Stage 1   Stage 1   Stage 2   Error   Off       Overshoot  Ri
                    IGC 100   IGC 10
 ================== ========= ========= ========= ======= ========= ========== ========= ========
 fast_hot_low       3.020 mA  0.300 mA  4.019 mA  0.66 %  0.006 uA  0.218 %    0.000 %   75.7 deg
-slow_hot_high      2.993 mA  0.299 mA  3.969 mA  0.84 %  0.003 uA  0.006 %    0.000 %   81.0 deg
+slow_hot_high      2.993 mA  0.299 mA  3.969 mA  0.84 %  0.003 uA  0.006 %    0.000 %   80.9 deg
 cap_fast_hbt_slow  2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.020 %    0.000 %   84.1 deg
-cap_slow_hbt_fast  3.051 mA  0.303 mA  4.067 mA  1.70 %  0.034 uA  1.972 %    0.000 %   83.5 deg
+cap_slow_hbt_fast  3.051 mA  0.303 mA  4.067 mA  1.70 %  0.034 uA  2.000 %    0.000 %   83.5 deg
 tt                 3.014 mA  0.300 mA  4.006 mA  0.46 %  0.003 uA  0.044 %    0.000 %   80.1 deg
 vtest_off          3.014 mA  0.300 mA  4.006 mA  0.46 %  0.003 uA  0.051 %    0.000 %   80.1 deg
 slow_cold          2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.020 %    0.000 %   84.4 deg
@@ -187,7 +191,7 @@ Each helper loop integrates through a 300 ohm zero resistor (failure
 note "Stage-1 mirror node peak after an IGC step at fast_cold"). Before
 the zero, bias1 overshot by 13.1 % at cap_slow_hbt_fast and swung back
 by 1.65 % at fast_hot_low. The largest overshoot left at the crossings is
-1.97 % on bias1 at cap_slow_hbt_fast, where the stage currents overshoot
+2.00 % on bias1 at cap_slow_hbt_fast, where the stage currents overshoot
 by 0.011 %, and no run rings by more than 0.0001 %. The least margin,
 75.7 degrees at fast_hot_low, is that of the stage-1 loop at IGC 10 uA.
 
@@ -215,10 +219,10 @@ judged over mismatch samples, so these nominal runs leave them out.
 Corner             Output,   Amplitude Phase     Drift
                    no RF     error     error     (largest)
 ================== ========= ========= ========= ==========
-fast_hot_low       0.224 V   0.043 dB  0.21 deg  0.36 %
-slow_hot_high      0.203 V   0.022 dB  0.17 deg  0.36 %
-cap_fast_hbt_slow  0.111 V   0.013 dB  0.02 deg  0.25 %
-cap_slow_hbt_fast  0.124 V   0.020 dB  0.05 deg  0.22 %
+fast_hot_low       0.224 V   0.044 dB  0.27 deg  0.38 %
+slow_hot_high      0.203 V   0.017 dB  0.27 deg  0.45 %
+cap_fast_hbt_slow  0.111 V   0.025 dB  0.04 deg  0.17 %
+cap_slow_hbt_fast  0.124 V   0.008 dB  0.01 deg  0.31 %
 ================== ========= ========= ========= ==========
 
 The gate sweep of the mux is listed in the following table (schematic,
@@ -271,10 +275,10 @@ following table. Each stays in `make crossings`, which therefore fails.
 ================== ============ =========================== ============ ==========
 Crossing           Bench        Row or budget line          Figure       Limit
 ================== ============ =========================== ============ ==========
-fast_hot_low       core_match   amp_input_reflection_on     0.209        0.18
-slow_hot_high      core_match   amp_input_reflection_on     0.257        0.18
-cap_fast_hbt_slow  core_match   amp_input_reflection_on     0.240        0.18
-cap_slow_hbt_fast  core_match   amp_input_reflection_on     0.195        0.18
+fast_hot_low       core_match   amp_input_reflection_on     0.211        0.18
+slow_hot_high      core_match   amp_input_reflection_on     0.260        0.18
+cap_fast_hbt_slow  core_match   amp_input_reflection_on     0.242        0.18
+cap_slow_hbt_fast  core_match   amp_input_reflection_on     0.197        0.18
 vcc_off            bias_step    stage_current_max_gain      100 %        10 %
 vcc_off            bias_step    stage_current_min_gain      100 %        10 %
 vcc_off            bias_step    bias_loop_overshoot         no response  10 %
