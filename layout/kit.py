@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------
 import json
 import os
+import shutil
 import sys
+import tempfile
 
 try:
     import klayout.db as db
@@ -49,7 +51,17 @@ def _load_pycells():
     sys.path.insert(0, PYCELLS)
     sys.path.insert(0, os.path.join(PYCELLS, "pycell4klayout-api", "source", "python"))
     sys.modules.setdefault("pya", db)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit's loader writes each preprocessed module under one fixed name
+    # in the temp folder and deletes it, so two drawings that start together
+    # collide. Each drawing loads it through a temp folder of its own.
+    private = tempfile.mkdtemp(prefix="chuq-pycells-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         sys.exit("kit.py: the SG13_dev PCell library did not load")
