@@ -409,20 +409,21 @@ Layout items that no finding names are listed in the following table.
 
 The whole CI of this revision was measured as `/usr/bin/time -v bash
 .ci/run` in a clean clone, with an empty HOME and only PATH, PDK_ROOT,
-PYTHON_EXE and FLOW_HOME in the environment, on 8 cores: 3173 s user and
-102 s system CPU, 54.6 CPU-minutes in all, and 9 min 15 s of wall time.
-Both configurations ended SIGNOFF OPEN and the run exited 0. On 2 cores
-this gives about 30 minutes with the parts that run on one core. The
-revision before it took 68.5 CPU-minutes and 12 min 10 s, and three
-runs before the model and the logic flow took 65.9 to 80.3 CPU-minutes.
-The table below counts the runs of this revision. CPU seconds a run are
-ngspice's own totals from the run logs where the bench prints them (det,
-testmode, stability, stability_pins, bias_step, bias_pins, core_match,
-power, core_gain, model), the figure that the flow script prints for
-itself, and otherwise one `signoff sim` call of that bench at slow_cold
-on one core, which includes about 3 s of signoff's own set-up that a
-sample inside `signoff run` does not repeat. Rows not marked as this
-revision's were counted on the revision before and not measured again.
+PYTHON_EXE, FLOW_HOME and CI in the environment, on 8 cores: 2895 s user
+and 94 s system CPU, 49.8 CPU-minutes in all, and 8 min 13 s of wall
+time, with the Python environment built by make inside it. signoff/chuq.toml
+ended SIGNOFF OPEN on its two pending rows, signoff/chuq_core.toml ended
+SIGNOFF PASS, and the run exited 0. The run before it, on the same
+revision less the PCell temp-folder fix, failed in the build of the
+fault narrowed_supply_strap (doc/failures/layout-pycell-temp-race.rst)
+after 44.6 CPU-minutes. The revision before the grid took 54.6
+CPU-minutes and 9 min 15 s. The table below counts the runs. The rows
+marked as this revision's were read from this run's logs, and the
+others were counted on an earlier revision and not measured again. CPU
+seconds a run are ngspice's own totals from the run logs where the bench
+prints them, the figure that the flow script prints for itself, and
+otherwise one `signoff sim` call of that bench on one core, which
+includes about 3 s of signoff's own set-up.
 
 .. list-table::
    :header-rows: 1
@@ -475,14 +476,22 @@ revision's were counted on the revision before and not measured again.
      - 1
      - 43
      - 43
+   * - power_grid at tt and its faults narrowed_supply_strap and reference_on_stage1_ground (this revision)
+     - 3
+     - about 12 (6.0 in ngspice)
+     - about 36
+   * - layout_rules (this revision)
+     - 1
+     - about 6
+     - 6
    * - signoff/chuq_core.toml: DRC, LVS, extraction, core_gain, detnodes, dropped_plate_via
      - 1
      - 29
      - 29
-   * - drawing, pytest, make rules, extraction inside signoff/chuq.toml, pip
+   * - drawing, pytest, extraction inside signoff/chuq.toml, pip
      -
      -
-     - the rest, about 690
+     - the rest
 
 testmode takes a third of the whole, because the first RF-on reading
 waits 550 ns with the RF on (F1). Its RF-on step went from 8.33 ps to
