@@ -353,7 +353,7 @@ signoff/chuq.toml`.
      - The README's commands did not work on a fresh clone with an empty HOME, because make neither builds the venv nor depends on the GDS.
      - medium
      - make builds build/venv from requirements.txt, the select logic and the core's GDS as prerequisites and puts the venv first on PATH, and .ci/run only installs Debian packages and calls `make check`.
-     - `make` in a fresh clone with an empty HOME and only PATH, PDK_ROOT, PYTHON_EXE and FLOW_HOME set: exit 0 in 5 min 37 s. `make check` in a fresh clone: section 8.
+     - `make` in a fresh clone of this revision with an empty HOME and only PATH, PDK_ROOT, PYTHON_EXE and FLOW_HOME set: exit 0 in 5 min 37 s. `make check` in a fresh clone: section 8.
    * - N2
      - The out_of_reach entries were sentences, so signoff reported an error and no figure for the row.
      - low

@@ -210,9 +210,11 @@ Magic and Netgen, yosys with read_slang, Icarus Verilog, OpenROAD with
 the stock OpenROAD flow scripts under $FLOW_HOME, GNU make, Python 3 with
 the packages of requirements.txt, and `signoff`, the project's sign-off
 command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
-off. This commit ends `SIGNOFF OPEN` on both configurations, because of
+off. This commit ends `SIGNOFF OPEN` on signoff/chuq.toml, because of
 the items in signoff/pending: two project rows unmet after three
 recorded attempts and the misses of the corner crossings outside CI.
+signoff/chuq_core.toml, which judges the drawn core alone, ends
+`SIGNOFF PASS`.
 The two commands `make` and `make check` work in a fresh clone with an
 empty HOME, because make builds its own environment first. The CPU and
 wall time of one whole `.ci/run` are given in doc/design_review.rst,
