@@ -134,8 +134,9 @@ class Core:
         """Unit npn13G2 array with base and collector lines, a via stack
         from every emitter to the TopMetal1 plane, and substrate ties.
 
-        Returns the u of the base and collector straps and the y of the
-        top row.
+        Returns the u of the base and collector straps, the y of the top
+        row, the plane's box and the u of the collector strap's far side
+        at attach_y.
         """
         d = self.d
         npn = d.fixed("npn13G2")
@@ -145,6 +146,7 @@ class Core:
         base_strap, collector_strap = ((left_strap, right_strap) if base_side == "left"
                                        else (right_strap, left_strap))
         top = y0 + (rows - 1) * HBT_PITCH_Y
+        inner = -1.0 if collector_strap > u0 else 1.0
         unit = 0
         for row in range(rows):
             y = y0 + row * HBT_PITCH_Y
@@ -172,9 +174,8 @@ class Core:
             # each unit toward the strap. The 0.79 um line holds five units
             # within 0.8 of the Metal1 rating and is widened in steps past
             # that, since Metal2 beside it added about 7 fF a row.
-            step = 1.0 if collector_strap > u0 else -1.0
             units = [u0 + column * HBT_PITCH_X for column in range(columns)]
-            if step < 0:
+            if inner > 0:
                 units.reverse()
             ends = units[1:] + [collector_strap]
             for count, (start, end) in enumerate(zip(units, ends), start=1):
@@ -191,7 +192,6 @@ class Core:
         # toward the load's bridge at attach_y needs. Metal2 carries twice
         # Metal1's rating for its width, and through 20 ohm cuts a Metal1
         # strap beside it took most of the current anyway.
-        inner = -1.0 if collector_strap > u0 else 1.0
         edge = collector_strap - inner * STRAP / 2
         taps = [y0 + row * HBT_PITCH_Y + 1.4 for row in range(rows)]
         nodes = sorted(taps + [attach_y])
@@ -204,8 +204,8 @@ class Core:
             for y_node in (a, b):
                 widths[y_node] = max(widths.get(y_node, 0.0), width)
 
-        # each row's line reaches across the strap and climbs to it
-        # A row that meets the load's bridge block climbs through its cuts.
+        # Each row's line reaches across the strap and climbs to it, or
+        # through the cuts of the load's bridge block where it meets it.
         block = (attach_y - BRIDGE_DEPTH / 2 - 0.3, attach_y + BRIDGE_DEPTH / 2)
         for row, tap in enumerate(taps):
             y = y0 + row * HBT_PITCH_Y
@@ -217,14 +217,13 @@ class Core:
                   columns=max(2, int((x2 - x1 - 0.4) / VIA_PITCH)), rows=2)
 
         # TopMetal1 ground plane over the units
-        plane = db.Region(db.DBox(u0 - PLANE_MARGIN, y0 - PLANE_BELOW, last + PLANE_MARGIN,
-                                  top + PLANE_ABOVE).to_itype(d.layout.dbu))
+        plane_box = (u0 - PLANE_MARGIN, y0 - PLANE_BELOW, last + PLANE_MARGIN, top + PLANE_ABOVE)
+        plane = db.Region(db.DBox(*plane_box).to_itype(d.layout.dbu))
         for cut in plane_cuts:
             plane -= db.Region(db.DBox(*cut).to_itype(d.layout.dbu))
         for tab in plane_tabs:
             plane += db.Region(db.DBox(*tab).to_itype(d.layout.dbu))
         cell.shapes(d.layer["TopMetal1"]).insert(plane.merged())
-        plane_box = (u0 - PLANE_MARGIN, y0 - PLANE_BELOW, last + PLANE_MARGIN, top + PLANE_ABOVE)
 
         # substrate ties below and above, tied to the inner spine
         width = round(last - u0 + 2.0, 2)
