@@ -23,5 +23,5 @@ ren_sb en_sb  vtest  1k
 rdet   det    0      10meg
 cdet   det    0      10p
 
-xdut   hyb_i hyb_q iout qout det vcc vtest 0 iref igc sel0 sel1
+xdut   hyb_i hyb_q iout qout det vcc vtest 0 0 0 iref igc sel0 sel1
 +      en_i en_ib en_q en_qb en_s en_sb  chuq_core

@@ -32,7 +32,7 @@ rp2 p2 hyb_q 50
 rli iout 0 50
 rlq qout 0 50
 
-xdut hyb_i hyb_q iout qout det vcc vtest 0 iref igc sel0 sel1
+xdut hyb_i hyb_q iout qout det vcc vtest 0 0 0 iref igc sel0 sel1
 +    en_i en_ib en_q en_qb en_s en_sb  chuq_core
 
 .control

@@ -16,4 +16,4 @@ rsel1 sel1_drv sel1 100
 rdet  det 0 10meg
 cdet  det 0 10p
 
-xdut  rfin iout qout det vcc vtest 0 iref igc sel0 sel1  chuq_top
+xdut  rfin iout qout det vcc vtest 0 0 0 iref igc sel0 sel1  chuq_top

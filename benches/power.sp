@@ -21,7 +21,7 @@ rl_q qout 0 50
 rdet det  0 10meg
 cdet det  0 10p
 
-xdut rfin iout qout det vcc vtest 0 iref igc sel0 sel1  chuq_top
+xdut rfin iout qout det vcc vtest 0 0 0 iref igc sel0 sel1  chuq_top
 
 * The rail current creeps for about a microsecond after the bias is up,
 * so the run goes to 3 us and is read over its last 500 ns. The step may

@@ -416,7 +416,7 @@ def front_deck(header, netlist, bias=True):
         "rsel1  sel1_drv  sel1  100",
         "rdet   det  0  10meg",
         "cdet   det  0  10p",
-        "xdut   rfin iout qout det vcc vtest 0 iref igc sel0 sel1 " + " ".join(SPLIT_PINS) + "  model_top",
+        "xdut   rfin iout qout det vcc vtest 0 0 0 iref igc sel0 sel1 " + " ".join(SPLIT_PINS) + "  model_top",
         "",
         "* links between the hybrid and the core, shorted for the whole circuit",
         f"rlink_i  hyb_i_h  hyb_i  {SHORT:g}",

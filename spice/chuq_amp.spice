@@ -2,7 +2,7 @@
 * chuq_amp.spice  two-stage resistive-feedback channel amplifier
 * ----------------------------------------------------------------------
 
-.subckt chuq_amp in out vcc vss bias1 bias2
+.subckt chuq_amp in out vcc vss vss_rf bias1 bias2
 
 * ======================================================================
 * Input network
@@ -69,47 +69,48 @@ XCC    c1     b2          cap_cmim w=50u   l=50u         $ 3.8 pF DC block
 * Stage 2, 4.0 mA
 * ======================================================================
 XRB2   bias2  b2     vss  rppd     w=1u    l=7.5u        $ 2.0 kohm base feed
-* forty units, 1:40 as in stage 1
-XQ2_01 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_02 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_03 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_04 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_05 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_06 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_07 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_08 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_09 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_10 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_11 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_12 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_13 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_14 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_15 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_16 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_17 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_18 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_19 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_20 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_21 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_22 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_23 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_24 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_25 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_26 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_27 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_28 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_29 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_30 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_31 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_32 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_33 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_34 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_35 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_36 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_37 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_38 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_39 out    b2     vss  vss      npn13G2 Nx=1
-XQ2_40 out    b2     vss  vss      npn13G2 Nx=1
+* Forty units, 1:40 as in stage 1. Their emitters return through a pin
+* of their own, and their substrate stays on vss with every other body.
+XQ2_01 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_02 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_03 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_04 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_05 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_06 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_07 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_08 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_09 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_10 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_11 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_12 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_13 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_14 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_15 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_16 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_17 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_18 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_19 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_20 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_21 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_22 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_23 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_24 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_25 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_26 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_27 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_28 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_29 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_30 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_31 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_32 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_33 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_34 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_35 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_36 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_37 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_38 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_39 out    b2     vss_rf vss    npn13G2 Nx=1
+XQ2_40 out    b2     vss_rf vss    npn13G2 Nx=1
 XRC2   vcc    out    vss  rppd     w=10u   l=3.04u       $ 86 ohm, 0.38 V at slow_cold
 XRF2   out    f2     vss  rppd     w=2u    l=3.75u       $ 521 ohm feedback, recentred for the drawn collector load
 XCF2   f2     b2          cap_cmim w=26u   l=26u         $ 1.0 pF feedback DC block

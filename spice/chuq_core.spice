@@ -7,15 +7,15 @@
 .include chuq_det.spice
 .include chuq_mux.spice
 
-.subckt chuq_core hyb_i hyb_q iout qout det vcc vtest vss iref igc sel0 sel1
+.subckt chuq_core hyb_i hyb_q iout qout det vcc vtest vss vss_rfi vss_rfq iref igc sel0 sel1
 + en_i en_ib en_q en_qb en_s en_sb
 
 * bias
 xbias   iref igc vtest vcc vss bias1 bias2 vdet  chuq_bias
 
 * channels
-xamp_i  hyb_i amp_i vcc vss bias1 bias2  chuq_amp
-xamp_q  hyb_q amp_q vcc vss bias1 bias2  chuq_amp
+xamp_i  hyb_i amp_i vcc vss vss_rfi bias1 bias2  chuq_amp
+xamp_q  hyb_q amp_q vcc vss vss_rfq bias1 bias2  chuq_amp
 xcout_i amp_i iout  cap_cmim w=45u l=45u         $ 3 pF, 13 ohm at 4 GHz
 xcout_q amp_q qout  cap_cmim w=45u l=45u         $ same as I
 

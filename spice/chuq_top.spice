@@ -7,9 +7,9 @@
 .include ../build/ctrl/chuq_ctrl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt chuq_top rfin iout qout det vcc vtest vss iref igc sel0 sel1
+.subckt chuq_top rfin iout qout det vcc vtest vss vss_rfi vss_rfq iref igc sel0 sel1
 xhybrid rfin hyb_i hyb_q vss  chuq_hybrid
-xcore   hyb_i hyb_q iout qout det vcc vtest vss iref igc sel0 sel1
+xcore   hyb_i hyb_q iout qout det vcc vtest vss vss_rfi vss_rfq iref igc sel0 sel1
 +       en_i en_ib en_q en_qb en_s en_sb  chuq_core
 xctrl   sel0 sel1 en_i en_ib en_q en_qb en_s en_sb vtest vss  chuq_ctrl
 
