@@ -1,26 +1,25 @@
-CHUQ sparam_pins: front end with shared ground and VCC pin impedances
+CHUQ sparam_pins: front end behind its ground and VCC pins
 * ----------------------------------------------------------------------
 * sparam_pins.sp  front-end S-parameters behind pin impedances
 * ----------------------------------------------------------------------
 .include ../spice/chuq_top.spice
 .param iref_on=100u igc_on=100u
-.param l_vss=10p  r_vss=0.05
-.param l_vcc=1n   r_vcc=0.5
 
 * ======================================================================
 * Pin impedances
 * ======================================================================
-* The hybrid and the core sit on vss, while the source, the loads and
-* every supply sit on node 0. vgnd_sense reads the AC current that
-* returns through the shared ground.
-lvss       vss        vss_r      {l_vss}
-rvss       vss_r      vss_sense  {r_vss}
-vgnd_sense vss_sense  0          dc 0
-
-vcc        vcc_board  0          dc {vdd}
-ivz        0          vcc        dc 0 ac 0
-lvcc       vcc_board  vcc_l      {l_vcc}
-rvcc       vcc_l      vcc        {r_vcc}
+* The hybrid and stage 1 return through vss and each channel's stage 2
+* through its own pin, and the source, loads and supplies sit on node 0.
+* A difference between the two stage-2 returns degenerates one channel
+* only, so the deck runs them equal and then each 3 pH and 15 mohm over
+* the other.
+.param l_pin=10p     r_pin=0.05
+.param l_common=10p  r_common=0.05
+.param l_diff=3p     r_diff=0.015
+.param skew_i=0      skew_q=0
+.param l_vcc=1n      r_vcc=0.5
+.include pin_network.inc
+ivz        0         vcc       dc 0 ac 0
 
 * ======================================================================
 * Supplies, bias and select
@@ -35,7 +34,7 @@ rsel1  sel1_drv sel1 100
 rdet   det    0      10meg
 cdet   det    0      10p
 
-xdut   rfin iout qout det vcc vtest vss iref igc sel0 sel1  chuq_top
+xdut   rfin iout qout det vcc vtest vss vss_rfi vss_rfq iref igc sel0 sel1  chuq_top
 
 * ports behind 50 ohm
 vp1    p1     0      dc 0 ac 1
@@ -44,9 +43,14 @@ rp2    iout   0      50
 rp3    qout   0      50
 
 .control
-save v(rfin) v(iout) v(qout) v(vcc) i(vgnd_sense)
+save v(rfin) v(iout) v(qout) v(vcc) v(vss) v(vss_rfi) v(vss_rfq) i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
+
+* equal returns
+op
+wrdata even_igc100_dc.dat v(vss) v(vss_rfi) v(vss_rfq) i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
 ac lin 81 4e9 8e9
-wrdata pins_on.dat v(rfin) v(iout) v(qout) i(vgnd_sense)
+wrdata even_on.dat v(rfin) v(iout) v(qout)
+wrdata even_ground.dat i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
 
 * VCC impedance that both channels share, 1 A into vcc
 alter vp1 acmag = 0
@@ -60,6 +64,41 @@ alter vp1 acmag = 1
 alter iiref dc = 0
 alter iigc dc = 0
 ac lin 81 4e9 8e9
-wrdata pins_off.dat v(rfin) v(iout) v(qout) i(vgnd_sense)
+wrdata pins_off.dat v(rfin) v(iout) v(qout)
+
+* minimum gain
+alter iiref dc = 100u
+alter iigc dc = 10u
+op
+wrdata even_igc10_dc.dat v(vss) v(vss_rfi) v(vss_rfq) i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
+
+* I return over the Q return. reset reloads the deck,
+* so the bias sources start over.
+alterparam skew_i=1
+reset
+save v(rfin) v(iout) v(qout) v(vcc) v(vss) v(vss_rfi) v(vss_rfq) i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
+op
+wrdata skew_i_igc100_dc.dat v(vss) v(vss_rfi) v(vss_rfq) i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
+ac lin 81 4e9 8e9
+wrdata skew_i_on.dat v(rfin) v(iout) v(qout)
+wrdata skew_i_ground.dat i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
+alter iigc dc = 10u
+op
+wrdata skew_i_igc10_dc.dat v(vss) v(vss_rfi) v(vss_rfq) i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
+
+* Q return over the I return
+alterparam skew_i=0
+alterparam skew_q=1
+reset
+save v(rfin) v(iout) v(qout) v(vcc) v(vss) v(vss_rfi) v(vss_rfq) i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
+op
+wrdata skew_q_igc100_dc.dat v(vss) v(vss_rfi) v(vss_rfq) i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
+ac lin 81 4e9 8e9
+wrdata skew_q_on.dat v(rfin) v(iout) v(qout)
+wrdata skew_q_ground.dat i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
+alter iigc dc = 10u
+op
+wrdata skew_q_igc10_dc.dat v(vss) v(vss_rfi) v(vss_rfq) i(vsense_vss) i(vsense_rfi) i(vsense_rfq)
+rusage totalcputime
 .endc
 .end

@@ -9,10 +9,15 @@ from pathlib import Path
 import numpy as np
 
 from chuq import sparam
-from chuq.pins import least_ground_current
+from chuq import pins
 from chuq.post import run_folder
 
 LEVELS = ("igc100", "igc10")
+
+# The pin bench runs both gain ends with 50 pH on each ground pin (own)
+# and with 50 pH in the leg that the three pins share (shared).
+PIN_CASES = ("own", "shared")
+PIN_LEVELS = tuple(f"{case}_{level}" for case in PIN_CASES for level in LEVELS)
 BAND_DB = -10.0
 RF_BAND = (4e9, 8e9)
 
@@ -26,14 +31,14 @@ def level_mu(folder, level):
     return freq, mu, sparam.db(s[:, 1, 0])
 
 
-def figures(folder, band_db=BAND_DB):
-    """mu_min over both levels, and the least mu where |S21| exceeds band_db.
+def figures(folder, levels=LEVELS, band_db=BAND_DB):
+    """mu_min over every level, and the least mu where |S21| exceeds band_db.
 
     The whole sweep is dominated below the DC blocks by the passive limit
     1/|S22|, so the in-band figure is printed beside it with its frequency.
     """
     result = {}
-    for level in LEVELS:
+    for level in levels:
         freq, mu, gain = level_mu(folder, level)
         worst = int(np.argmin(mu))
         result[f"mu_min_{level}"] = float(mu[worst])
@@ -52,25 +57,35 @@ def figures(folder, band_db=BAND_DB):
             raise ValueError(f"{level}: no point from 4 to 8 GHz")
         result[f"mu_rf_{level}"] = float(np.min(mu[rf]))
 
-    result["mu_min"] = min(result[f"mu_min_{level}"] for level in LEVELS)
-    result["mu_band_min"] = min(result[f"mu_band_{level}"] for level in LEVELS)
-    result["mu_rf_min"] = min(result[f"mu_rf_{level}"] for level in LEVELS)
+    result["mu_min"] = min(result[f"mu_min_{level}"] for level in levels)
+    result["mu_band_min"] = min(result[f"mu_band_{level}"] for level in levels)
+    result["mu_rf_min"] = min(result[f"mu_rf_{level}"] for level in levels)
     return result
 
 
-def ground_current(folder):
-    """Least AC current through the ground impedance over every sweep, in A.
+def pin_figures(folder):
+    """Pin currents and ground offsets of every case and gain end.
 
-    Each port run of each level writes its own file, and every one must
-    carry the return current.
+    Each pin's AC current is its least from 4 to 8 GHz over both port
+    runs, and the DC figures come from the operating point of each case.
     """
-    least = math.inf
-    for level in LEVELS:
+    folder = Path(folder)
+    result = {}
+    least = {pin: math.inf for pin in pins.PINS}
+    offsets = []
+    for level in PIN_LEVELS:
+        point = pins.pin_operating_point(folder / f"{level}_dc.dat")
+        for name, value in point.items():
+            stem, unit = name.rsplit("_", 1)
+            result[f"{stem}_{level}_{unit}"] = value
+        offsets += [point["offset_i_mv"], point["offset_q_mv"]]
         for port in (1, 2):
-            path = Path(folder) / f"{level}_ground{port}.dat"
-            _, current = sparam.read_wrdata(path, 1)
-            least = min(least, least_ground_current(path, current[:, 0]))
-    return least
+            for pin, current in pins.pin_currents(folder / f"{level}_ground{port}.dat", RF_BAND).items():
+                least[pin] = min(least[pin], current)
+    for pin in pins.PINS:
+        result[f"ac_current_{pin}_ma"] = 1e3 * least[pin]
+    result["ground_offset_mv"] = max(abs(value) for value in offsets)
+    return result
 
 
 def main(argv=None):
@@ -79,9 +94,11 @@ def main(argv=None):
         if argv not in ([], ["pins"]):
             raise ValueError(f"unknown arguments {' '.join(argv)}")
         folder = run_folder()
-        result = figures(folder)
         if argv == ["pins"]:
-            result["ground_current_ma"] = 1e3 * ground_current(folder)
+            result = figures(folder, PIN_LEVELS)
+            result.update(pin_figures(folder))
+        else:
+            result = figures(folder)
         if not all(math.isfinite(value) for value in result.values()):
             raise ValueError("a figure is not finite")
         sparam.print_figures(result)

@@ -2,7 +2,6 @@
 # test_stability.py  tests of the stability bench reduction
 # ----------------------------------------------------------------------
 
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -157,64 +156,101 @@ def test_main_fails_without_folder(monkeypatch):
 
 
 # ======================================================================
-# Pin bench: ground current
+# Pin bench
 # ======================================================================
-# Each ground file holds a current of a - 0.5j a, so |i| is 1.118 a.
+# Both cases at both gain ends. Each ground file holds 2 mA out of vss
+# and 1 mA and 0.5 mA out of the returns, and each operating point 7 mA
+# out of vss and 4 mA out of each return, with vss 0.6 mV over both.
 
-def test_pins_known_answer(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "stability_pins_known"))
+PIN_DC = (1.4e-3, 0.8e-3, 0.8e-3, 7.0e-3, 4.0e-3, 4.0e-3)
+
+
+def write_pin_case(folder, unstable=None, dc=None):
+    for level in stability.PIN_LEVELS:
+        write_level(folder, level, UNSTABLE if level == unstable else ATTENUATOR)
+        for port in (1, 2):
+            rows = [" ".join(f"{freq:.10e} {current:.10e} 0.0" for current in (2e-3, 1e-3, 0.5e-3))
+                    for freq in FREQ]
+            (folder / f"{level}_ground{port}.dat").write_text("\n".join(rows) + "\n")
+        values = (dc or {}).get(level, PIN_DC)
+        (folder / f"{level}_dc.dat").write_text(" ".join(f"0.0 {value:.10e}" for value in values) + "\n")
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_pins_known_answer(tmp_path, monkeypatch, capsys):
+    write_pin_case(tmp_path, unstable="shared_igc100")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stability.main(["pins"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["mu_min"]) == pytest.approx(mu_of(UNSTABLE), rel=1e-5)
-    assert float(printed["mu_min_igc100"]) == pytest.approx(4.0, rel=1e-5)
-    assert float(printed["ground_current_ma"]) == pytest.approx(2.0 * 1.25 ** 0.5, rel=1e-5)
+    figures = printed(capsys)
+    assert figures["mu_min"] == pytest.approx(mu_of(UNSTABLE), rel=1e-5)
+    assert figures["mu_min_own_igc100"] == pytest.approx(4.0, rel=1e-5)
+    assert figures["ac_current_vss_ma"] == pytest.approx(2.0, rel=1e-5)
+    assert figures["ac_current_rfq_ma"] == pytest.approx(0.5, rel=1e-5)
+    assert figures["rfi_current_own_igc10_ma"] == pytest.approx(4.0, rel=1e-5)
+    assert figures["offset_q_shared_igc100_mv"] == pytest.approx(0.6, rel=1e-5)
+    assert figures["ground_offset_mv"] == pytest.approx(0.6, rel=1e-5)
 
 
-def test_pins_worst_in_both_orders():
-    first = CASES / "stability_pins_known"
-    second = CASES / "stability_pins_swapped"
-    assert stability.ground_current(first) == pytest.approx(stability.ground_current(second))
-    assert stability.figures(first)["mu_min"] == pytest.approx(stability.figures(second)["mu_min"])
-    assert stability.figures(first)["mu_min_igc10"] == pytest.approx(mu_of(UNSTABLE), rel=1e-5)
-    assert stability.figures(second)["mu_min_igc100"] == pytest.approx(mu_of(UNSTABLE), rel=1e-5)
+@pytest.mark.parametrize("unstable", ["own_igc10", "shared_igc100"])
+def test_pins_least_case_in_both_orders(tmp_path, unstable):
+    write_pin_case(tmp_path, unstable=unstable)
+    result = stability.figures(tmp_path, stability.PIN_LEVELS)
+    assert result["mu_min"] == pytest.approx(mu_of(UNSTABLE), rel=1e-5)
+    assert result[f"mu_min_{unstable}"] == pytest.approx(mu_of(UNSTABLE), rel=1e-5)
 
 
-def test_pins_shorted_ground_fails(monkeypatch):
-    folder = CASES / "stability_pins_shorted"
+@pytest.mark.parametrize("level", ["own_igc100", "shared_igc10"])
+def test_pins_offset_of_either_sign(tmp_path, level):
+    write_pin_case(tmp_path, dc={level: (0.3e-3, 1.2e-3, 0.8e-3, 1.5e-3, 4.0e-3, 4.0e-3)})
+    result = stability.pin_figures(tmp_path)
+    assert result[f"offset_i_{level}_mv"] == pytest.approx(-0.9)
+    assert result["ground_offset_mv"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("pin", range(3))
+def test_pins_each_shorted_pin_fails(tmp_path, monkeypatch, pin):
+    values = list(PIN_DC)
+    values[3 + pin] = -1.0e-3
+    write_pin_case(tmp_path, dc={"shared_igc10": values})
     with pytest.raises(ValueError, match="shorted"):
-        stability.ground_current(folder)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        stability.pin_figures(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stability.main(["pins"]) != 0
 
 
-def test_pins_current_under_floor_fails(tmp_path):
-    shutil.copytree(CASES / "stability_pins_known", tmp_path, dirs_exist_ok=True)
-    path = tmp_path / "igc100_ground1.dat"
+def test_pins_dead_ac_sense_fails(tmp_path):
+    write_pin_case(tmp_path)
+    path = tmp_path / "own_igc10_ground2.dat"
     lines = path.read_text().splitlines()
-    lines[2] = "6.0000000000e+09 1.0000000000e-09 0.0000000000e+00"
+    words = lines[2].split()
+    words[4] = "1.0e-09"
+    lines[2] = " ".join(words)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="shorted"):
-        stability.ground_current(tmp_path)
+        stability.pin_figures(tmp_path)
 
 
 def test_pins_garbled_ground_fails(tmp_path, monkeypatch):
-    shutil.copytree(CASES / "stability_pins_known", tmp_path, dirs_exist_ok=True)
-    path = tmp_path / "igc10_ground1.dat"
+    write_pin_case(tmp_path)
+    path = tmp_path / "own_igc10_ground1.dat"
     path.write_text(path.read_text().replace("e-03", "x-03", 2))
-    with pytest.raises(ValueError):
-        stability.ground_current(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stability.main(["pins"]) != 0
 
 
-def test_pins_missing_ground_fails(tmp_path, monkeypatch):
-    shutil.copytree(CASES / "stability_pins_known", tmp_path, dirs_exist_ok=True)
-    (tmp_path / "igc10_ground2.dat").unlink()
+@pytest.mark.parametrize("name", ["shared_igc10_ground2.dat", "own_igc100_dc.dat", "shared_igc100_port1.dat"])
+def test_pins_missing_file_fails(tmp_path, monkeypatch, name):
+    write_pin_case(tmp_path)
+    (tmp_path / name).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stability.main(["pins"]) != 0
 
 
-def test_ideal_bench_needs_no_ground_file(tmp_path, monkeypatch):
+def test_ideal_bench_files_fail_the_pin_bench(tmp_path, monkeypatch):
     for level in stability.LEVELS:
         write_level(tmp_path, level, ATTENUATOR)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -222,6 +258,7 @@ def test_ideal_bench_needs_no_ground_file(tmp_path, monkeypatch):
     assert stability.main(["pins"]) != 0
 
 
-def test_unknown_argument_fails(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "stability_pins_known"))
+def test_unknown_argument_fails(tmp_path, monkeypatch):
+    write_pin_case(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stability.main(["pin"]) != 0
