@@ -156,7 +156,7 @@ CORE_FREQS   := 4e9 6e9 8e9
 
 bad-inputs: $(BUILT)
 	@failed=""; \
-	for corner in $(BAD_CORNERS); do for bench in bad_pins bad_overdrive; do \
+	for corner in $(BAD_CORNERS); do for bench in bad_pins bad_ground bad_overdrive; do \
 	    out=$(RECORDED)/$$bench/$$corner; mkdir -p $(RECORDED)/$$bench; \
 	    echo "$(RECORDS) $$bench --corner $$corner $(NOMINAL) --out $$out"; \
 	    $(TIMED) -o $$out.log $(RECORDS) $$bench --corner $$corner $(NOMINAL) --out $$out \

@@ -2,6 +2,7 @@
 # badinputs.py  reductions of the bad-input and overdrive benches
 # ----------------------------------------------------------------------
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -117,6 +118,36 @@ def pins_figures(folder):
     if not log.is_file():
         raise FileNotFoundError(f"{log}: no run log")
     figures["op_fallbacks"] = count_fallbacks(log.read_text(errors="replace"))
+    return figures
+
+
+# ======================================================================
+# Open ground pin
+# ======================================================================
+# With the vss pin lifted, the current of stage 1, the bias and the
+# detectors has no way out but the stage-2 returns, and vss rises until
+# the stage-2 mirror hands it over.
+
+GROUND_NAMES = ("vss", "i_vcc", "i_ret_i", "i_ret_q")
+GROUND_CASES = ("grounded", "vss_open")
+
+
+def ground_figures(folder, vdd):
+    folder = Path(folder)
+    figures = {}
+    for case in GROUND_CASES:
+        values = dict(zip(GROUND_NAMES, read_row(folder / f"op_{case}.dat", "operating-point",
+                                                 2 * len(GROUND_NAMES))[1::2]))
+        iout, qout = read_ac_point(folder / f"ac_{case}.dat")
+        gains = [2.0 * abs(v) for v in (iout, qout)]
+        if min(gains) <= 0:
+            raise ValueError(f"{case}: an output phasor is exactly zero")
+        figures[f"{case}_vss_mv"] = 1e3 * values["vss"]
+        figures[f"{case}_stage2_i_ma"] = 1e3 * values["i_ret_i"]
+        figures[f"{case}_stage2_q_ma"] = 1e3 * values["i_ret_q"]
+        figures[f"{case}_rail_mw"] = -1e3 * vdd * values["i_vcc"]
+        figures[f"{case}_gain_i_db"] = 20.0 * math.log10(gains[0])
+        figures[f"{case}_gain_q_db"] = 20.0 * math.log10(gains[1])
     return figures
 
 
@@ -328,6 +359,8 @@ def main(argv):
     folder = run_folder()
     if argv[0] == "bad_pins":
         figures = pins_figures(folder)
+    elif argv[0] == "bad_ground":
+        figures = ground_figures(folder, float(os.environ["SIGNOFF_VDD"]))
     elif argv[0] == "bad_overdrive":
         figures = overdrive(folder)
     else:

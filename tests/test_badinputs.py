@@ -167,3 +167,39 @@ def test_read_peaks_case_files():
 def test_soa_warnings_counted():
     log = "Instance: q.x1 |Vce|=1.61 has exceeded Vce_max=1.6\nother\n" * 3
     assert badinputs.soa_warnings(log) == 3
+
+
+# ======================================================================
+# Open ground pin
+# ======================================================================
+
+def write_ground_case(folder, case, vss=0.62, i_vcc=-40e-3, ret=(17e-3, 16e-3), out=(1.0, 0.5j)):
+    values = (vss, i_vcc, *ret)
+    (folder / f"op_{case}.dat").write_text(" ".join(f"0.0 {value:.10e}" for value in values) + "\n")
+    (folder / f"ac_{case}.dat").write_text(
+        " ".join(f"6e9 {complex(v).real:.10e} {complex(v).imag:.10e}" for v in out) + "\n")
+
+
+def test_ground_figures_known_answer(tmp_path):
+    write_ground_case(tmp_path, "grounded", vss=7e-6, i_vcc=-14e-3, ret=(4e-3, 4.1e-3))
+    write_ground_case(tmp_path, "vss_open", ret=(16e-3, 17e-3), out=(0.05, 0.5j))
+    figures = badinputs.ground_figures(tmp_path, 1.5)
+    assert figures["grounded_rail_mw"] == pytest.approx(21.0)
+    assert figures["grounded_stage2_q_ma"] == pytest.approx(4.1)
+    assert figures["vss_open_vss_mv"] == pytest.approx(620.0)
+    assert figures["vss_open_stage2_i_ma"] == pytest.approx(16.0)
+    assert figures["vss_open_stage2_q_ma"] == pytest.approx(17.0)
+    assert figures["vss_open_gain_i_db"] == pytest.approx(-20.0)
+    assert figures["grounded_gain_q_db"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_ground_figures_bad_files(tmp_path):
+    write_ground_case(tmp_path, "grounded")
+    with pytest.raises(FileNotFoundError):
+        badinputs.ground_figures(tmp_path, 1.5)
+    write_ground_case(tmp_path, "vss_open", out=(1.0, 0.0))
+    with pytest.raises(ValueError):
+        badinputs.ground_figures(tmp_path, 1.5)
+    (tmp_path / "op_vss_open.dat").write_text("0.0 0.62 0.0\n")
+    with pytest.raises(ValueError):
+        badinputs.ground_figures(tmp_path, 1.5)
