@@ -65,7 +65,7 @@ $(CTRL): $(FLOW_IN) rtl/routed_ctrl.tcl rtl/ctrl_spice.py | $(PYENV)
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/chuq_core.py layout/kit.py
+$(LAYOUT): layout/chuq_core.py layout/kit.py layout/returns.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name KLayout's Python"; exit 1; }
 	mkdir -p $(BUILD)/layout
 	"$(PYTHON_EXE)" layout/chuq_core.py $@

@@ -409,18 +409,34 @@ def solve(net, shapes, currents, sheet=WORST):
     return Solution(net, network, volts, potentials, pin_current, densities(network, volts))
 
 
+def island_box(network, members):
+    """(x1, y1, x2, y2) and layers of the rectangles that hold the nodes of members."""
+    boxes, layers = [], set()
+    for rectangle in network.rectangles:
+        if members[rectangle.base]:
+            boxes.append((rectangle.x1, rectangle.y1, rectangle.x2, rectangle.y2))
+            layers.add(rectangle.layer)
+    x1, y1 = min(box[0] for box in boxes), min(box[1] for box in boxes)
+    x2, y2 = max(box[2] for box in boxes), max(box[3] for box in boxes)
+    return f"({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f}) on {', '.join(sorted(layers))}"
+
+
 def _potentials(net, network, conductance, injected, fixed):
+    # Every piece of the net's metal must reach its pin. A piece that
+    # does not would hold no potential, and its shapes would be left out
+    # of the drops and the densities without a word.
     parts, label = connected_components(conductance, directed=False)
     volts = np.full(network.nodes, np.nan)
-    keep = np.zeros(network.nodes, dtype=bool)
     for part in range(parts):
         members = label == part
         if fixed[members].any():
-            keep |= members
-        elif np.any(injected[members] != 0):
-            raise ValueError(f"{net}: metal that carries a terminal current has no path to the net's pin")
+            continue
+        if np.any(injected[members] != 0):
+            raise ValueError(f"{net}: metal that carries a terminal current has no path to the net's pin"
+                             f" (island at {island_box(network, members)})")
+        raise ValueError(f"{net}: an island of drawn metal at {island_box(network, members)} reaches no pin")
     volts[fixed] = 0.0
-    free = keep & ~fixed
+    free = ~fixed
     if free.any():
         index = np.nonzero(free)[0]
         reduced = conductance[index][:, index].tocsc()

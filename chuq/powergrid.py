@@ -41,10 +41,17 @@ EMITTER = 2
 # ======================================================================
 # Mirrors and loads
 # ======================================================================
+# Each ground is solved with its own pin at 0 V, so an emitter's
+# potential is its drop to that pin, and the difference between a unit
+# and its reference is the part of the mirror error drawn inside the core.
+# reference, its net, and (output path or prefix, output net) of each group
 MIRRORS = {
-    "stage1": ("xbias.xqr1", ("xamp_i.xq1_", "xamp_q.xq1_")),
-    "stage2": ("xbias.xqr2", ("xamp_i.xq2_", "xamp_q.xq2_", "xbias.xqb1", "xbias.xqb2")),
+    "stage1":        ("xbias.xqr1", "vss", (("xamp_i.xq1_", "vss"), ("xamp_q.xq1_", "vss"))),
+    "stage2_i":      ("xbias.xqr2", "vss", (("xamp_i.xq2_", "vss_rfi"),)),
+    "stage2_q":      ("xbias.xqr2", "vss", (("xamp_q.xq2_", "vss_rfq"),)),
+    "stage2_sinks":  ("xbias.xqr2", "vss", (("xbias.xqb1", "vss"), ("xbias.xqb2", "vss"))),
 }
+GROUNDS = ("vss", "vss_rfi", "vss_rfq")
 COLLECTOR_LOADS = ("xamp_i.xrc1", "xamp_i.xrc2", "xamp_q.xrc1", "xamp_q.xrc2")
 
 UNNAMED_SHARE = 0.01
@@ -428,23 +435,30 @@ def injections(senses, measured):
 # ======================================================================
 
 def mirror_figures(potentials, devices):
-    """Worst emitter drop of each mirror against its reference, and the unit that sets it."""
+    """Worst emitter drop of each mirror against its reference, and the unit that sets it.
+
+    A unit on another ground than its reference reads the reference's
+    drop to its pin less the unit's drop to its own pin.
+    """
     figures, notes = {}, []
-    for stage, (reference, prefixes) in MIRRORS.items():
-        key = (reference, "vss")
+    for stage, (reference, reference_net, groups) in MIRRORS.items():
+        key = (reference, reference_net)
         if key not in potentials:
-            raise ValueError(f"{stage}: no vss terminal of the reference {reference}")
-        outputs = [path for path in devices if path.startswith(prefixes) or path in prefixes]
-        if not outputs:
-            raise ValueError(f"{stage}: no output units in the schematic")
+            raise ValueError(f"{stage}: no {reference_net} terminal of the reference {reference}")
         drops = []
-        for path in outputs:
-            if (path, "vss") not in potentials:
-                raise ValueError(f"{stage}: no vss terminal of the output {path}")
-            drops.append((abs(potentials[(path, "vss")] - potentials[key]), path))
-        drop, unit = max(drops)
+        for prefix, net in groups:
+            outputs = [path for path in devices if path.startswith(prefix) or path == prefix]
+            if not outputs:
+                raise ValueError(f"{stage}: no output units {prefix} in the schematic")
+            for path in outputs:
+                if (path, net) not in potentials:
+                    raise ValueError(f"{stage}: no {net} terminal of the output {path}")
+                drops.append((abs(potentials[key] - potentials[(path, net)]), path, net))
+        drop, unit, net = max(drops)
         figures[f"mirror_drop_{stage}_mv"] = drop * 1e3
-        notes.append(f"{stage} mirror drop set by {unit} against {reference}")
+        notes.append(f"{stage} mirror drop set by {unit} against {reference}: {potentials[key] * 1e3:.3f} mV"
+                     f" from the reference to the {reference_net} pin, {potentials[(unit, net)] * 1e3:.3f} mV"
+                     f" from the unit to the {net} pin")
     figures["mirror_drop_mv"] = max(figures[f"mirror_drop_{stage}_mv"] for stage in MIRRORS)
     return figures, notes
 
@@ -473,6 +487,9 @@ def density_figures(solutions):
 def grid_figures(shapes, currents, sheet=grid.WORST, devices=()):
     """Every figure of the solved grid, and the lines that name what sets them."""
     solutions = {}
+    for net in GROUNDS:
+        if net in shapes["nets"] and not shapes["nets"][net]["pins"]:
+            raise ValueError(f"the ground {net} has no pin in the layout")
     for net, net_shapes in shapes["nets"].items():
         net_currents = {key: value for key, value in currents.items() if key[1] == net}
         solutions[net] = grid.solve(net, net_shapes, net_currents, sheet)
@@ -485,7 +502,7 @@ def grid_figures(shapes, currents, sheet=grid.WORST, devices=()):
     vcc, vcc_notes = vcc_figures(potentials)
     figures.update(mirror)
     figures.update(vcc)
-    for net in ("vss", "vcc"):
+    for net in GROUNDS + ("vcc",):
         if net not in solutions:
             raise ValueError(f"the map names no terminal on {net}")
         figures[f"{net}_current_ma"] = abs(solutions[net].pin_current) * 1e3

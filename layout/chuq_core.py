@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import METALS, Drawing, db  # noqa: E402
+from returns import returns_deck  # noqa: E402
 
 # ======================================================================
 # Fixed dimensions, um
@@ -49,21 +50,22 @@ RAIL_TM2_BOTTOM = 1.0
 RAIL_VIAS = (10.0, 45.0, 80.0, 115.0, 150.0, 185.0, 201.0)
 VCC2_STRAP = (196.5, 206.0)      # stage-2 supply on TopMetal2, over the plane that shields the array
 PLANE2_CUT_TOP = 186.0           # stage-2 plane clear of the output tap line below this
+PLANE2_SLOT_TOP = 198.0          # slot beside the output drop, short of the top so the far columns reach the return
 RETURN1 = (75.0, 90.0)           # stage-1 return, 5 um clear of the input block's top plate
 RETURN1_TM1_BOTTOM = 12.0
-RETURN2 = (0.0, 12.0)            # stage-2 return, TopMetal1 to the top bar
+RETURN2 = (-6.0, 12.0)           # stage-2 return to its own pin, TopMetal1 and TopMetal2
+RETURN2_JOINT = 215.0            # top of the corner block from the plane into the run
+RETURN2_LIP = (46.0, 211.0)      # plane's top edge raised, far u and y, under the collector-to-RF2 line
+RETURN2_WIDE = (270.0, 23.5)     # run widened above the output cap, y and far u, under the 30 um slit width
+RETURN2_TM2 = (209.0, 302.0)     # TopMetal2 over the run, clear of the stage-2 supply and the top bar
+RETURN2_BAR = (320.0, 340.0)     # TopMetal2 pin bar above the top ground bar
+TOP_VIA_PITCH = 1.96             # TopVia2 0.9 um at 1.06 um space
 KELVIN1_BAND = (4.0, 6.5)        # stage-1 sense, TopMetal1, top-cell y
 KELVIN1_U = (1.0, 3.5)           # its corridor, channel u
 KELVIN1_ENTRY = (99.0, 101.5)
 KELVIN1_PLANE = 19.5
 KELVIN2_BAND = (3.5, 8.5)        # stage-2 sense, TopMetal2, 5 um over the bar
-KELVIN2_U = (6.0, 11.0)
-KELVIN2_ENTRY = (174.5, 179.5)
-KELVIN2_VIA_U = 40.0             # near the plane's mid potential, between its far corner and its return
-KELVIN2_VIA_Y = 190.0
-RETURN2_TOP = 314.0
-RETURN2_VIA_Y = 311.0
-RETURN2_VIA_U = 10.0             # clear of the inner spine's own stack at u = 4
+SPINE_TIE_U = 40.0               # inner spine's top stack, clear of the stage-2 return
 
 
 # bias block tracks and exits
@@ -130,7 +132,7 @@ class Core:
     # building blocks
     # ------------------------------------------------------------------
     def hbt_array(self, cell, u0, y0, columns, rows, base_side, name, collector_net, attach_y,
-                  plane_cuts=(), plane_tabs=()):
+                  plane_cuts=(), plane_tabs=(), emitter_net="vss"):
         """Unit npn13G2 array with base and collector lines, a via stack
         from every emitter to the TopMetal1 plane, and substrate ties.
 
@@ -156,7 +158,7 @@ class Core:
                 d.place(cell, npn, u, y)
                 self.emitter_stack(cell, u, y)
                 device = f"{name}_{unit:02d}"
-                d.terminal(cell, device, "vss", "Metal1", (u + EMITTER[0], y + EMITTER[1],
+                d.terminal(cell, device, emitter_net, "Metal1", (u + EMITTER[0], y + EMITTER[1],
                                                            u + EMITTER[2], y + EMITTER[3]))
                 d.terminal(cell, device, collector_net, "Metal1",
                            (u - 0.925, y + HBT_COLLECTOR[0], u + 0.925, y + 1.25))
@@ -244,6 +246,13 @@ class Core:
                              vt2_columns=2, vt2_rows=2)
         self.d.place(cell, stack, x, y)
 
+    def top_farm(self, cell, x1, y1, x2, y2):
+        """As many TopVia2 cuts as fit inside a box drawn on both top metals."""
+        columns = int((x2 - x1 - 0.5) / TOP_VIA_PITCH)
+        rows = int((y2 - y1 - 0.5) / TOP_VIA_PITCH)
+        self.d.via(cell, snap((x1 + x2) / 2), snap((y1 + y2) / 2), "TopMetal1", "TopMetal2",
+                   columns=columns, rows=rows)
+
     def cap(self, cell, u, y, size):
         """cap_cmim with its MIM corner at (u, y); returns the MIM box."""
         self.d.place(cell, self.d.pcell("cmim", **cap_size(size)), u, y)
@@ -321,6 +330,9 @@ class Core:
         d.box(cell, "TopMetal1", RETURN1[0], RETURN1_TM1_BOTTOM, RETURN1[1], plane1[1] + 1.0)
         d.box(cell, "TopMetal2", RETURN1[0], VSS_BAR_BOTTOM[0], RETURN1[1], RETURN1_TM1_BOTTOM + 7.0)
         d.via(cell, sum(RETURN1) / 2, RETURN1_TM1_BOTTOM + 3.5, "TopMetal1", "TopMetal2", columns=6, rows=3)
+        pins["return1_run"] = [
+            ("TopMetal1", plane1[1] - (RETURN1_TM1_BOTTOM + 3.5), RETURN1[1] - RETURN1[0]),
+            ("TopMetal2", RETURN1_TM1_BOTTOM + 3.5 - sum(VSS_BAR_BOTTOM) / 2, RETURN1[1] - RETURN1[0])]
 
         # --------------------------------------------------------------
         # stage-1 feedback (230 ohm, 2.4 pF) and 3.8 pF interstage
@@ -349,11 +361,11 @@ class Core:
         rc2 = self.rppd(cell, 5.0, 183.0, 10, 3.04)
         attach2 = rc2[0].top - BRIDGE_DEPTH / 2
         cuts = [(0.0, 180.0, OUT_DROP_U + 2.9, PLANE2_CUT_TOP),
-                (OUT_DROP_U - 0.9, 180.0, OUT_DROP_U + 2.9, 204.0)]
+                (OUT_DROP_U - 0.9, 180.0, OUT_DROP_U + 2.9, PLANE2_SLOT_TOP)]
         tabs = [(22.0 + column * HBT_PITCH_X - 1.05, 183.0, 22.0 + column * HBT_PITCH_X + 1.05,
                  PLANE2_CUT_TOP + 0.5) for column in range(5)]
         base2, coll2, span2, plane2, far2 = self.hbt_array(cell, 22.0, 183.0, 10, 4, "right", "xq2", "out",
-                                                            attach2, cuts, tabs)
+                                                            attach2, cuts, tabs, emitter_net="vss_rf")
         self.plate_tab(cell, base2 - 0.7, cc[3] - 0.3, base2 + 1.2, 176.0, base2, 175.2)
         d.vline(cell, "Metal1", base2, 175.0, 183.0, STRAP)
 
@@ -370,10 +382,40 @@ class Core:
         d.box(cell, "TopMetal2", farm.left, farm.bottom, farm.right, VCC2_STRAP[1])
         d.box(cell, "TopMetal2", farm.left, VCC2_STRAP[0], RAIL[1], VCC2_STRAP[1])
 
-        # stage-2 return up the inner corridor to the top bar
-        d.box(cell, "TopMetal1", RETURN2[0], plane2[3] - 3.8, plane2[0] + 0.5, plane2[3])
-        d.box(cell, "TopMetal1", RETURN2[0], plane2[3] - 3.8, RETURN2[1], RETURN2_TOP)
-        d.via(cell, RETURN2_VIA_U, RETURN2_VIA_Y, "TopMetal1", "TopMetal2", columns=2, rows=3)
+        # Stage-2 return up the inner corridor to a pin bar of its own.
+        # TopMetal2 doubles the run up to the top ground bar, which the run
+        # crosses on TopMetal1 alone.
+        joint = plane2[3] - 3.8
+        top1 = [(RETURN2[0], joint, plane2[0] + 0.5, RETURN2_JOINT),
+                (plane2[0], plane2[3] - 1.0, *RETURN2_LIP),
+                (RETURN2[0], joint, RETURN2[1], RETURN2_BAR[1]),
+                (RETURN2[1], RETURN2_WIDE[0], RETURN2_WIDE[1], RETURN2_BAR[1])]
+        top2 = [(RETURN2[0], RETURN2_TM2[0], plane2[0] + 0.5, RETURN2_JOINT),
+                (RETURN2[0], RETURN2_TM2[0], RETURN2[1], RETURN2_TM2[1]),
+                (RETURN2[1], RETURN2_WIDE[0], RETURN2_WIDE[1], RETURN2_TM2[1]),
+                (RETURN2[0], RETURN2_BAR[0], RETURN2_WIDE[1], RETURN2_BAR[1])]
+        for box in top1:
+            d.box(cell, "TopMetal1", *box)
+        for box in top2:
+            d.box(cell, "TopMetal2", *box)
+
+        # TopVia2 is 2.6 ohm a cut in the worst set, so the two metals
+        # share the current only with cuts over the whole overlap.
+        farms = [(RETURN2[0], RETURN2_TM2[0], plane2[0] + 0.5, RETURN2_JOINT),
+                 (RETURN2[0], RETURN2_JOINT, RETURN2[1], RETURN2_WIDE[0]),
+                 (RETURN2[0], RETURN2_WIDE[0], RETURN2_WIDE[1], RETURN2_TM2[1]),
+                 (RETURN2[0], RETURN2_BAR[0], RETURN2_WIDE[1], RETURN2_BAR[1])]
+        for box in farms:
+            self.top_farm(cell, *box)
+        pins["return2"] = ("TopMetal2", (RETURN2[0] + RETURN2_WIDE[1]) / 2, sum(RETURN2_BAR) / 2)
+
+        # run segments for the inductance estimate, each counted as
+        # TopMetal1 alone, which errs high where TopMetal2 doubles it
+        middle = sum(RETURN2) / 2
+        pins["return2_run"] = [
+            ("TopMetal1", plane2[0] - middle, RETURN2_JOINT - joint),
+            ("TopMetal1", RETURN2_WIDE[0] - (joint + RETURN2_JOINT) / 2, RETURN2[1] - RETURN2[0]),
+            ("TopMetal1", sum(RETURN2_BAR) / 2 - RETURN2_WIDE[0], RETURN2_WIDE[1] - RETURN2[0])]
 
         # VCC rail on TopMetal1, widened below the interstage cap, with
         # TopMetal2 over it up to the stage-2 feed
@@ -499,30 +541,35 @@ class Core:
     # ------------------------------------------------------------------
     # mirror sense lines, top-cell x
     # ------------------------------------------------------------------
-    def kelvin_lines(self, cell, stage1_ref, stage2_refs):
-        """Sense lines from the mirror references to their stage planes.
+    def kelvin_lines(self, cell, stage1_ref, stage2_ref, stage2_sinks):
+        """Sense lines from the mirror references to their grounds.
 
-        Each line carries only the reference's own current, and meets the
-        plane on the side away from the stage's return.
+        Each line carries only the currents of the devices on it. The
+        stage-1 line meets the stage-1 plane on the side away from its
+        return, and the stage-2 line meets the VSS pin bar.
         """
         d = self.d
-        for metal, band, corridor, entry, refs in (
-                ("TopMetal1", KELVIN1_BAND, KELVIN1_U, KELVIN1_ENTRY, (stage1_ref,)),
-                ("TopMetal2", KELVIN2_BAND, KELVIN2_U, KELVIN2_ENTRY, stage2_refs)):
-            for x_ref, y_ref in refs:
-                d.box(cell, metal, x_ref - 1.0, band[0], x_ref + 1.0, y_ref + 1.0)
-            reach = CHANNEL_X + corridor[1]
-            d.box(cell, metal, -reach, band[0], reach, band[1])
-            end = KELVIN1_PLANE if metal == "TopMetal1" else KELVIN2_VIA_U + 2.5
-            for sign in (-1.0, 1.0):
-                x1, x2 = sorted((sign * (CHANNEL_X + corridor[0]), sign * (CHANNEL_X + corridor[1])))
-                d.box(cell, metal, x1, band[0], x2, entry[1])
-                x1, x2 = sorted((sign * (CHANNEL_X + corridor[0]), sign * (CHANNEL_X + end)))
-                d.box(cell, metal, x1, entry[0], x2, entry[1])
+        x_ref, y_ref = stage1_ref
+        d.box(cell, "TopMetal1", x_ref - 1.0, KELVIN1_BAND[0], x_ref + 1.0, y_ref + 1.0)
+        reach = CHANNEL_X + KELVIN1_U[1]
+        d.box(cell, "TopMetal1", -reach, KELVIN1_BAND[0], reach, KELVIN1_BAND[1])
         for sign in (-1.0, 1.0):
-            x = sign * (CHANNEL_X + KELVIN2_VIA_U)
-            d.box(cell, "TopMetal2", x - 2.5, KELVIN2_ENTRY[0], x + 2.5, KELVIN2_VIA_Y)
-            d.via(cell, x, KELVIN2_VIA_Y, "TopMetal1", "TopMetal2", columns=3, rows=3)
+            x1, x2 = sorted((sign * (CHANNEL_X + KELVIN1_U[0]), sign * (CHANNEL_X + KELVIN1_U[1])))
+            d.box(cell, "TopMetal1", x1, KELVIN1_BAND[0], x2, KELVIN1_ENTRY[1])
+            x1, x2 = sorted((sign * (CHANNEL_X + KELVIN1_U[0]), sign * (CHANNEL_X + KELVIN1_PLANE)))
+            d.box(cell, "TopMetal1", x1, KELVIN1_ENTRY[0], x2, KELVIN1_ENTRY[1])
+
+        # The stage-2 reference and its sinks stay on vss and sense the
+        # VSS pin bar, not either stage-2 return. A tie to one return would
+        # add their current to that channel alone, so the two halves would
+        # no longer be mirror images carrying the same return current.
+        refs = (stage2_ref,) + tuple(stage2_sinks)
+        for x_ref, y_ref in refs:
+            d.box(cell, "TopMetal2", x_ref - 1.0, KELVIN2_BAND[0], x_ref + 1.0, y_ref + 1.0)
+        xs = [x for x, _ in refs]
+        d.box(cell, "TopMetal2", min(xs) - 1.0, KELVIN2_BAND[0], max(xs) + 1.0, KELVIN2_BAND[1])
+        x_ref = stage2_ref[0]
+        d.box(cell, "TopMetal2", x_ref - 1.0, VSS_BAR_BOTTOM[1], x_ref + 1.0, KELVIN2_BAND[0])
 
     # ------------------------------------------------------------------
     # bias, centred on x = 0
@@ -590,13 +637,13 @@ class Core:
         d.box(cell, "NWell", -39.8, 23.69, -24.51, 28.31)
         ntap_point = (-39.0, 25.5)
 
-        # Mirror references sense their own stage planes, so the stage
-        # return drop never appears between reference and units. QB1 and
-        # QB2 sit on the stage-2 reference base and go with QR2.
+        # The stage-1 reference senses its own plane, so the stage return
+        # drop never appears between reference and units. QB1 and QB2 sit
+        # on the stage-2 reference base and go with QR2.
         self.emitter_stack(cell, *qr1_e)
         for point in (qb1_e, qr2_e, qb2_e):
             self.emitter_stack(cell, *point, top="TopMetal2")
-        self.kelvin_lines(cell, qr1_e, (qb1_e, qr2_e, qb2_e))
+        self.kelvin_lines(cell, qr1_e, qr2_e, (qb1_e, qb2_e))
 
         # MN1 and the degeneration resistor on the tie row
         d.via(cell, mn1_s[0], mn1_s[1], "Metal1", "Metal2")
@@ -853,7 +900,7 @@ VSS_BAR_BOTTOM = (-12.0, -2.0)
 VSS_BAR_TOP = (306.0, 316.0)
 CORE_HALF_WIDTH = 205.0
 SEL_Y = 298.0
-PORTS = ("hyb_i hyb_q iout qout det vcc vtest vss iref igc sel0 sel1 "
+PORTS = ("hyb_i hyb_q iout qout det vcc vtest vss vss_rfi vss_rfq iref igc sel0 sel1 "
          "en_i en_ib en_q en_qb en_s en_sb").split()
 
 
@@ -917,7 +964,7 @@ def draw_core(path):
     pins = core.channel(channel)
     for side, (x0, rotation, mirror) in (("q", (CHANNEL_X, 0, False)), ("i", (-CHANNEL_X, 180, True))):
         d.place(top, channel, x0, 0.0, rotation=rotation, mirror=mirror)
-        nets = {"c1": f"xamp_{side}_c1", "out": f"amp_{side}"}
+        nets = {"c1": f"xamp_{side}_c1", "out": f"amp_{side}", "vss_rf": f"vss_rf{side}"}
         d.adopt(top, channel, d.trans(x0, 0.0, rotation, mirror),
                 device=lambda name, side=side: f"xamp_{side}.{name}",
                 net=lambda name, nets=nets: nets.get(name, name))
@@ -931,13 +978,18 @@ def draw_core(path):
     # spines to the ground bars, VCC rails
     # the outer spine's bottom via would crowd the VCC rail, so it ties
     # to the bottom bar through the inner spine and the channel's Metal4
+    # and the inner spine's top stack steps out from under the stage-2 return
     for u in (VSS_INNER, VSS_OUTER):
         for x, _ in both(u, 0.0):
             d.vline(top, "Metal3", x, -7.0, VSS_BAR_TOP[0] + 5.0, SPINE)
             for y in (-7.0, VSS_BAR_TOP[0] + 5.0):
                 if u == VSS_OUTER and y < 0:
                     continue
-                d.via(top, x, y, "Metal3", "TopMetal2", columns=3, rows=3)
+                x_via = x
+                if u == VSS_INNER and y > 0:
+                    x_via = math.copysign(CHANNEL_X + SPINE_TIE_U, x)
+                    d.hline(top, "Metal3", min(x, x_via) - SPINE / 2, max(x, x_via) + SPINE / 2, y, SPINE)
+                d.via(top, x_via, y, "Metal3", "TopMetal2", columns=3, rows=3)
     d.box(top, "TopMetal1", -(CHANNEL_X + RAIL[1]), VCC_BAR[0], CHANNEL_X + RAIL[1], VCC_BAR[1])
     for bar in (VSS_BAR_BOTTOM, VSS_BAR_TOP):
         d.box(top, "TopMetal2", -CORE_HALF_WIDTH, bar[0], CORE_HALF_WIDTH, bar[1])
@@ -948,6 +1000,14 @@ def draw_core(path):
                  "vss": (-CORE_HALF_WIDTH, VSS_BAR_BOTTOM[0], CORE_HALF_WIDTH, VSS_BAR_BOTTOM[1])}
     labels += [("TopMetal1", (0.0, sum(VCC_BAR) / 2), "vcc"),
                ("TopMetal2", (0.0, sum(VSS_BAR_BOTTOM) / 2), "vss")]
+
+    # stage-2 returns, a mirror pair of pin bars on the top edge
+    for side, (x, y) in zip("iq", both(pins["return2"][1], pins["return2"][2])):
+        name = f"vss_rf{side}"
+        half = (RETURN2_WIDE[1] - RETURN2[0]) / 2
+        x1, x2 = sorted((x - half, x + half))
+        pin_boxes[name] = (x1, RETURN2_BAR[0], x2, RETURN2_BAR[1])
+        labels += [("TopMetal2", (x, y), name)]
 
     # VCC decoupling outside both rails
     bank = d.cell("chuq_decap")
@@ -1058,6 +1118,14 @@ def draw_core(path):
         d.label(top, metal, x, y, text, pin=text in PORTS, size=0.2, box=pin_boxes.get(text))
     drawing.write(path)
     drawing.write_terminals(os.path.splitext(path)[0] + ".terminals.json")
+
+    # Both stage-1 returns share vss, and the I and Q stage-2 runs are the
+    # one channel cell drawn twice, so their estimates are equal.
+    runs = {"l_run_vss": (pins["return1_run"], 2),
+            "l_run_rfi": (pins["return2_run"], 1),
+            "l_run_rfq": (pins["return2_run"], 1)}
+    with open(os.path.splitext(path)[0] + ".returns.inc", "w") as stream:
+        stream.write(returns_deck(runs, "layout/chuq_core.py"))
     return labels
 
 
