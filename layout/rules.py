@@ -23,9 +23,32 @@ PSD         = (14, 0)
 NWELL       = (31, 0)
 PWELL_BLOCK = (46, 21)
 DIGISUB     = (60, 0)
+CONT        = (6, 0)
 
 LU_B_DISTANCE = 20.0
 CIRCLE_POINTS = 256
+
+# metal stack from the tie up, each cut with the metals it joins
+METALS = {
+    "Metal1":    8,
+    "Metal2":    10,
+    "Metal3":    30,
+    "Metal4":    50,
+    "Metal5":    67,
+    "TopMetal1": 126,
+    "TopMetal2": 134,
+}
+CUTS = [
+    ((19, 0),  "Metal1",    "Metal2"),
+    ((29, 0),  "Metal2",    "Metal3"),
+    ((49, 0),  "Metal3",    "Metal4"),
+    ((66, 0),  "Metal4",    "Metal5"),
+    ((125, 0), "Metal5",    "TopMetal1"),
+    ((133, 0), "TopMetal1", "TopMetal2"),
+]
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+TIE_NET = "vss"
 
 # name, layer, classes of (space, wider than, run above), all in um
 WIDE_METAL = [
@@ -106,6 +129,46 @@ def circle(radius):
     return db.Polygon(points)
 
 
+def pin_boxes(layout, cell, metal, net):
+    """Pin boxes of one metal that hold a label of net."""
+    pin_index = layout.find_layer(METALS[metal], PIN_DATATYPE)
+    text_index = layout.find_layer(METALS[metal], TEXT_DATATYPE)
+    if pin_index is None or text_index is None:
+        return db.Region()
+    points = []
+    for shape in cell.begin_shapes_rec(text_index).each():
+        if shape.shape().is_text() and shape.shape().text_string.lower() == net:
+            points.append(shape.trans() * shape.shape().text.trans.disp.to_p())
+    boxes = db.Region()
+    for shape in cell.begin_shapes_rec(pin_index).each():
+        box = shape.shape().bbox().transformed(shape.trans())
+        if any(box.contains(point) for point in points):
+            boxes.insert(box)
+    return boxes
+
+
+def tied(layout, cell, ties, net=TIE_NET):
+    """Ties whose contacts reach a pin of net through the metal stack."""
+    metals = {metal: flat(layout, cell, (number, 0)) for metal, number in METALS.items()}
+    cuts = [(flat(layout, cell, layer), low, high) for layer, low, high in CUTS]
+    reached = {metal: metals[metal].interacting(pin_boxes(layout, cell, metal, net)) for metal in METALS}
+
+    # grow through the cuts until no metal is added
+    grown = True
+    while grown:
+        grown = False
+        for cut, low, high in cuts:
+            joined = cut.interacting(reached[low]) + cut.interacting(reached[high])
+            for metal in (low, high):
+                wider = metals[metal].interacting(reached[metal] + joined)
+                if wider.count() > reached[metal].count():
+                    reached[metal] = wider
+                    grown = True
+
+    contacts = flat(layout, cell, CONT).interacting(reached["Metal1"])
+    return ties.interacting(contacts)
+
+
 def lu_b(layout, cell):
     activ = flat(layout, cell, ACTIV)
     psd = flat(layout, cell, PSD)
@@ -116,13 +179,17 @@ def lu_b(layout, cell):
 
     nplus = ((activ - psd - flat(layout, cell, NSD_BLOCK)) - outside_pwell).merged()
     ties = ((activ & psd) - outside_pwell).merged()
+    live = tied(layout, cell, ties)
 
-    reach = ties.minkowski_sum(circle(to_dbu(layout, LU_B_DISTANCE))).merged()
+    # A tie counts only where its metal reaches a vss pin. A floating tie
+    # row, or one that lands on another ground, holds no substrate.
+    reach = live.minkowski_sum(circle(to_dbu(layout, LU_B_DISTANCE))).merged()
     beyond = nplus - reach
 
     return {
         "nplus_areas": nplus.count(),
         "substrate_ties": ties.count(),
+        "floating_ties": ties.count() - live.count(),
         "lu_b_violations": nplus.interacting(beyond).count(),
     }
 

@@ -62,9 +62,11 @@ def test_holds_every_bound_met_exactly(drawn):
     assert values["nplus_areas"] == 1
     assert values["substrate_ties"] == 1
     assert values["lu_b_violations"] == 0
+    # the tie's Metal1 pad, which carries the vss pin, is one more shape and wide line
     for name in METALS[:5]:
-        assert values[f"{name}_shapes"] == 12
-        assert values[f"{name}_wide_lines"] == 5
+        extra = 1 if name == "metal1" else 0
+        assert values[f"{name}_shapes"] == 12 + extra
+        assert values[f"{name}_wide_lines"] == 5 + extra
     assert values["topmetal2_shapes"] == 6
     assert values["topmetal2_wide_lines"] == 2
     assert violations_by_layer(values) == dict.fromkeys(METALS, 0)
@@ -78,24 +80,27 @@ def test_default_top_cell(drawn):
 # ======================================================================
 # LU.b
 # ======================================================================
-# case: (N+ areas, substrate ties, violations)
+# case: (N+ areas, substrate ties, violations, floating ties)
 
 LU_B = {
-    "lu_near":          (1, 1, 0),
-    "lu_far":           (1, 1, 1),
-    "lu_far_left":      (2, 1, 1),
-    "lu_far_right":     (2, 1, 1),
-    "lu_near_diagonal": (1, 1, 0),
-    "lu_far_diagonal":  (1, 1, 1),
-    "lu_tie_in_nwell":  (1, 0, 1),
-    "lu_not_nplus":     (1, 2, 0),
+    "lu_near":          (1, 1, 0, 0),
+    "lu_far":           (1, 1, 1, 0),
+    "lu_far_left":      (2, 1, 1, 0),
+    "lu_far_right":     (2, 1, 1, 0),
+    "lu_near_diagonal": (1, 1, 0, 0),
+    "lu_far_diagonal":  (1, 1, 1, 0),
+    "lu_tie_in_nwell":  (1, 0, 1, 0),
+    "lu_not_nplus":     (1, 2, 0, 1),
+    "lu_floating_row":  (1, 2, 1, 1),
+    "lu_joined_row":    (1, 2, 0, 0),
 }
 
 
 @pytest.mark.parametrize("case", LU_B)
 def test_lu_b(drawn, case):
     values = figures(drawn / f"{case}.gds")
-    measured = (values["nplus_areas"], values["substrate_ties"], values["lu_b_violations"])
+    measured = (values["nplus_areas"], values["substrate_ties"], values["lu_b_violations"],
+                values["floating_ties"])
     assert measured == LU_B[case]
     assert values["wide_metal_violations"] == 0
 

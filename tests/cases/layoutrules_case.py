@@ -6,6 +6,7 @@ import sys
 import klayout.db as db
 
 ACTIV  = (1, 0)
+CONT   = (6, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 PSD    = (14, 0)
@@ -23,7 +24,10 @@ def main(path):
     # substrate tie
     box(layout, cell, ACTIV, 0, 0, 1, 1)
     box(layout, cell, PSD, -0.2, -0.2, 1.2, 1.2)
+    box(layout, cell, CONT, 0.42, 0.42, 0.58, 0.58)
     box(layout, cell, METAL1, 0, 0, 1, 1)
+    cell.shapes(layout.layer(8, 2)).insert(db.DBox(0, 0, 1, 1))
+    cell.shapes(layout.layer(8, 25)).insert(db.DText("vss", db.DTrans(0.5, 0.5)))
 
     # N+ areas ending 19.99 um right, 20.01 um left and 20.01 um above
     box(layout, cell, ACTIV, 3, 0, 20.99, 1)

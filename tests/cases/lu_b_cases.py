@@ -8,8 +8,13 @@ import sys
 import klayout.db as db
 
 ACTIV       = (1, 0)
+CONT        = (6, 0)
 NSD_BLOCK   = (7, 21)
 METAL1      = (8, 0)
+METAL1_PIN  = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2      = (10, 0)
+VIA1        = (19, 0)
 PSD         = (14, 0)
 NWELL       = (31, 0)
 
@@ -21,10 +26,22 @@ def box(layout, cell, layer, x1, y1, x2, y2):
     cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
 
 
-def tie(layout, cell, x, y):
+def tie(layout, cell, x, y, pin=True):
     box(layout, cell, ACTIV, x, y, x + 1, y + 1)
     box(layout, cell, PSD, x - 0.2, y - 0.2, x + 1.2, y + 1.2)
+    box(layout, cell, CONT, x + 0.42, y + 0.42, x + 0.58, y + 0.58)
     box(layout, cell, METAL1, x, y, x + 1, y + 1)
+    if pin:
+        box(layout, cell, METAL1_PIN, x, y, x + 1, y + 1)
+        cell.shapes(layout.layer(*METAL1_TEXT)).insert(db.DText("vss", db.DTrans(x + 0.5, y + 0.5)))
+
+
+def tie_row(layout, cell, x, y, length):
+    box(layout, cell, ACTIV, x, y, x + length, y + 1)
+    box(layout, cell, PSD, x - 0.2, y - 0.2, x + length + 0.2, y + 1.2)
+    for step in range(int(length)):
+        box(layout, cell, CONT, x + step + 0.42, y + 0.42, x + step + 0.58, y + 0.58)
+    box(layout, cell, METAL1, x, y, x + length, y + 1)
 
 
 def nplus_right(layout, cell, reach):
@@ -92,6 +109,20 @@ def not_nplus(layout, cell):
     box(layout, cell, PSD, 49.8, -0.2, 51.2, 1.2)
 
 
+def floating_row(joined):
+    # Tie row 3 um below an N+ area whose far end is 40 um from the pinned
+    # tie. Only the row's own metal path to the pin keeps the area legal.
+    def draw(layout, cell):
+        tie(layout, cell, 0, 0)
+        box(layout, cell, ACTIV, 30, 0, 41, 1)
+        tie_row(layout, cell, 30, -3, 10)
+        if joined:
+            box(layout, cell, VIA1, 0.41, 0.41, 0.59, 0.59)
+            box(layout, cell, VIA1, 30.41, -2.59, 30.59, -2.41)
+            box(layout, cell, METAL2, 0, -3, 31, 1)
+    return draw
+
+
 CASES = {
     "lu_near":           near,
     "lu_far":            far,
@@ -101,6 +132,8 @@ CASES = {
     "lu_far_diagonal":   diagonal(FAR),
     "lu_tie_in_nwell":   tie_in_nwell,
     "lu_not_nplus":      not_nplus,
+    "lu_floating_row":   floating_row(False),
+    "lu_joined_row":     floating_row(True),
 }
 
 

@@ -7,6 +7,7 @@ import sys
 import klayout.db as db
 
 ACTIV  = (1, 0)
+CONT   = (6, 0)
 PSD    = (14, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
@@ -39,6 +40,14 @@ def box(layout, cell, layer, x1, y1, x2, y2):
 def tie(layout, cell):
     box(layout, cell, ACTIV, -50, 0, -49, 1)
     box(layout, cell, PSD, -50.2, -0.2, -48.8, 1.2)
+
+
+def pinned_tie(layout, cell):
+    tie(layout, cell)
+    box(layout, cell, CONT, -49.58, 0.42, -49.42, 0.58)
+    box(layout, cell, METAL1, -50, 0, -49, 1)
+    cell.shapes(layout.layer(8, 2)).insert(db.DBox(-50, 0, -49, 1))
+    cell.shapes(layout.layer(8, 25)).insert(db.DText("vss", db.DTrans(-49.5, 0.5)))
 
 
 def pair(layout, cell, layer, x, y, width, partner, gap, run, wide_left=True):
@@ -83,7 +92,7 @@ CLASS_CASES = {
 
 def holds(layout, cell):
     # N+ area 19.99 um from its tie, and every bound met exactly
-    tie(layout, cell)
+    pinned_tie(layout, cell)
     box(layout, cell, ACTIV, -47, 0, -29.01, 1)
 
     for classes, y in ((WIDE, 0), (TEN, 100)):
