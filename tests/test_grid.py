@@ -158,6 +158,27 @@ def test_unpinned_unbalanced():
         grid.solve("w", shapes, currents)
 
 
+def test_island_without_current():
+    shapes = wire(11)
+    shapes["layers"]["Metal2"].append([0, 5, 11, 6])
+    with pytest.raises(ValueError, match=r"island of drawn metal at \(0\.000,5\.000;11\.000,6\.000\) on Metal2"):
+        grid.solve("w", shapes, {("xa", "w"): 1e-3})
+
+
+def test_island_of_a_via_pad():
+    # Metal1 pad under the strap's far end, joined by a cut to nothing
+    shapes = wire(11, extra={"Metal1": [[20, 0, 21, 1]]})
+    with pytest.raises(ValueError, match="island.*Metal1"):
+        grid.solve("w", shapes, {("xa", "w"): 1e-3})
+
+
+def test_pad_joined_by_a_cut_is_no_island():
+    shapes = wire(11, vias=[{"layer": "Via1", "box": [10.405, 0.405, 10.595, 0.595]}],
+                  extra={"Metal1": [[10, 0, 11, 1]]})
+    solution = grid.solve("w", shapes, {("xa", "w"): 1e-3}, grid.TYPICAL)
+    assert solution.terminals[("xa", "w")] == pytest.approx(0.88e-3, rel=1e-6)
+
+
 def test_floating_metal_with_current():
     shapes = wire(11)
     shapes["layers"]["Metal2"].append([0, 5, 11, 6])

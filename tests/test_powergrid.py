@@ -210,10 +210,10 @@ def test_emitter_not_drawn():
 # Mirror and VCC figures, both orders
 # ======================================================================
 
-def mirror_potentials(first, second):
+def mirror_potentials(first, second, rfi=2.0e-3, rfq=2.0e-3):
     return {("xbias.xqr1", "vss"): 1e-3, ("xamp_i.xq1_01", "vss"): first, ("xamp_q.xq1_01", "vss"): second,
-            ("xbias.xqr2", "vss"): 0.0, ("xamp_i.xq2_01", "vss"): 2e-3, ("xamp_q.xq2_01", "vss"): 2e-3,
-            ("xbias.xqb1", "vss"): 0.0, ("xbias.xqb2", "vss"): -3e-3}
+            ("xbias.xqr2", "vss"): 0.5e-3, ("xamp_i.xq2_01", "vss_rfi"): rfi, ("xamp_q.xq2_01", "vss_rfq"): rfq,
+            ("xbias.xqb1", "vss"): 0.5e-3, ("xbias.xqb2", "vss"): -0.5e-3}
 
 
 MIRROR_DEVICES = ["xbias.xqr1", "xbias.xqr2", "xamp_i.xq1_01", "xamp_q.xq1_01", "xamp_i.xq2_01",
@@ -224,9 +224,38 @@ MIRROR_DEVICES = ["xbias.xqr1", "xbias.xqr2", "xamp_i.xq1_01", "xamp_q.xq1_01", 
 def test_mirror_worst(first, second, unit):
     figures, notes = powergrid.mirror_figures(mirror_potentials(first, second), MIRROR_DEVICES)
     assert figures["mirror_drop_stage1_mv"] == pytest.approx(4.0)
-    assert figures["mirror_drop_stage2_mv"] == pytest.approx(3.0)
+    assert figures["mirror_drop_stage2_i_mv"] == pytest.approx(1.5)
+    assert figures["mirror_drop_stage2_sinks_mv"] == pytest.approx(1.0)
     assert figures["mirror_drop_mv"] == pytest.approx(4.0)
-    assert unit in notes[0] and "xbias.xqb2" in notes[1]
+    assert unit in notes[0] and "xbias.xqb2" in notes[3]
+
+
+# Reference 0.5 mV over the VSS pin, units over their own return pins:
+# a unit 2.0 mV over its pin reads 1.5 mV, one 0.2 mV under reads 0.7 mV.
+@pytest.mark.parametrize("rfi, rfq, worst", [(2.0e-3, -0.2e-3, "i"), (-0.2e-3, 2.0e-3, "q")])
+def test_split_drop(rfi, rfq, worst):
+    figures, notes = powergrid.mirror_figures(mirror_potentials(1e-3, 1e-3, rfi, rfq), MIRROR_DEVICES)
+    other = "q" if worst == "i" else "i"
+    assert figures[f"mirror_drop_stage2_{worst}_mv"] == pytest.approx(1.5)
+    assert figures[f"mirror_drop_stage2_{other}_mv"] == pytest.approx(0.7)
+    assert figures["mirror_drop_mv"] == pytest.approx(1.5)
+    line = notes[1] if worst == "i" else notes[2]
+    assert f"xamp_{worst}.xq2_01" in line and f"vss_rf{worst} pin" in line and "0.500 mV" in line
+
+
+def test_split_drop_farthest_unit():
+    potentials = mirror_potentials(1e-3, 1e-3)
+    potentials[("xamp_q.xq2_02", "vss_rfq")] = 2.6e-3
+    figures, notes = powergrid.mirror_figures(potentials, MIRROR_DEVICES + ["xamp_q.xq2_02"])
+    assert figures["mirror_drop_stage2_q_mv"] == pytest.approx(2.1)
+    assert "xamp_q.xq2_02" in notes[2]
+
+
+def test_split_drop_unit_on_vss_refused():
+    potentials = mirror_potentials(1e-3, 1e-3)
+    potentials[("xamp_i.xq2_01", "vss")] = potentials.pop(("xamp_i.xq2_01", "vss_rfi"))
+    with pytest.raises(ValueError, match="no vss_rfi terminal of the output xamp_i.xq2_01"):
+        powergrid.mirror_figures(potentials, MIRROR_DEVICES)
 
 
 def test_mirror_output_missing():
@@ -374,3 +403,11 @@ def test_shapes_need_klayout_python(drawn):
     result = subprocess.run([sys.executable, str(powergrid.SHAPES_SCRIPT), "a", "b", "c"],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0 and "PYTHON_EXE" in result.stderr
+
+
+def test_ground_without_pin():
+    shapes = {"nets": {"vss_rfq": {"layers": {"Metal2": [[0, 0, 11, 1]]}, "vias": [], "pins": [],
+                                   "terminals": [{"device": "xa", "net": "vss_rfq", "layer": "Metal2",
+                                                  "box": [10, 0, 11, 1]}]}}}
+    with pytest.raises(ValueError, match="vss_rfq has no pin"):
+        powergrid.grid_figures(shapes, {("xa", "vss_rfq"): 1e-3})
