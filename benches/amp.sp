@@ -20,7 +20,7 @@ IGC    0      igc    100u
 * ======================================================================
 * Amplifier and its mirrors
 * ======================================================================
-XBIAS  iref   igc    vtest  vcc  0  bias1  bias2  vdet  chuq_bias
+XBIAS  iref   igc    vtest  vcc  0  0  bias1  bias2  vdet  chuq_bias
 XAMP   in     out    vcc    0    0      bias1  bias2  chuq_amp
 
 * ======================================================================

@@ -24,7 +24,7 @@ IGC    0      igc    100u
 * ======================================================================
 * Amplifier, mirrors and load
 * ======================================================================
-XBIAS  iref   igc    vtest  vcc  0  bias1  bias2  vdet  chuq_bias
+XBIAS  iref   igc    vtest  vcc  0  0  bias1  bias2  vdet  chuq_bias
 XAMP   in     out    vcc    0    0      bias1  bias2  chuq_amp
 RSRC   in     0      50
 XCOUT  out    pin    cap_cmim w=45u l=45u

@@ -62,11 +62,13 @@ def read_operating_point(path, count):
 
 
 def pin_operating_point(path):
-    """Pin currents in mA and the offsets of vss over each return in mV.
+    """Pin currents in mA and the DC offsets between the grounds in mV.
 
     The file holds v(vss) v(vss_rfi) v(vss_rfq) and the three sense
-    currents, in that order. A positive offset lifts vss, and with it the
-    stage-2 mirror reference, above that channel's return.
+    currents, in that order. The stage-2 mirror reference sits on the I
+    return, so the offset that moves a stage-2 current is that of the I
+    return over the Q return (positive raises the Q channel's current).
+    The offset of vss over the I return is printed beside it.
     """
     values = read_operating_point(path, 6)
     volts, currents = values[:3], values[3:]
@@ -75,8 +77,8 @@ def pin_operating_point(path):
             raise ValueError(f"{path}: {1e3 * current:.3g} mA out of the {pin} pin, "
                              "so that pin is shorted to node 0 or open")
     result = {f"{pin}_current_ma": 1e3 * float(current) for pin, current in zip(PINS, currents)}
-    result["offset_i_mv"] = 1e3 * float(volts[0] - volts[1])
-    result["offset_q_mv"] = 1e3 * float(volts[0] - volts[2])
+    result["return_offset_mv"] = 1e3 * float(volts[1] - volts[2])
+    result["vss_offset_mv"] = 1e3 * float(volts[0] - volts[1])
     return result
 
 
@@ -145,7 +147,7 @@ def figures(folder):
             for name, value in pin_operating_point(folder / f"{case}_{level}_dc.dat").items():
                 stem, unit = name.rsplit("_", 1)
                 result[f"{stem}_{case}_{level}_{unit}"] = value
-                if stem.startswith("offset"):
+                if stem == "return_offset":
                     offsets.append(value)
 
     for name in ("gain", "input_rl"):

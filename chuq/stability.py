@@ -78,7 +78,7 @@ def pin_figures(folder):
         for name, value in point.items():
             stem, unit = name.rsplit("_", 1)
             result[f"{stem}_{level}_{unit}"] = value
-        offsets += [point["offset_i_mv"], point["offset_q_mv"]]
+        offsets.append(point["return_offset_mv"])
         for port in (1, 2):
             for pin, current in pins.pin_currents(folder / f"{level}_ground{port}.dat", RF_BAND).items():
                 least[pin] = min(least[pin], current)

@@ -2,7 +2,7 @@
 * chuq_bias.spice  amplifier mirrors and detector gate bias
 * ----------------------------------------------------------------------
 
-.subckt chuq_bias iref igc vtest vcc vss bias1 bias2 vdet
+.subckt chuq_bias iref igc vtest vcc vss vss_ref bias1 bias2 vdet
 
 * ======================================================================
 * Stage-1 mirror, 1:30 from IGC
@@ -22,7 +22,7 @@ XQR1   cr1    br1    vss  vss      npn13G2 Nx=1          $ reference unit
 XRR1   bias1  br1    vss  rppd     w=0.5u  l=116u        $ 60 kohm, 30 x base feed
 XCB1   bias1  br1         cap_cmim w=18u   l=18u         $ 0.5 pF bypass
 XMF1   vcc    igc    bias1 vss     sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ wide for a low VGS
-XQB1   bias1  br2    vss  vss      npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
+XQB1   bias1  br2    vss_ref vss   npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
 XCC1   igc    cz1         cap_cmim w=36u   l=36u         $ 2 pF loop integrator
 XRZ1   cz1    vss    vss  rppd     w=2u    l=2.04u       $ 300 ohm, zero near 265 MHz
 XCD1   bias1  vss         cap_cmim w=26u   l=26u         $ 1 pF AC ground for the base feeds
@@ -31,15 +31,20 @@ XCD1   bias1  vss         cap_cmim w=26u   l=26u         $ 1 pF AC ground for th
 * Stage-2 mirror, 1:40 from IREF
 * ======================================================================
 * The reference base resistor also carries the base currents of both
-* follower sinks, so it is 40 x 2 kohm divided by three. The sinks are
+* follower sinks, so it is 40 x 2 kohm divided by three.
+* The reference, both sinks and the detector-bias sink sit on vss_ref,
+* which the core ties by a Kelvin line to the middle of the I channel's
+* stage-2 emitter plane. A reference on vss would follow the vss pin's
+* drop, which moves with IGC. Every device on the reference base shares
+* its ground, since a sink on another ground would copy the offset. The sinks are
 * mirrored from IREF rather than made of resistors, so the followers
 * carry nothing with the amplifiers off.
 XRK2   iref   cr2    vss  rppd     w=1u    l=15.2u       $ 4 kohm, sets the reference VCE
-XQR2   cr2    br2    vss  vss      npn13G2 Nx=1          $ reference unit
+XQR2   cr2    br2    vss_ref vss   npn13G2 Nx=1          $ reference unit
 XRR2   bias2  br2    vss  rppd     w=0.5u  l=51.1u       $ 26.5 kohm, 80 kohm / 3
 XCB2   bias2  br2         cap_cmim w=18u   l=18u         $ 0.5 pF bypass
 XMF2   vcc    iref   bias2 vss     sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ wide for a low VGS
-XQB2   bias2  br2    vss  vss      npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
+XQB2   bias2  br2    vss_ref vss   npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
 XCC2   iref   cz2         cap_cmim w=36u   l=36u         $ 2 pF loop integrator
 XRZ2   cz2    vss    vss  rppd     w=2u    l=2.04u       $ 300 ohm, zero near 265 MHz
 XCD2   bias2  vss         cap_cmim w=26u   l=26u         $ 1 pF AC ground for the base feeds
@@ -65,7 +70,7 @@ XQP2   vcc    iref   iref vss      npn13G2 Nx=1          $ IREF to VCC
 * base node its base current lifted the stage-2 current by 18 %.
 XQD    nd     bqd    ed   vss      npn13G2 Nx=1          $ 20 uA detector-bias sink
 XRQD   bias2  bqd    vss  rppd     w=0.5u  l=710.1u      $ 370 kohm, its own base feed from bias2
-XRD    ed     vss    vss  rppd     w=1u    l=7.8u        $ 2.1 kohm degeneration
+XRD    ed     vss_ref vss rppd     w=1u    l=7.8u        $ 2.1 kohm degeneration
 XMP1   nd     nd     vtest vtest   sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA diode, VSG near 0.55 V
 XMP2   vdet   nd     vtest vtest   sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1:1 copy into the replica
 XMN1   vdet   vdet   vss  vss      sg13_lv_nmos w=1u l=2.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long replica, sets the detector gates near 0.77 V

@@ -11,7 +11,9 @@
 + en_i en_ib en_q en_qb en_s en_sb
 
 * bias
-xbias   iref igc vtest vcc vss bias1 bias2 vdet  chuq_bias
+* The stage-2 mirror reference senses the I return, so only the
+* difference between the two returns reaches the Q channel's current.
+xbias   iref igc vtest vcc vss vss_rfi bias1 bias2 vdet  chuq_bias
 
 * channels
 xamp_i  hyb_i amp_i vcc vss vss_rfi bias1 bias2  chuq_amp

@@ -11,9 +11,10 @@ from chuq import pins
 FREQ = (4e9, 6e9, 8e9)
 
 # Pin currents in A out of the core, and pin voltages in V, of a core
-# at maximum gain with 0.2 ohm on each pin: vss 0.6 mV over both returns.
-DC_CURRENTS = (7.0e-3, 4.0e-3, 4.0e-3)
-DC_VOLTS = (1.4e-3, 0.8e-3, 0.8e-3)
+# at maximum gain with 0.2 ohm on each pin: vss 0.6 mV over the I return,
+# which carries 0.3 mA of bias more than the Q return.
+DC_CURRENTS = (7.0e-3, 4.3e-3, 4.0e-3)
+DC_VOLTS = (1.46e-3, 0.86e-3, 0.8e-3)
 
 
 # ======================================================================
@@ -79,11 +80,13 @@ def test_pin_figures_known_answer(tmp_path):
     write_case(tmp_path)
     result = pins.figures(tmp_path)
     assert result["vss_current_even_igc100_ma"] == pytest.approx(7.0)
-    assert result["rfi_current_skew_q_igc10_ma"] == pytest.approx(4.0)
-    assert result["offset_i_even_igc100_mv"] == pytest.approx(0.6)
+    assert result["rfi_current_skew_q_igc10_ma"] == pytest.approx(4.3)
+    assert result["rfq_current_skew_q_igc10_ma"] == pytest.approx(4.0)
+    assert result["vss_offset_even_igc100_mv"] == pytest.approx(0.6)
+    assert result["return_offset_even_igc100_mv"] == pytest.approx(0.06)
     assert result["ac_current_vss_ma"] == pytest.approx(10.0)
     assert result["ac_current_rfq_ma"] == pytest.approx(20.0)
-    assert result["ground_offset_mv"] == pytest.approx(0.6)
+    assert result["ground_offset_mv"] == pytest.approx(0.06)
 
 
 @pytest.mark.parametrize("worse", ["skew_i", "skew_q"])
@@ -96,14 +99,16 @@ def test_worst_case_in_both_orders(tmp_path, worse):
     assert result["amp_imbalance_db"] == pytest.approx(6.0206, abs=1e-3)
 
 
-@pytest.mark.parametrize("channel", ["i", "q"])
-def test_offset_of_either_sign_and_channel(tmp_path, channel):
-    # the return under vss by 0.9 mV at minimum gain outweighs +0.6 mV
-    volts = (0.3e-3, 1.2e-3, 0.8e-3) if channel == "i" else (0.3e-3, 0.8e-3, 1.2e-3)
-    write_case(tmp_path, dc={("skew_i", "igc10"): (volts, DC_CURRENTS)})
+@pytest.mark.parametrize("sign", [1, -1])
+def test_return_offset_of_either_sign(tmp_path, sign):
+    # one skewed case moves the Q return 0.3 mV off the I return, and the
+    # larger vss offset is not part of the figure
+    volts = (2.0e-3, 0.8e-3, 0.8e-3 - sign * 0.3e-3)
+    write_case(tmp_path, dc={("skew_q", "igc10"): (volts, DC_CURRENTS)})
     result = pins.figures(tmp_path)
-    assert result[f"offset_{channel}_skew_i_igc10_mv"] == pytest.approx(-0.9)
-    assert result["ground_offset_mv"] == pytest.approx(0.9)
+    assert result["return_offset_skew_q_igc10_mv"] == pytest.approx(sign * 0.3)
+    assert result["vss_offset_skew_q_igc10_mv"] == pytest.approx(1.2)
+    assert result["ground_offset_mv"] == pytest.approx(0.3)
 
 
 # ======================================================================

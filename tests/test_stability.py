@@ -160,9 +160,10 @@ def test_main_fails_without_folder(monkeypatch):
 # ======================================================================
 # Both cases at both gain ends. Each ground file holds 2 mA out of vss
 # and 1 mA and 0.5 mA out of the returns, and each operating point 7 mA
-# out of vss and 4 mA out of each return, with vss 0.6 mV over both.
+# out of vss and 4.3 and 4.0 mA out of the returns, with vss 0.6 mV over
+# the I return and the I return 0.06 mV over the Q return.
 
-PIN_DC = (1.4e-3, 0.8e-3, 0.8e-3, 7.0e-3, 4.0e-3, 4.0e-3)
+PIN_DC = (1.46e-3, 0.86e-3, 0.8e-3, 7.0e-3, 4.3e-3, 4.0e-3)
 
 
 def write_pin_case(folder, unstable=None, dc=None):
@@ -190,9 +191,10 @@ def test_pins_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["mu_min_own_igc100"] == pytest.approx(4.0, rel=1e-5)
     assert figures["ac_current_vss_ma"] == pytest.approx(2.0, rel=1e-5)
     assert figures["ac_current_rfq_ma"] == pytest.approx(0.5, rel=1e-5)
-    assert figures["rfi_current_own_igc10_ma"] == pytest.approx(4.0, rel=1e-5)
-    assert figures["offset_q_shared_igc100_mv"] == pytest.approx(0.6, rel=1e-5)
-    assert figures["ground_offset_mv"] == pytest.approx(0.6, rel=1e-5)
+    assert figures["rfi_current_own_igc10_ma"] == pytest.approx(4.3, rel=1e-5)
+    assert figures["vss_offset_shared_igc100_mv"] == pytest.approx(0.6, rel=1e-5)
+    assert figures["return_offset_shared_igc100_mv"] == pytest.approx(0.06, rel=1e-5)
+    assert figures["ground_offset_mv"] == pytest.approx(0.06, rel=1e-5)
 
 
 @pytest.mark.parametrize("unstable", ["own_igc10", "shared_igc100"])
@@ -204,11 +206,13 @@ def test_pins_least_case_in_both_orders(tmp_path, unstable):
 
 
 @pytest.mark.parametrize("level", ["own_igc100", "shared_igc10"])
-def test_pins_offset_of_either_sign(tmp_path, level):
-    write_pin_case(tmp_path, dc={level: (0.3e-3, 1.2e-3, 0.8e-3, 1.5e-3, 4.0e-3, 4.0e-3)})
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pins_offset_of_either_sign(tmp_path, level, sign):
+    volts = (0.3e-3, 0.8e-3, 0.8e-3 - sign * 0.2e-3)
+    write_pin_case(tmp_path, dc={level: (*volts, 1.5e-3, 4.3e-3, 4.0e-3)})
     result = stability.pin_figures(tmp_path)
-    assert result[f"offset_i_{level}_mv"] == pytest.approx(-0.9)
-    assert result["ground_offset_mv"] == pytest.approx(0.9)
+    assert result[f"return_offset_{level}_mv"] == pytest.approx(sign * 0.2)
+    assert result["ground_offset_mv"] == pytest.approx(0.2)
 
 
 @pytest.mark.parametrize("pin", range(3))
