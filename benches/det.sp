@@ -41,11 +41,20 @@ ac lin 1 6e9 6e9
 wrdata pins.dat v(iout) v(qout)
 
 * Offsets are the operating point, which the transient starts from with
-* the sources at zero. The RF kicks the detector gate bias hold, which
-* takes about 30 ns to recover at slow_cold, so the outputs are read
-* from 28 to 32 ns (24 periods) and their drift against the 4 ns before.
-* The run ends past the window, because an average that ends on the final
-* point of a run is unreliable.
+* the sources at zero, so they have no drift. At slow_cold the outputs
+* follow the RF with about 5 ns, but the RF also kicks the detector gate
+* bias hold by 150 uV, and it comes back through a 40 uV undershoot with
+* about 55 ns. The readout of a 4 ns window is within 0.06 degrees of
+* the one from 28 to 32 ns (24 periods) for starts from 28 to 48 ns, but
+* 0.08 degrees higher at 24 ns and 0.23 degrees higher at 20 ns, so the
+* window cannot move earlier. A 20 ps step or reltol 1e-3 moves the
+* phase by up to 0.44 and 0.09 degrees for no gain in time, since the
+* gear steps stay near 10 ps.
+*
+* The drift is read against the 4 ns before, because the means of 2 ns
+* half windows differ by up to 5 uV even late in the run. The run ends
+* past the window, because an average that ends on the final point of a
+* run is unreliable.
 save v(xdut.out_i) v(xdut.out_q) v(xdut.out_s)
 tran 1n 32.5n 0 10p
 meas tran off_i find v(xdut.out_i) at=0

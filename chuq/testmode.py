@@ -9,6 +9,7 @@ from . import readout, sparam
 READINGS = ("off_i", "off_q", "off_s", "on_i", "on_q", "on_s")
 RIPPLES = tuple("ripple_" + name for name in READINGS)
 HALVES = tuple(half + "_" + code for half in ("first", "second") for code in readout.CODES)
+OFF_HALVES = tuple(half + "_off_" + code for half in ("first", "second") for code in readout.CODES)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -59,7 +60,7 @@ def figures(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise FileNotFoundError(f"{log}: no log")
-    values = measures(log.read_text(errors="replace"), READINGS + RIPPLES + HALVES)
+    values = measures(log.read_text(errors="replace"), READINGS + RIPPLES + HALVES + OFF_HALVES)
     sp_amp_db, sp_phase_deg = reference_imbalance(folder / "sp6.dat")
     result, powers = readout_figures(values, sp_amp_db, sp_phase_deg)
     result["sp_amp_db"] = sp_amp_db
@@ -67,9 +68,11 @@ def figures(folder):
     result["settle_mv"] = 1e3 * max(values[name] for name in RIPPLES)
 
     # Twice the step between the half-window means is the drift across
-    # the whole window for a linear ramp.
+    # the whole window for a linear ramp. An offset drift enters the
+    # corrected reading in full, so both are given against it.
     for code in readout.CODES:
-        drift = 2.0 * (values["second_" + code] - values["first_" + code])
-        result[f"drift_{code}_uv"] = 1e6 * drift
-        result[f"drift_{code}_pct"] = 100.0 * abs(drift) / powers[code]
+        for half, figure in ((code, "drift_" + code), ("off_" + code, "drift_off_" + code)):
+            drift = 2.0 * (values["second_" + half] - values["first_" + half])
+            result[figure + "_uv"] = 1e6 * drift
+            result[figure + "_pct"] = 100.0 * abs(drift) / powers[code]
     return result

@@ -64,6 +64,16 @@ def test_drift_against_each_reading(tmp_path):
     assert figures["drift_q_pct"] == pytest.approx(0.4, rel=1e-6)
 
 
+def test_falling_drift_keeps_its_sign(tmp_path):
+    values = readings_for(1e-3, 2e-3, 90)
+    values["early_s"] = values["on_s"] + 6e-6
+    write_run(tmp_path, values, *pins(-3.0103, 90))
+    figures = detgroup.figures(tmp_path)
+    assert figures["drift_s_uv"] == pytest.approx(-6.0, rel=1e-6)
+    assert figures["drift_s_pct"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["drift_i_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
 # ======================================================================
 # Refused input
 # ======================================================================
@@ -81,6 +91,23 @@ def test_failed_measure_fails(tmp_path):
     write_run(tmp_path, values, *pins(0.0, 90))
     text = (tmp_path / "run.log").read_text()
     (tmp_path / "run.log").write_text(text.replace(f"{values['on_s']:.12e}", "failed"))
+    with pytest.raises(ValueError):
+        detgroup.figures(tmp_path)
+
+
+def test_missing_early_window_fails(tmp_path):
+    values = readings_for(1e-3, 1e-3, 90)
+    del values["early_q"]
+    write_run(tmp_path, values, *pins(0.0, 90))
+    with pytest.raises(ValueError):
+        detgroup.figures(tmp_path)
+
+
+def test_garbled_early_window_fails(tmp_path):
+    values = readings_for(1e-3, 1e-3, 90, drift=2e-6)
+    write_run(tmp_path, values, *pins(0.0, 90))
+    text = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(text.replace(f"{values['early_i']:.12e}", "1.2.3e-1"))
     with pytest.raises(ValueError):
         detgroup.figures(tmp_path)
 

@@ -13,18 +13,20 @@ def log_text(values):
     return "\n".join(f"{name:<20}=  {value:.9e} from=  8.0e-08 to=  1.0e-07" for name, value in values.items()) + "\n"
 
 
-def halves(readings, drift=0.0):
-    """Half-window means of the RF-on readings, each moving by drift."""
+def halves(readings, drift=0.0, offset_drift=0.0):
+    """Half-window means of every reading, each moving by its drift."""
     values = {}
     for code in readout.CODES:
-        if "on_" + code in readings:
-            values["first_" + code] = readings["on_" + code] - drift / 4
-            values["second_" + code] = readings["on_" + code] + drift / 4
+        for half, step in (("", drift), ("off_", offset_drift)):
+            name = ("on_" if half == "" else "off_") + code
+            if name in readings:
+                values["first_" + half + code] = readings[name] - step / 4
+                values["second_" + half + code] = readings[name] + step / 4
     return values
 
 
-def write_bench(folder, readings, s21, s31, ripple=2e-5, drift=0.0):
-    values = dict(readings) | {name: ripple for name in testmode.RIPPLES} | halves(readings, drift)
+def write_bench(folder, readings, s21, s31, ripple=2e-5, drift=0.0, offset_drift=0.0):
+    values = dict(readings) | {name: ripple for name in testmode.RIPPLES} | halves(readings, drift, offset_drift)
     (folder / "run.log").write_text("Note: header\n" + log_text(values))
     (folder / "sp6.dat").write_text(f"6e9 {s21.real:.12e} {s21.imag:.12e} 6e9 {s31.real:.12e} {s31.imag:.12e}\n")
 
@@ -77,6 +79,28 @@ def test_drift_of_known_size(tmp_path):
     assert figures["drift_s_pct"] == pytest.approx(0.2 / 2, rel=1e-4)
 
 
+def test_offset_drift_of_known_size(tmp_path):
+    # 3 uV across an RF-off window against 2 mV corrected is 0.15 %
+    write_bench(tmp_path, readings_for(2e-3, 1e-3, 90), 2.0j, 2.0 + 0j, drift=1e-6, offset_drift=3e-6)
+    figures = testmode.figures(tmp_path)
+    assert figures["drift_off_i_uv"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["drift_off_i_pct"] == pytest.approx(0.15, rel=1e-4)
+    assert figures["drift_off_q_pct"] == pytest.approx(0.3, rel=1e-4)
+    assert figures["drift_i_uv"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_offset_drift_apart_from_reading_drift(tmp_path):
+    values = readings_for(1e-3, 1e-3, 90)
+    log = values | {name: 1e-5 for name in testmode.RIPPLES} | halves(values, 0.0, 0.0)
+    log["second_off_s"] += 1e-6
+    (tmp_path / "run.log").write_text(log_text(log))
+    (tmp_path / "sp6.dat").write_text("6e9 0 2 6e9 2 0\n")
+    figures = testmode.figures(tmp_path)
+    assert figures["drift_off_s_uv"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["drift_s_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["drift_off_i_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_falling_drift_keeps_its_sign(tmp_path):
     write_bench(tmp_path, readings_for(1e-3, 1e-3, 90), 2.0j, 2.0 + 0j, drift=-4e-6)
     figures = testmode.figures(tmp_path)
@@ -94,6 +118,26 @@ def test_missing_half_window_fails(tmp_path):
     del log["second_q"]
     (tmp_path / "run.log").write_text(log_text(log))
     (tmp_path / "sp6.dat").write_text("6e9 0 2 6e9 2 0\n")
+    with pytest.raises(ValueError):
+        testmode.figures(tmp_path)
+
+
+def test_missing_offset_half_window_fails(tmp_path):
+    values = readings_for(1e-3, 1e-3, 90)
+    log = values | {name: 1e-5 for name in testmode.RIPPLES} | halves(values)
+    del log["first_off_i"]
+    (tmp_path / "run.log").write_text(log_text(log))
+    (tmp_path / "sp6.dat").write_text("6e9 0 2 6e9 2 0\n")
+    with pytest.raises(ValueError):
+        testmode.figures(tmp_path)
+
+
+def test_garbled_half_window_fails(tmp_path):
+    values = readings_for(1e-3, 1e-3, 90)
+    write_bench(tmp_path, values, 2.0j, 2.0 + 0j)
+    text = (tmp_path / "run.log").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("second_off_q"))
+    (tmp_path / "run.log").write_text(text.replace(line, "second_off_q        =  failed"))
     with pytest.raises(ValueError):
         testmode.figures(tmp_path)
 
