@@ -31,14 +31,18 @@ Event                                    Wait      Shown by
 ======================================== ========= ==============================================
 IREF and IGC applied after the rails     3 us      power (reads the rail power from 2.5 to 3 us)
 SEL code change                          100 ns    testmode (ten DET time constants into 10 pF)
-RF applied, under SEL 00                 550 ns    testmode (ten of the 55 ns bias time constant)
+RF applied, under SEL 00                 300 ns    testmode (bias settling, slowest part 80 ns)
 IGC changed                              1 us      bias_step (stage currents settled within 1 us)
 ======================================== ========= ==============================================
 
 At -20 dBm the amplifiers rectify enough to raise their stage-2 current
-under drive, and the output level settles with a time constant of about
-55 ns at slow_cold. The RF is therefore applied with SEL 00, and the
-first RF-on reading waits 550 ns.
+under drive, by 27 % at tt and 61 % at fast_cold, and the output level
+settles in two parts, the slower with a time constant of 57 ns at tt,
+74 ns at slow_cold and 80 ns at fast_cold. The RF is therefore applied
+with SEL 00, and the first RF-on reading waits 300 ns. Against a 550 ns
+wait the readout errors moved by at most 0.004 dB and 0.045 degrees
+(testmode at tt, slow_cold and fast_cold), and DET drifts by at most
+0.8 uV over a reading window.
 
 3 Readings
 ----------
@@ -48,17 +52,17 @@ The readings are taken in the order of the following table, at 6 GHz.
 ===== ==================== ======= ========= ======= =============
 Step  RF                   SEL     Hold      IGC     Reading
 ===== ==================== ======= ========= ======= =============
-1     off                  00      550 ns    100 uA  none
+1     off                  00      300 ns    100 uA  none
 2     off                  01      100 ns    100 uA  offset of I
 3     off                  10      100 ns    100 uA  offset of Q
 4     off                  11      100 ns    100 uA  offset of I+Q
-5     6 GHz, -20 dBm       00      550 ns    100 uA  none
+5     6 GHz, -20 dBm       00      300 ns    100 uA  none
 6     6 GHz, -20 dBm       01      100 ns    100 uA  I
 7     6 GHz, -20 dBm       10      100 ns    100 uA  Q
 8     6 GHz, -20 dBm       11      100 ns    100 uA  I+Q
 9     6 GHz, -20 dBm       01      1 us      10 uA   I at low gain
 10    6 GHz, -20 dBm       10      100 ns    10 uA   Q at low gain
-11    off                  01      550 ns    10 uA   offset of I at low gain
+11    off                  01      300 ns    10 uA   offset of I at low gain
 12    off                  10      100 ns    10 uA   offset of Q at low gain
 ===== ==================== ======= ========= ======= =============
 

@@ -12,6 +12,10 @@ collector levels. The detector gate bias hold dips by 0.36 mV and
 recovers with about 25 ns, which is the smaller part. The bias1 and
 bias2 mirror nodes move by less than 0.1 mV.
 
-The RF is now applied under SEL 00 and left on for 550 ns, ten of the
-longer time constants, before SEL 01 is read. The bench prints the DET
+The RF is now applied under SEL 00 and left on before SEL 01 is read.
+The wait was first 550 ns, ten of the longer time constants. Runs with
+the stage-2 current saved later put the slower part at 57 ns (tt),
+74 ns (slow_cold) and 80 ns (fast_cold), and the wait is now 300 ns. A
+200 ns wait moved the fast_cold phase error by 0.16 degrees and showed a
+DET drift of 2.6 uV, so it was not kept. The bench prints the DET
 drift over the last 20 ns of each RF-on window beside the readings.
