@@ -44,15 +44,23 @@ EMITTER = 2
 # Each ground is solved with its own pin at 0 V, so an emitter's
 # potential is its drop to that pin, and the difference between a unit
 # and its reference is the part of the mirror error drawn inside the core.
+# The stage-2 reference sits on the I return, so a Q unit reads the loop
+# from its own pin through the offset between the pins, which is left to
+# mirror_error, back to the reference.
 # reference, its net, and (output path or prefix, output net) of each group
 MIRRORS = {
     "stage1":        ("xbias.xqr1", "vss", (("xamp_i.xq1_", "vss"), ("xamp_q.xq1_", "vss"))),
-    "stage2_i":      ("xbias.xqr2", "vss", (("xamp_i.xq2_", "vss_rfi"),)),
-    "stage2_q":      ("xbias.xqr2", "vss", (("xamp_q.xq2_", "vss_rfq"),)),
-    "stage2_sinks":  ("xbias.xqr2", "vss", (("xbias.xqb1", "vss"), ("xbias.xqb2", "vss"))),
+    "stage2_i":      ("xbias.xqr2", "vss_rfi", (("xamp_i.xq2_", "vss_rfi"),)),
+    "stage2_q":      ("xbias.xqr2", "vss_rfi", (("xamp_q.xq2_", "vss_rfq"),)),
+    "stage2_sinks":  ("xbias.xqr2", "vss_rfi", (("xbias.xqb1", "vss_rfi"), ("xbias.xqb2", "vss_rfi"))),
 }
+STAGE2 = ("stage2_i", "stage2_q")
 GROUNDS = ("vss", "vss_rfi", "vss_rfq")
 COLLECTOR_LOADS = ("xamp_i.xrc1", "xamp_i.xrc2", "xamp_q.xrc1", "xamp_q.xrc2")
+
+# Pin resistance of the I and Q returns in ohm, as the pin benches set
+# them: both shared, both own, and each return 15 mohm over the other.
+RETURN_CASES = ((0.2, 0.2), (0.05, 0.05), (0.065, 0.05), (0.05, 0.065))
 
 UNNAMED_SHARE = 0.01
 UNNAMED_AMPS = 5e-6
@@ -463,6 +471,36 @@ def mirror_figures(potentials, devices):
     return figures, notes
 
 
+def return_offsets(rfi_ma, rfq_ma, cases=RETURN_CASES):
+    """DC offset in mV of the I return's pin over the Q return's, each case.
+
+    rfi_ma and rfq_ma are the currents out of the two pins. The returns
+    carry stage-2 and bias currents alone, which IGC does not move.
+    """
+    for name, value in (("vss_rfi", rfi_ma), ("vss_rfq", rfq_ma)):
+        if not (isinstance(value, (int, float)) and np.isfinite(value)):
+            raise ValueError(f"no {name} pin current for the offset between the returns")
+    if not cases:
+        raise ValueError("no pin resistance case for the offset between the returns")
+    return [(r_i, r_q, r_i * rfi_ma - r_q * rfq_ma) for r_i, r_q in cases]
+
+
+def error_figures(figures, cases=RETURN_CASES):
+    """Stage-2 mirror error end to end: the worse inside drop and the worst offset."""
+    for name in [f"mirror_drop_{stage}_mv" for stage in STAGE2] + ["vss_rfi_current_ma", "vss_rfq_current_ma"]:
+        if name not in figures:
+            raise ValueError(f"the mirror error needs {name}")
+    offsets = return_offsets(figures["vss_rfi_current_ma"], figures["vss_rfq_current_ma"], cases)
+    inside = max(figures[f"mirror_drop_{stage}_mv"] for stage in STAGE2)
+    r_i, r_q, worst = max(offsets, key=lambda case: abs(case[2]))
+    result = {"return_offset_mv": abs(worst), "mirror_error_mv": inside + abs(worst)}
+    notes = [f"return offset {offset:+.4f} mV with {case_i * 1e3:g} mohm on vss_rfi and {case_q * 1e3:g} mohm"
+             f" on vss_rfq" for case_i, case_q, offset in offsets]
+    notes.append(f"mirror error {inside:.4f} mV inside and {abs(worst):.4f} mV between the returns"
+                 f" ({r_i * 1e3:g} and {r_q * 1e3:g} mohm)")
+    return result, notes
+
+
 def vcc_figures(potentials):
     drops = []
     for device in COLLECTOR_LOADS:
@@ -506,9 +544,11 @@ def grid_figures(shapes, currents, sheet=grid.WORST, devices=()):
         if net not in solutions:
             raise ValueError(f"the map names no terminal on {net}")
         figures[f"{net}_current_ma"] = abs(solutions[net].pin_current) * 1e3
+    error, error_notes = error_figures(figures)
+    figures.update(error)
     figures["grid_nodes"] = float(sum(solution.network.nodes for solution in solutions.values()))
     figures["grid_vias"] = float(sum(len(solution.network.vias) for solution in solutions.values()))
-    return figures, notes + mirror_notes + vcc_notes
+    return figures, notes + mirror_notes + error_notes + vcc_notes
 
 
 # ======================================================================

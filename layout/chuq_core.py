@@ -64,7 +64,13 @@ KELVIN1_BAND = (4.0, 6.5)        # stage-1 sense, TopMetal1, top-cell y
 KELVIN1_U = (1.0, 3.5)           # its corridor, channel u
 KELVIN1_ENTRY = (99.0, 101.5)
 KELVIN1_PLANE = 19.5
-KELVIN2_BAND = (3.5, 8.5)        # stage-2 sense, TopMetal2, 5 um over the bar
+KELVIN2_BAND = (3.5, 16.0)       # stage-2 sense, TopMetal2, 5.5 um over the bar
+KELVIN2_RISE = (-13.0, 3.0)      # its corridor up the inner side of the I channel, channel u
+KELVIN2_CROSS = (164.0, 176.0)   # across under the stage-2 array, above the feedback cap's plate
+KELVIN2_DROP = (36.0, 49.5)      # rise onto the I plane, short of the slot beside the output drop
+KELVIN2_LAND = (187.0, 194.0)    # TopVia2 landing on the I plane, under the stage-2 supply strap
+PIN1_INSET = 1.0                 # stage-1 pin shape inside its plane
+TOP_VIA_HEIGHT = 3.0             # TopVia2, TopMetal2 HEIGHT less the top of TopMetal1 in the LEF
 SPINE_TIE_U = 40.0               # inner spine's top stack, clear of the stage-2 return
 
 
@@ -330,9 +336,21 @@ class Core:
         d.box(cell, "TopMetal1", RETURN1[0], RETURN1_TM1_BOTTOM, RETURN1[1], plane1[1] + 1.0)
         d.box(cell, "TopMetal2", RETURN1[0], VSS_BAR_BOTTOM[0], RETURN1[1], RETURN1_TM1_BOTTOM + 7.0)
         d.via(cell, sum(RETURN1) / 2, RETURN1_TM1_BOTTOM + 3.5, "TopMetal1", "TopMetal2", columns=6, rows=3)
+
+        # vss pin shape over the plane, so the stage-1 current leaves the
+        # core next to its array and not 100 um away at the bottom bar
+        pin1 = (plane1[0] + PIN1_INSET, plane1[1] + PIN1_INSET, plane1[2] - PIN1_INSET, plane1[3] - PIN1_INSET)
+        d.box(cell, "TopMetal2", *pin1)
+        self.top_farm(cell, *pin1)
+        pins["stage1_pin"] = pin1
+
+        # run for the inductance estimate: the plane from the array's
+        # centre to the pin's end, as if the pin were met there, and the
+        # TopVia2 field under the pin
+        centre = (22.0 + plane1[2] - PLANE_MARGIN) / 2
         pins["return1_run"] = [
-            ("TopMetal1", plane1[1] - (RETURN1_TM1_BOTTOM + 3.5), RETURN1[1] - RETURN1[0]),
-            ("TopMetal2", RETURN1_TM1_BOTTOM + 3.5 - sum(VSS_BAR_BOTTOM) / 2, RETURN1[1] - RETURN1[0])]
+            ("TopMetal1", pin1[2] - centre, plane1[3] - plane1[1]),
+            ("TopVia2", TOP_VIA_HEIGHT, (pin1[2] - pin1[0]) + (pin1[3] - pin1[1]))]
 
         # --------------------------------------------------------------
         # stage-1 feedback (230 ohm, 2.4 pF) and 3.8 pF interstage
@@ -541,12 +559,13 @@ class Core:
     # ------------------------------------------------------------------
     # mirror sense lines, top-cell x
     # ------------------------------------------------------------------
-    def kelvin_lines(self, cell, stage1_ref, stage2_ref, stage2_sinks):
+    def kelvin_lines(self, cell, stage1_ref, stage2_ref, stage2_sinks, degeneration):
         """Sense lines from the mirror references to their grounds.
 
         Each line carries only the currents of the devices on it. The
         stage-1 line meets the stage-1 plane on the side away from its
-        return, and the stage-2 line meets the VSS pin bar.
+        return, and the stage-2 line meets the middle of the I channel's
+        stage-2 plane.
         """
         d = self.d
         x_ref, y_ref = stage1_ref
@@ -559,17 +578,31 @@ class Core:
             x1, x2 = sorted((sign * (CHANNEL_X + KELVIN1_U[0]), sign * (CHANNEL_X + KELVIN1_PLANE)))
             d.box(cell, "TopMetal1", x1, KELVIN1_ENTRY[0], x2, KELVIN1_ENTRY[1])
 
-        # The stage-2 reference and its sinks stay on vss and sense the
-        # VSS pin bar, not either stage-2 return. A tie to one return would
-        # add their current to that channel alone, so the two halves would
-        # no longer be mirror images carrying the same return current.
+        # The stage-2 reference, its sinks and the detector-bias sink sense
+        # the middle of the I stage-2 plane and stay clear of every vss
+        # shape. Only the difference between the two returns then reaches
+        # the Q channel, and the I units sit on both sides of the landing.
+        # The line runs on TopMetal2 up the inner corridor and across below
+        # the stage-2 array, clear of the collector and base nodes.
         refs = (stage2_ref,) + tuple(stage2_sinks)
         for x_ref, y_ref in refs:
             d.box(cell, "TopMetal2", x_ref - 1.0, KELVIN2_BAND[0], x_ref + 1.0, y_ref + 1.0)
+        x_rd, y_rd = degeneration
+        d.via(cell, x_rd, y_rd, "Metal1", "TopMetal2", columns=2, rows=2)
+        d.box(cell, "TopMetal2", x_rd - 2.0, KELVIN2_BAND[1], x_rd + 2.0, y_rd + 2.0)
+
+        def top_x(u):
+            return -(CHANNEL_X + u)
+
         xs = [x for x, _ in refs]
-        d.box(cell, "TopMetal2", min(xs) - 1.0, KELVIN2_BAND[0], max(xs) + 1.0, KELVIN2_BAND[1])
-        x_ref = stage2_ref[0]
-        d.box(cell, "TopMetal2", x_ref - 1.0, VSS_BAR_BOTTOM[1], x_ref + 1.0, KELVIN2_BAND[0])
+        d.box(cell, "TopMetal2", top_x(KELVIN2_RISE[1]), KELVIN2_BAND[0], max(xs) + 1.0, KELVIN2_BAND[1])
+        d.box(cell, "TopMetal2", top_x(KELVIN2_RISE[1]), KELVIN2_BAND[0], top_x(KELVIN2_RISE[0]),
+              KELVIN2_CROSS[1])
+        d.box(cell, "TopMetal2", top_x(KELVIN2_DROP[1]), KELVIN2_CROSS[0], top_x(KELVIN2_RISE[0]),
+              KELVIN2_CROSS[1])
+        d.box(cell, "TopMetal2", top_x(KELVIN2_DROP[1]), KELVIN2_CROSS[0], top_x(KELVIN2_DROP[0]),
+              KELVIN2_LAND[1])
+        self.top_farm(cell, top_x(KELVIN2_DROP[1]), KELVIN2_LAND[0], top_x(KELVIN2_DROP[0]), KELVIN2_LAND[1])
 
     # ------------------------------------------------------------------
     # bias, centred on x = 0
@@ -603,7 +636,7 @@ class Core:
         rk1_bottom, rk1_top = self.rppd_points(cell, -66.0, 18.0, 1, 15.2, side=-1)
         d.terminal(cell, "xbias.xrk1", "igc", "Metal1", self.ends[0])
         qr1_b, qr1_c, qr1_e = self.npn(cell, -58.0, 26.0, "xbias.xqr1")
-        qb1_b, qb1_c, qb1_e = self.npn(cell, -48.0, 26.0, "xbias.xqb1")
+        qb1_b, qb1_c, qb1_e = self.npn(cell, -48.0, 26.0, "xbias.xqb1", emitter_net="vss_rfi")
         mf1_s, mf1_d, mf1_g = self.mos(cell, "nmos", -42.0, 21.0, 10, 0.13, wide_right=True)
         d.terminal(cell, "xbias.xmf1", "vcc", "Metal1", self.strips[1])
         mp1_s, mp1_d, mp1_g = self.mos(cell, "pmos", -36.0, 24.0, 4, 0.5)
@@ -613,7 +646,7 @@ class Core:
         mn1_s, mn1_d, mn1_g = self.mos(cell, "nmos", -18.0, 24.0, 1, 2.5)
         d.terminal(cell, "xbias.xmn1", "vss", "Metal1", self.strips[0])
         rd_bottom, rd_top = self.rppd_points(cell, 8.0, 20.0, 1, 7.8, side=+1)
-        d.terminal(cell, "xbias.xrd", "vss", "Metal1", self.ends[0])
+        d.terminal(cell, "xbias.xrd", "vss_rfi", "Metal1", self.ends[0])
         d.terminal(cell, "xbias.xrd", "xbias_ed", "Metal1", self.ends[1])
 
         # detector-bias sink base feed, 370 kohm in series segments
@@ -624,8 +657,8 @@ class Core:
         d.via(cell, rqd_bias2[0], rqd_bias2[1], "Metal1", "Metal4")
         d.vline(cell, "Metal4", rqd_bias2[0], BIAS2_Y, rqd_bias2[1], WIRE)
         qd_b, qd_c, qd_e = self.npn(cell, 20.0, 26.0, "xbias.xqd", emitter_net="xbias_ed")
-        qr2_b, qr2_c, qr2_e = self.npn(cell, 30.0, 26.0, "xbias.xqr2")
-        qb2_b, qb2_c, qb2_e = self.npn(cell, 40.0, 26.0, "xbias.xqb2")
+        qr2_b, qr2_c, qr2_e = self.npn(cell, 30.0, 26.0, "xbias.xqr2", emitter_net="vss_rfi")
+        qb2_b, qb2_c, qb2_e = self.npn(cell, 40.0, 26.0, "xbias.xqb2", emitter_net="vss_rfi")
         mf2_s, mf2_d, mf2_g = self.mos(cell, "nmos", 48.0, 21.0, 10, 0.13, wide_right=True)
         d.terminal(cell, "xbias.xmf2", "vcc", "Metal1", self.strips[1])
         rk2_bottom, rk2_top = self.rppd_points(cell, 56.0, 18.0, 1, 15.2, side=+1)
@@ -643,12 +676,11 @@ class Core:
         self.emitter_stack(cell, *qr1_e)
         for point in (qb1_e, qr2_e, qb2_e):
             self.emitter_stack(cell, *point, top="TopMetal2")
-        self.kelvin_lines(cell, qr1_e, qr2_e, (qb1_e, qb2_e))
+        self.kelvin_lines(cell, qr1_e, qr2_e, (qb1_e, qb2_e), rd_bottom)
 
-        # MN1 and the degeneration resistor on the tie row
+        # MN1 on the tie row
         d.via(cell, mn1_s[0], mn1_s[1], "Metal1", "Metal2")
         d.vline(cell, "Metal2", mn1_s[0], 14.5, mn1_s[1], WIRE)
-        d.vline(cell, "Metal1", rd_bottom[0], 14.5, rd_bottom[1], 0.3)
 
         # XQD emitter to the degeneration resistor
         d.via(cell, rd_top[0], rd_top[1], "Metal1", "Metal2")
@@ -1001,6 +1033,12 @@ def draw_core(path):
     labels += [("TopMetal1", (0.0, sum(VCC_BAR) / 2), "vcc"),
                ("TopMetal2", (0.0, sum(VSS_BAR_BOTTOM) / 2), "vss")]
 
+    # vss also leaves over each stage-1 plane
+    u1, y1, u2, y2 = pins["stage1_pin"]
+    for x, _ in both((u1 + u2) / 2, 0.0):
+        half = (u2 - u1) / 2
+        labels += [("TopMetal2", (x, (y1 + y2) / 2), "vss", (x - half, y1, x + half, y2))]
+
     # stage-2 returns, a mirror pair of pin bars on the top edge
     for side, (x, y) in zip("iq", both(pins["return2"][1], pins["return2"][2])):
         name = f"vss_rf{side}"
@@ -1114,16 +1152,19 @@ def draw_core(path):
         d.vline(top, "Metal3", outer.center().x, outer.center().y, pin_y + 0.5, WIRE)
         labels += [("Metal3", (outer.center().x, pin_y), name)]
 
-    for metal, (x, y), text in labels:
-        d.label(top, metal, x, y, text, pin=text in PORTS, size=0.2, box=pin_boxes.get(text))
+    for metal, (x, y), text, *box in labels:
+        d.label(top, metal, x, y, text, pin=text in PORTS, size=0.2, box=box[0] if box else pin_boxes.get(text))
     drawing.write(path)
     drawing.write_terminals(os.path.splitext(path)[0] + ".terminals.json")
 
-    # Both stage-1 returns share vss, and the I and Q stage-2 runs are the
+    # Both stage-1 arrays share vss, and the I and Q stage-2 runs are the
     # one channel cell drawn twice, so their estimates are equal.
-    runs = {"l_run_vss": (pins["return1_run"], 2),
-            "l_run_rfi": (pins["return2_run"], 1),
-            "l_run_rfq": (pins["return2_run"], 1)}
+    stage1 = ("each stage-1 plane from its array's centre to the end of the vss pin over it,"
+              " and the TopVia2 field under that pin")
+    stage2 = "each stage-2 plane's corner block and its run to the vss_rfi or vss_rfq pin bar"
+    runs = {"l_run_vss": (pins["return1_run"], 2, stage1),
+            "l_run_rfi": (pins["return2_run"], 1, stage2),
+            "l_run_rfq": (pins["return2_run"], 1, stage2)}
     with open(os.path.splitext(path)[0] + ".returns.inc", "w") as stream:
         stream.write(returns_deck(runs, "layout/chuq_core.py"))
     return labels

@@ -212,8 +212,9 @@ def test_emitter_not_drawn():
 
 def mirror_potentials(first, second, rfi=2.0e-3, rfq=2.0e-3):
     return {("xbias.xqr1", "vss"): 1e-3, ("xamp_i.xq1_01", "vss"): first, ("xamp_q.xq1_01", "vss"): second,
-            ("xbias.xqr2", "vss"): 0.5e-3, ("xamp_i.xq2_01", "vss_rfi"): rfi, ("xamp_q.xq2_01", "vss_rfq"): rfq,
-            ("xbias.xqb1", "vss"): 0.5e-3, ("xbias.xqb2", "vss"): -0.5e-3}
+            ("xbias.xqr2", "vss_rfi"): 0.5e-3, ("xamp_i.xq2_01", "vss_rfi"): rfi,
+            ("xamp_q.xq2_01", "vss_rfq"): rfq,
+            ("xbias.xqb1", "vss_rfi"): 0.5e-3, ("xbias.xqb2", "vss_rfi"): -0.5e-3}
 
 
 MIRROR_DEVICES = ["xbias.xqr1", "xbias.xqr2", "xamp_i.xq1_01", "xamp_q.xq1_01", "xamp_i.xq2_01",
@@ -230,8 +231,8 @@ def test_mirror_worst(first, second, unit):
     assert unit in notes[0] and "xbias.xqb2" in notes[3]
 
 
-# Reference 0.5 mV over the VSS pin, units over their own return pins:
-# a unit 2.0 mV over its pin reads 1.5 mV, one 0.2 mV under reads 0.7 mV.
+# Reference 0.5 mV over the I return's pin, units over their own return
+# pins: a unit 2.0 mV over its pin reads 1.5 mV, one 0.2 mV under 0.7 mV.
 @pytest.mark.parametrize("rfi, rfq, worst", [(2.0e-3, -0.2e-3, "i"), (-0.2e-3, 2.0e-3, "q")])
 def test_split_drop(rfi, rfq, worst):
     figures, notes = powergrid.mirror_figures(mirror_potentials(1e-3, 1e-3, rfi, rfq), MIRROR_DEVICES)
@@ -251,6 +252,13 @@ def test_split_drop_farthest_unit():
     assert "xamp_q.xq2_02" in notes[2]
 
 
+def test_reference_on_vss_refused():
+    potentials = mirror_potentials(1e-3, 1e-3)
+    potentials[("xbias.xqr2", "vss")] = potentials.pop(("xbias.xqr2", "vss_rfi"))
+    with pytest.raises(ValueError, match="no vss_rfi terminal of the reference xbias.xqr2"):
+        powergrid.mirror_figures(potentials, MIRROR_DEVICES)
+
+
 def test_split_drop_unit_on_vss_refused():
     potentials = mirror_potentials(1e-3, 1e-3)
     potentials[("xamp_i.xq2_01", "vss")] = potentials.pop(("xamp_i.xq2_01", "vss_rfi"))
@@ -263,6 +271,51 @@ def test_mirror_output_missing():
     del potentials[("xamp_q.xq1_01", "vss")]
     with pytest.raises(ValueError, match="xamp_q.xq1_01"):
         powergrid.mirror_figures(potentials, MIRROR_DEVICES)
+
+
+# ======================================================================
+# Mirror error end to end
+# ======================================================================
+
+def test_return_offsets_known_answer():
+    offsets = powergrid.return_offsets(4.8, 4.4)
+    assert [offset for _, _, offset in offsets] == pytest.approx([0.08, 0.02, 0.092, -0.046])
+    assert offsets[2][:2] == (0.065, 0.05)
+
+
+@pytest.mark.parametrize("stage2_i, stage2_q, rfi, rfq, offset", [
+    (0.3, 0.4, 4.8, 4.4, 0.092),
+    (0.4, 0.3, 4.4, 4.8, 0.092),
+])
+def test_mirror_error_worst(stage2_i, stage2_q, rfi, rfq, offset):
+    figures = {"mirror_drop_stage2_i_mv": stage2_i, "mirror_drop_stage2_q_mv": stage2_q,
+               "vss_rfi_current_ma": rfi, "vss_rfq_current_ma": rfq}
+    result, notes = powergrid.error_figures(figures)
+    assert result["return_offset_mv"] == pytest.approx(offset)
+    assert result["mirror_error_mv"] == pytest.approx(0.4 + offset)
+    assert len(notes) == 5 and "0.4000 mV inside" in notes[-1]
+    worst = "65 mohm on vss_rfi" if rfi > rfq else "65 mohm on vss_rfq"
+    assert f"{'+' if rfi > rfq else '-'}0.0920 mV" in next(note for note in notes if worst in note)
+
+
+@pytest.mark.parametrize("missing", ["mirror_drop_stage2_q_mv", "vss_rfi_current_ma"])
+def test_mirror_error_missing_input(missing):
+    figures = {"mirror_drop_stage2_i_mv": 0.3, "mirror_drop_stage2_q_mv": 0.4,
+               "vss_rfi_current_ma": 4.8, "vss_rfq_current_ma": 4.4}
+    del figures[missing]
+    with pytest.raises(ValueError, match=missing):
+        powergrid.error_figures(figures)
+
+
+@pytest.mark.parametrize("rfi, rfq", [(float("nan"), 4.4), (4.8, None)])
+def test_return_offsets_garbled_current(rfi, rfq):
+    with pytest.raises(ValueError, match="pin current"):
+        powergrid.return_offsets(rfi, rfq)
+
+
+def test_return_offsets_without_cases():
+    with pytest.raises(ValueError, match="no pin resistance case"):
+        powergrid.return_offsets(4.8, 4.4, ())
 
 
 @pytest.mark.parametrize("order", [(-4e-3, -1e-3), (-1e-3, -4e-3)])
