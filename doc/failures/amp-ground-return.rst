@@ -57,6 +57,18 @@ records are:
 3. Load and feedback resistors that track temperature
    (amp-ground-return/attempt-3-rsil-resistors.rst).
 
+The stage-2 returns were then split from the shared pin
+(amp-ground-split.rst), and the row now holds two cases. The case with
+50 pH on each pin holds at every corner, and the case with 50 pH in the
+leg that the pins share reads 0.668 at fast_cold and 0.955 at slow_cold.
+Three levers were tried again on that case with the split, with the
+same result as on the single pin:
+
+4. Capacitor across the stage-2 feedback resistor
+   (amp-ground-return/attempt-4-split-feedback-capacitor.rst).
+5. Stage-2 emitter degeneration (amp-ground-return/attempt-5-split-degeneration.rst).
+6. Series RC at the stage-1 collector (amp-ground-return/attempt-6-split-collector-rc.rst).
+
 2 Cause of the miss
 -------------------
 
