@@ -16,10 +16,10 @@ CHUQ stability_pins: core two-port behind its ground and VCC pins
 .param l_shared=50p  r_shared=0.2
 .param l_small=10p   r_small=0.05
 .param shared=0
-.param l_pin={l_own + shared*(l_small - l_own)}
-.param r_pin={r_own + shared*(r_small - r_own)}
-.param l_common={l_small + shared*(l_shared - l_small)}
-.param r_common={r_small + shared*(r_shared - r_small)}
+.param l_pin={l_own*(1 - shared) + l_small*shared}
+.param r_pin={r_own*(1 - shared) + r_small*shared}
+.param l_common={l_shared*shared + l_small*(1 - shared)}
+.param r_common={r_shared*shared + r_small*(1 - shared)}
 .param l_diff=0  r_diff=0  skew_i=0  skew_q=0
 .param l_vcc=1n  r_vcc=0.5
 .include pin_network.inc

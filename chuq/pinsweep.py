@@ -150,9 +150,12 @@ def run(out, sweep, step, bench, corner, settings):
     done = subprocess.run(command, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(done.stdout + done.stderr)
+    # signoff sim exits non-zero when a row misses, which is what the
+    # search looks for, so the run counts as failed only without a post log
+    # of figures alone.
     runs = list(folder.glob(f"spec/{bench}/{corner}*/post.log"))
-    if done.returncode != 0 or len(runs) != 1:
-        raise RuntimeError(f"{folder}: signoff sim failed, see sim.log")
+    if len(runs) != 1:
+        raise RuntimeError(f"{folder}: signoff sim left no post log, see sim.log")
     return read_figures(runs[0])
 
 

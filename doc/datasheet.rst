@@ -14,7 +14,7 @@ wafer tester with only a CW source and a DC meter can screen gain
 control and both imbalances.
 
 The amplifiers, bias, detectors and mux form one drawn cell, chuq_core,
-of 584 um by 336 um, with its VCC decoupling. The hybrid with its Q-12 lumped inductors sits
+of 584 um by 360 um, with its VCC decoupling. The hybrid with its Q-12 lumped inductors sits
 outside the drawn core, and the select logic is a routed block of kit
 standard cells on the test rail. Every transistor figure in this sheet
 is simulated from the capacitance extraction of chuq_core, with the
@@ -51,7 +51,9 @@ RFIN        RF input       50 ohm                         signal input, -20 dBm 
 IOUT, QOUT  RF output      into 50 ohm, AC-coupled        I and Q outputs, QOUT lags IOUT by 90 deg
 VCC         supply         1.4 to 1.6 V                   amplifier rail, TopMetal1 bar along the bottom edge
 VTEST       supply         1.08 to 1.32 V                 detectors, mux and select logic
-VSS         ground         at most 20 pH to the loads     only ground and substrate tie, TopMetal2 bar along the bottom edge
+VSS         ground         section 3.1                    stage 1, bias, detectors, hybrid and every substrate tie (TopMetal2 bottom bar and a shape over each stage-1 array)
+VSSRFI      ground         section 3.1                    I channel's stage-2 emitters and the stage-2 mirror reference (TopMetal2 bar on the top edge)
+VSSRFQ      ground         section 3.1                    Q channel's stage-2 emitters (TopMetal2 bar, the mirror image of VSSRFI)
 IREF        bias input     100 uA into the pin            stage-2 and detector bias reference
 IGC         bias input     10 to 100 uA into the pin      gain control, 100 uA is maximum gain
 SEL[1:0]    logic input    VTEST levels, 136 kohm down    00 none, 01 I, 10 Q, 11 I+Q
@@ -117,48 +119,60 @@ core's ground gives mu 0.985 at fast_cold.
 --------------------------------------
 
 The DC current of each pin is given in the following table. The
-receive-mode figures come from the power bench at tt (IREF and IGC
-100 uA), and the figures at 110 uA from the operating point that the
-power_grid bench takes from a 3 us power-up transient of the extracted
-core at tt.
+receive-mode figures come from the power bench and the pin benches at
+tt (IREF and IGC 100 uA), and the figures at 110 uA from the operating
+point that the power_grid bench takes from a 3 us power-up transient of
+the extracted core at tt.
 
 =========== ===================== ======================= =========================================
 Pin         IREF, IGC 100 uA      IREF, IGC 110 uA        Path inside the core
 =========== ===================== ======================= =========================================
 VCC         14.3 mA (21.4 mW)     15.7 mA                 rail, via farms on the four collector loads
-VSS         the sum of the others 16.5 mA                 stage planes, return straps, bars
+VSS         6.7 mA                7.3 mA                  stage-1 planes, return straps, bars
+VSSRFI      4.3 mA                4.8 mA                  I stage-2 plane and run, with 0.35 mA of bias
+VSSRFQ      4.0 mA                4.4 mA                  Q stage-2 plane and run
 VTEST       not run               0.62 mA                 detector followers and bias replica
 IREF, IGC   100 uA each           110 uA each             mirror references
 =========== ===================== ======================= =========================================
 
-Both supplies enter along the bottom edge, so the VCC pin is the whole
-TopMetal1 bar below the TopMetal2 ground bar, and the VSS pin is that
-ground bar. The integrator must tie each bar along its length. The grid
-was drawn to the ratings and drops in the following table, which the
-power_grid bench (signoff/chuq.toml) checks on the drawn shapes with the
-larger of the kit's LEF and typical ITF resistance of every layer and
-cut, raised by 20 % for 85 C (0.162 ohm/sq Metal1, 0.124 Metal2 to
-Metal5, 0.025 TopMetal1, 0.017 TopMetal2; 24 ohm a cut Via1 to Via4, 4.8
-TopVia1, 2.6 TopVia2).
+VCC enters along the bottom edge as the whole TopMetal1 bar below the
+TopMetal2 ground bar. VSS is that ground bar together with a TopMetal2
+shape over each stage-1 array, and the integrator must tie every VSS
+shape and each bar along its length. The grid was drawn to the ratings
+and drops in the following table, which the power_grid bench
+(signoff/chuq.toml) checks on the drawn shapes with each ground pin held
+at 0 V and with the larger of the kit's LEF and typical ITF resistance
+of every layer and cut, raised by 20 % for 85 C (0.162 ohm/sq Metal1,
+0.124 Metal2 to Metal5, 0.025 TopMetal1, 0.017 TopMetal2; 24 ohm a cut
+Via1 to Via4, 4.8 TopVia1, 2.6 TopVia2).
 
 ===================================================== ============================== ===========
 Bound                                                 Limit                          Drawn
 ===================================================== ============================== ===========
 Current density of a wire or cut over 0.1 mA          0.8 of the LEF rating          0.785
-Mirror reference to its farthest output unit          1 mV                           0.42 mV
+Mirror reference to its farthest output unit          1 mV                           0.41 mV
+Same, plus the largest offset between the returns     1 mV                           0.50 mV
 VCC pin to a collector resistor                       5 mV                           3.85 mV
 ===================================================== ============================== ===========
 
 The LEF ratings are 1 mA/um for Metal1, 2 mA/um for Metal2 to Metal5,
 15 and 16 mA/um for TopMetal1 and TopMetal2, and 0.4, 1.4 and 10 mA a
-cut for Via1 to Via4, TopVia1 and TopVia2. Each stage-1 and stage-2
-array returns through a TopMetal1 plane of its own, stage 1 to the
-bottom bar and stage 2 to the top bar, and each mirror reference (XQR1,
-and XQR2 with the sinks XQB1 and XQB2) senses its stage plane through a
-line that carries only its own current, so the stage returns stay out of
-the mirror drop. A stage-2 sense via placed on the stage-1 line instead
-reads 5.2 mV (planted fault reference_on_stage1_ground), and a stage-2
-supply strap drawn 1 um wide reads 11.2 mV to the loads (narrowed_supply_strap).
+cut for Via1 to Via4, TopVia1 and TopVia2. Each stage-1 array returns
+through a TopMetal1 plane to the VSS shape above it and a strap to the
+bottom bar, and each stage-2 plane through a TopMetal1 run with
+TopMetal2 over it to its own bar. XQR1 senses the stage-1 planes through
+a line that carries only its own current. XQR2, the sinks XQB1 and XQB2
+and the detector-bias sink's degeneration sense the middle of the I
+stage-2 plane through a TopMetal2 line, so the Q channel's current moves
+only with the difference between the two returns. The stage-2 mirror
+drop is the loop from the reference's emitter to its pin and from the Q
+return's pin to its farthest unit, and the offsets between the returns
+are those of the pin benches' resistances (0.2 and 0.05 ohm on each
+return, and 0.065 against 0.05 ohm both ways). A sense line landing on
+one TopVia2 cut instead of its array reads 1.30 mV (planted fault
+starved_reference_landing), and a stage-2 supply strap drawn 1 um wide
+reads 11.2 mV to the loads (narrowed_supply_strap). The bench fails on
+any piece of grid metal that reaches no pin.
 
 4 Modes
 -------
