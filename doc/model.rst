@@ -4,11 +4,11 @@ CHUQ channel model
 1 Model
 -------
 
-The Monte Carlo and reflection records below were made on the first
-drawn core, before its supply grid was redrawn and the stage-2 feedback
-resistor recentred, and were not run again on the present core. The
-model's nominal figures at each corner on the present core are in the
-datasheet, section 6.
+The Monte Carlo record below was made on the present core, with split
+stage-2 returns. The off-state reflection record (section 5) was made
+on the first drawn core and was not run again. The model's nominal
+figures at each corner on the present core are in the datasheet,
+section 6.
 
 The channel model is the hybrid in its element form cascaded with the
 extracted core, and it is run as the command bench ``model``
@@ -124,12 +124,13 @@ it at all four corners in 49 s.
 4 Monte Carlo
 -------------
 
-The figures of this section were made by `make model-mc` before the
-VCC decoupling bank, the integrator zeros and the pin clamps were added
-to the core. Those devices changed the order in which ngspice draws
-mismatch, so the same seeds now give other samples (worst sparam sample
-0.65 dB and 3.91 degrees in place of 0.71 dB and 4.05 degrees). The
-Monte Carlo was not rerun for that revision.
+The figures of this section were made by `make model-mc` at each corner
+on the core with split stage-2 returns, the redrawn supply grid and the
+recentred stage-2 feedback resistor. The earlier record, made before
+the VCC decoupling bank was added, gave a worst sparam sample of 0.71 dB
+and 4.05 degrees, where the same seeds now give 0.72 dB and 3.76
+degrees, because the added devices changed the order in which ngspice
+draws mismatch.
 
 4.1 Spreads
 ~~~~~~~~~~~
@@ -155,10 +156,10 @@ core I and Q      gain and phase at every frequency, drawn as one pair     30 tr
 The core draw is the sum of the 30 sample deviations weighted by 30
 independent normal values and divided by the square root of 29, which
 has exactly the samples' covariance between I and Q and across
-frequency. At 6 GHz the samples move each channel's gain by 0.61 to
-0.71 dB, with a correlation of 0.983 to 0.987 between I and Q and 0.10
-to 0.13 dB of spread in their difference, because the two channels share
-the mirror reference.
+frequency. At 6 GHz the samples move each channel's gain by 0.51 to
+0.62 dB (one sigma), with a correlation of 0.978 to 0.981 between I and
+Q and 0.10 to 0.13 dB of spread in their difference, because the two
+channels share the mirror reference.
 
 4.2 Results
 ~~~~~~~~~~~
@@ -173,29 +174,28 @@ the following table.
 ================================== ======== ========= ========== ==========
 Figure                             tt       slow_hot  slow_cold  fast_cold
 ================================== ======== ========= ========== ==========
-amp_imbalance_db, mean             0.317    0.444     0.315      0.450
-amp_imbalance_db, sigma            0.090    0.099     0.086      0.155
-amp_imbalance_db, worst 0.13 %     0.635    0.757     0.614      0.955
-phase_imbalance_deg, mean          2.473    2.163     3.344      2.712
-phase_imbalance_deg, sigma         0.516    0.552     0.584      0.570
-phase_imbalance_deg, worst 0.13 %  4.595    4.513     5.882      4.702
-irr over the band, mean (dB)       31.62    31.06     30.06      30.88
-irr over the band, worst 0.13 %    26.65    26.54     25.68      25.12
+amp_imbalance_db, mean             0.317    0.446     0.317      0.449
+amp_imbalance_db, sigma            0.090    0.100     0.088      0.153
+amp_imbalance_db, worst 0.13 %     0.641    0.773     0.635      0.952
+phase_imbalance_deg, mean          2.523    2.191     3.373      2.802
+phase_imbalance_deg, sigma         0.544    0.564     0.591      0.617
+phase_imbalance_deg, worst 0.13 %  4.563    4.452     5.722      4.907
+irr over the band, mean (dB)       31.55    31.03     29.98      30.80
+irr over the band, worst 0.13 %    26.49    26.40     25.60      25.18
 yield at 22.8 dB                   100 %    100 %     100 %      100 %
-yield within 1.0 dB                100 %    100 %     100 %      99.95 %
-yield within 5 degrees             99.99 %  99.99 %   98.72 %    99.99 %
-draws, CPU s                       13.8     12.8      14.7       13.1
+yield within 1.0 dB                100 %    100 %     100 %      99.96 %
+yield within 5 degrees             99.98 %  99.99 %   98.52 %    99.91 %
+draws, CPU s                       11.5     12.0      11.8       13.9
 ================================== ======== ========= ========== ==========
 
-The assumed inductor spread sets most of the phase tail. With it set to
-zero (``--inductor-spread 0``) the worst 0.13 % of the phase imbalance
-is 3.46, 3.16, 4.34 and 3.96 degrees, every draw at every corner is
-within 5 degrees, and the amplitude figures move by less than 0.06 dB.
-
-For comparison, the same run at tt with I and Q drawn apart
-(``--independent``) gives an amplitude imbalance of 0.99 dB mean and
-0.60 dB sigma, 57.2 % of draws within 1.0 dB and 69.6 % at 22.8 dB. The
-pairing is what keeps the amplitude tail under 1 dB.
+The assumed inductor spread sets most of the phase tail. On the earlier
+record, with it set to zero (``--inductor-spread 0``), the worst 0.13 %
+of the phase imbalance was 3.46, 3.16, 4.34 and 3.96 degrees and every
+draw at every corner was within 5 degrees. With I and Q drawn apart
+(``--independent``) the earlier tt record gave an amplitude imbalance of
+0.99 dB mean and 0.60 dB sigma and 57.2 % of draws within 1.0 dB, so the
+pairing is what keeps the amplitude tail under 1 dB. Neither comparison
+was run again on this core.
 
 4.3 Seeds
 ~~~~~~~~~
@@ -208,16 +208,16 @@ with the largest phase_error_deg of the model bench over the same seeds.
 =================================== ===== ======== ========= =========
 Largest over the 30 seeds           tt    slow_hot slow_cold fast_cold
 =================================== ===== ======== ========= =========
-amplitude imbalance (dB)            0.031 0.032    0.014     0.014
-phase imbalance (deg)               0.205 0.198    0.226     0.110
-phase_error_deg of the model bench  0.216 0.265    0.262     0.175
+amplitude imbalance (dB)            0.031 0.032    0.017     0.013
+phase imbalance (deg)               0.203 0.196    0.223     0.082
+phase_error_deg of the model bench  0.218 0.266    0.262     0.178
 =================================== ===== ======== ========= =========
 
 The seed differences are larger than the differences at the nominal
 corner (0.06 to 0.07 degrees) because the whole circuit draws mismatch
 in the hybrid's caps and termination, which the per-seed model leaves
-out. The sparam samples themselves reach 0.45 to 0.71 dB and 2.78 to
-4.05 degrees.
+out. The sparam samples themselves reach 0.47 to 0.72 dB and 2.57 to
+3.76 degrees.
 
 4.4 Commands
 ~~~~~~~~~~~~
@@ -230,9 +230,7 @@ out. The sparam samples themselves reach 0.45 to 0.71 dB and 2.78 to
     python3 -m chuq.montecarlo CORNER --nominal NOMINAL/spec/model/CORNER \
         --samples MODEL/spec/model --sparam SPARAM/spec/sparam
 
-The model samples took 150 to 195 s of CPU a corner and the sparam
-samples 55 to 78 s. The target repeated the tt record with the same
-figures in 222 s of CPU.
+The CPU time of these runs was not recorded for this core.
 
 5 Off-state reflection
 ----------------------
