@@ -111,9 +111,10 @@ corners: $(BUILT)
 # ======================================================================
 # Pin impedances, outside CI
 # ======================================================================
-# Steps the shared ground and then the VCC pin inductance of sparam_pins
-# upward at tt and slow_cold until a pin row misses, each with the other
-# pin at its nominal impedance. The result goes in doc/datasheet.rst.
+# Steps each ground pin's own inductance, the difference between the two
+# stage-2 returns, the leg that the grounds share and the VCC pin upward
+# until a row misses: sparam_pins at tt and slow_cold, stability_pins at
+# tt, slow_cold and fast_cold. The result goes in doc/datasheet.rst.
 
 pin-sweep: $(BUILT)
 	$(PYTHON) -m chuq.pinsweep --out $(BUILD)/pin_sweep

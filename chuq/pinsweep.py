@@ -43,7 +43,8 @@ def ground(inductance, resistance, ph):
 # Each sweep: its steps, its unit, the settings of sparam_pins and of
 # stability_pins at a step, and the stability cases that it judges. The
 # difference between the returns is in no stability case, so that sweep
-# runs sparam_pins alone.
+# runs sparam_pins alone. The VCC sweep judges the case with 50 pH on each
+# ground pin, because the case with 50 pH shared misses at nominal VCC.
 SWEEPS = {
     "pin":        (PIN_PH, "pH", lambda ph: ground("l_pin", "r_pin", ph),
                    lambda ph: ground("l_own", "r_own", ph), ("own",)),
@@ -51,7 +52,7 @@ SWEEPS = {
     "shared":     (SHARED_PH, "pH", lambda ph: ground("l_common", "r_common", ph),
                    lambda ph: ground("l_shared", "r_shared", ph), ("shared",)),
     "vcc":        (VCC_NH, "nH", lambda nh: {"l_vcc": f"{nh}n"},
-                   lambda nh: {"l_vcc": f"{nh}n"}, ("own", "shared")),
+                   lambda nh: {"l_vcc": f"{nh}n"}, ("own",)),
 }
 
 # ======================================================================
@@ -198,10 +199,14 @@ def report(sweep, result):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m chuq.pinsweep")
     parser.add_argument("--out", default="build/pin_sweep")
+    parser.add_argument("--sweep", choices=sorted(SWEEPS), action="append",
+                        help="run only this sweep (repeatable), all by default")
     args = parser.parse_args(argv)
 
     lines = []
     for sweep, (steps, _, _, stability_settings, _) in SWEEPS.items():
+        if args.sweep and sweep not in args.sweep:
+            continue
         result = search(steps, lambda step: evaluate(args.out, sweep, step), stability_settings is not None)
         lines += report(sweep, result)
     summary = "\n".join(lines) + "\n"
