@@ -5,8 +5,10 @@ CHUQ bad inputs, overdrive and linearity records
 ---------
 
 Every record below was made on the first drawn core, before its supply
-grid was redrawn and the stage-2 feedback resistor recentred from 500 to
-521 ohm, and none was run again on the present core.
+grid was redrawn, the stage-2 feedback resistor recentred from 500 to
+521 ohm and the stage-2 returns split, and none was run again on the
+present core, except the lifted VSS pin of section 2.1, which exists
+only on the present core.
 
 These records cover what the sign-off rows do not: RF overdrive up to
 +10 dBm and the recovery after it, open or unpowered pins, the front
@@ -21,6 +23,7 @@ Bench          Circuit                  Netlist    Run
 ============== ======================== ========== ===========================================
 bad_overdrive  chuq_top with fixture    extracted  6 GHz transient, -30 dBm probe, steps to +10 dBm, probe again
 bad_pins       chuq_top with fixture    extracted  operating point and 6 GHz AC for five pin cases
+bad_ground     chuq_top, own pins       extracted  operating point and 6 GHz AC with VSS grounded and lifted
 lin_core       chuq_core alone          extracted  two tones, then a stepped tone at hyb_i, 4, 6 and 8 GHz
 lin_top        chuq_top with fixture    extracted  6 GHz AC, then a stepped tone at RFIN with a long first level
 sparam         chuq_top with fixture    extracted  the sign-off bench, read again for image rejection over the band
@@ -58,7 +61,31 @@ Recovery after overdrive  360 ns          gain within 0.1 dB, imbalance within 0
 IREF, IGC open            no damage       bad_pins, every stage current at or below 4.4 mA
 SEL floating              receive mode    on-chip pull-downs hold SEL below 0.1 mV
 VTEST off                 receive mode    amplifier path unchanged, DET at 0 V
+VSS open, returns on      no damage       bad_ground, stage-2 currents within 2.4 % of grounded
 ========================= =============== ============================================================
+
+2.1 Lifted VSS pin
+~~~~~~~~~~~~~~~~~~
+
+bad_ground puts 1 Tohm in the VSS pin while VSSRFI and VSSRFQ stay on
+ground, as with a lifted needle or an open bond. The figures at each
+corner are given in the following table (`signoff sim
+benches/records.toml bad_ground`, extracted core).
+
+=========== ============= ======================= ============== ========================
+Corner      VSS rises to  Stage-2 I and Q         Rail power     Gain I and Q at 6 GHz
+=========== ============= ======================= ============== ========================
+tt          634 mV        4.29, 3.96 mA           21.0 mW        13.0, 12.6 dB
+slow_cold   529 mV        4.27, 3.95 mA           18.1 mW        13.8, 13.4 dB
+fast_cold   663 mV        4.29, 3.97 mA           22.4 mW        16.5, 16.1 dB
+=========== ============= ======================= ============== ========================
+
+With VSS grounded the same runs read 4.34 and 4.02 mA (tt), so the
+stage-2 currents move by at most 2.4 %, because the stage-2 mirror
+reference sits on the I return and not on VSS. The path that the VSS
+current takes with the pin open was not traced. The same case on the
+schematic with the reference still on VSS, before it was moved, drove
+each stage-2 channel to 17.2 mA and the rail to 60 mW at tt.
 
 3 RF overdrive
 --------------

@@ -83,37 +83,52 @@ IREF and IGC may be driven before VCC is up.
 3.1 Supply and ground connection
 --------------------------------
 
-Both channels share the VCC and VSS pins, and I and Q are 90 degrees
-apart, so a pin impedance that they share moves the imbalance. VCC is
-decoupled inside the core by six low-loss cap_cmim units of 8.1 pF and
-two damped units of 8.1 pF, each behind 28 ohm of rppd. With 1 nH and
-0.5 ohm at the VCC pin the shared VCC impedance stays at most 0.59 ohm
-from 4 to 8 GHz at every corner and peaks at 8.2 to 9.3 ohm near 650 MHz
-(bench sparam_pins).
+The core has three grounds, which are joined nowhere inside it and must
+meet on the chip's ground plane. VSS carries stage 1, the bias, the
+detectors, the mux, the logic, the hybrid and the VCC bank, and every
+substrate tie and device body sits on it. VSSRFI and VSSRFQ each carry
+one channel's stage-2 emitter current, so the load current of a channel
+returns to its emitters without crossing the pin that stage 1 and the
+input use. The stage-2 mirror reference senses the I return, so the
+stage-2 currents do not follow IGC (4.333 mA out of VSSRFI at IGC 100
+and 10 uA at tt, with 0.31 mA of bias), and only the difference between
+the two returns moves the Q channel's current (0.06 mV with 0.2 ohm on
+each pin, 0.08 mV with one return 15 mohm over the other).
 
-The limits of the connection are given in the following table. The
-imbalance and return-loss figures come from `make pin-sweep`, which
-steps the inductance of one pin in sparam_pins (the whole front end,
-with the hybrid and core on VSS and the source and loads on the outer
-ground) at tt and slow_cold, the other pin held at 10 pH and 0.05 ohm of
-ground or 1 nH and 0.5 ohm at VCC. Each ground step carries 0.005 ohm a
-picohenry. The stability figure comes from stability_pins swept in its
-ground inductance at the four corners.
+Both channels share the VCC pin, and I and Q are 90 degrees apart, so a
+shared pin impedance moves the imbalance. VCC is decoupled inside the
+core by six low-loss cap_cmim units of 8.1 pF and two damped units of
+8.1 pF, each behind 28 ohm of rppd.
 
-====================================== ================== ==============================================
-Connection                             Largest that holds Binding row where it misses
-====================================== ================== ==============================================
-Ground shared with source and loads    40 pH, 0.2 ohm     input return loss at 50 pH, slow_cold, 9.47 dB
-VCC pin inductance, with 0.5 ohm       30 nH (last step)  none up to 30 nH, the largest step run
-Core ground for stability, 0.2 ohm     20 pH              mu 0.984 at 25 pH, fast_cold
-====================================== ================== ==============================================
+The run of each ground inside the core is estimated as a flat strap
+(partial self-inductance from its drawn length and width) and is put in
+series with its pin in both pin benches: 5.8 pH for VSS (the two
+stage-1 planes to the VSS shapes over them, in parallel) and 57.5 pH for
+each stage-2 return (its TopMetal1 run of 137 um to the top edge). The
+limits of the connection are given in the following table. They come
+from `make pin-sweep`, which steps one quantity at a time with the rest
+at the nominal impedances of the pin benches (10 pH and 0.05 ohm on
+each ground pin and in the shared leg, 1 nH and 0.5 ohm at VCC), each
+ground step with 0.005 ohm a picohenry. The front-end rows run at tt and
+slow_cold and the stability case that the step moves at tt, slow_cold
+and fast_cold.
 
-The ground connection must therefore be 20 pH or less, about 40 um of
-on-chip wire. The stability row of the project with 50 pH of ground is
-not met (section 6). The sweeps were run again on the core with its
-redrawn supply grid and gave the same limits: 50 pH of shared ground
-takes the input return loss at slow_cold to 9.45 dB, and 25 pH in the
-core's ground gives mu 0.985 at fast_cold.
+====================================================== ================== =================================================
+Connection                                             Largest that holds Binding row where it misses
+====================================================== ================== =================================================
+Each ground pin's own inductance, outside the core     10 pH, 0.05 ohm    amplitude imbalance at 20 pH, slow_cold, 1.07 dB
+One stage-2 return over the other                      5 pH, 0.025 ohm    phase imbalance at 10 pH, slow_cold, 5.29 deg
+Leg shared by the three grounds                        20 pH, 0.1 ohm     amplitude imbalance at 30 pH, slow_cold, 1.02 dB
+VCC pin inductance, with 0.5 ohm                       VCC_RESULT
+====================================================== ================== =================================================
+
+The stability row of the project holds 50 pH and 0.2 ohm on each
+ground pin at every corner but not 50 pH in the shared leg (least mu
+0.668 at fast_cold and 0.955 at slow_cold), so the shared leg must stay
+at 20 pH or less, where it also bounds the imbalance. An integrator who
+ties the three grounds together on the chip makes that leg the whole
+ground connection, and the first drawn core with one ground pin held mu
+1 at every corner up to 20 pH in it.
 
 3.2 Supply currents and the drawn grid
 --------------------------------------

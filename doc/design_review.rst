@@ -308,12 +308,12 @@ signoff/chuq.toml`.
      - The ground drop of the stage emitter buses starves every stage mirror to about 0.6 of its reference, which a capacitance-only extraction cannot show.
      - high
      - Every unit emitter and every mirror reference has the same Metal2 to TopMetal1 stack onto a TopMetal1 plane over its array. Stage 1 returns to the bottom bar and stage 2 to the top bar, each by a strap of its own. XQR1 senses the stage-1 planes through a TopMetal1 line, and XQR2 with XQB1 and XQB2 the stage-2 planes through a TopMetal2 line, each carrying only its own current and landing near its plane's mid potential.
-     - Row power_grid_mirror_drop (bench power_grid at tt, worst-case resistance set, IREF and IGC 110 uA): 0.28 mV (stage 1) and 0.42 mV (stage 2) against 1 mV. On the first drawn core the same bench read 21.0 and 22.1 mV, and 13.8 and 14.7 mV with typical resistance, which checks the hand estimate (doc/failures/grid-landed-core.rst). The planted fault reference_on_stage1_ground reads 5.2 mV and is caught.
+     - Row power_grid_mirror_drop (bench power_grid at tt, worst-case resistance set, IREF and IGC 110 uA): 0.12 mV (stage 1) and 0.41 mV (stage 2, with the split returns of section 8) against 1 mV. On the first drawn core the same bench read 21.0 and 22.1 mV, and 13.8 and 14.7 mV with typical resistance, which checks the hand estimate (doc/failures/grid-landed-core.rst). The stage-2 sense line now lands on the I stage-2 plane (H3, M1), and its planted fault is starved_reference_landing (1.30 mV, caught).
    * - L7
      - With 50 pH and 0.2 ohm in vss and 1 nH and 0.5 ohm in VCC the amplifier is potentially unstable (mu 0.263 at fast_cold, 0.627 at slow_cold, 0.788 at tt, IGC 100 uA).
      - high
      - Stage-2 degeneration, less gain above the band and temperature-tracking loads were each tried on the extracted netlist at four corners, and resized feedback and loads were run as a check of the cause. Each reaches mu 1 at fast_cold only by taking core_gain at slow_hot under 12 dB, because the gain spreads by 7.6 dB over the corners at fixed mirror currents. No change was kept.
-     - Row stability_pins: out of reach after three recorded attempts, 0.271 at fast_cold on this revision (0.263 on the first drawn core), slow_hot met, IGC 10 uA met at every corner (doc/failures/amp-ground-return.rst). With the other pins as in the row, mu holds at every corner up to 20 pH of ground and falls to 0.985 at 25 pH (fast_cold, run again on this revision), which the datasheet states as the ground connection that the IP needs.
+     - Superseded by P1 (section 8), which split the stage-2 returns. On the single pin the row read 0.271 at fast_cold with the redrawn grid (0.263 on the first drawn core) and held up to 20 pH of ground (doc/failures/amp-ground-return.rst).
    * - L8
      - Wires carry up to ten times their rated current (stage 1's collector on 0.3 um Metal1 at 3 mA).
      - high
@@ -328,7 +328,7 @@ signoff/chuq.toml`.
      - With no VCC decoupling in the core, 1 nH in VCC took the imbalance at tt to 1.00 dB and 9.8 degrees.
      - high
      - Six 74 um cap_cmim units (8.1 pF each) from VCC to vss, and two more behind 28 ohm of rppd each as the damped bank, drawn outside both VCC rails with a TopMetal2 vss rail of their own.
-     - Rows sparam_pins_amplitude and sparam_pins_phase: at most 0.47 dB and 2.87 degrees (fast_cold). The shared VCC impedance is at most 0.59 ohm from 4 to 8 GHz and peaks at 9.3 ohm near 650 MHz. `make pin-sweep`, run again on this revision: the rows hold up to 40 pH and 0.2 ohm of shared ground and up to 30 nH at VCC, the largest step run (doc/datasheet.rst, section 3).
+     - Rows sparam_pins_amplitude and sparam_pins_phase with the three ground pins of section 8: 0.80 dB and 3.97 degrees (slow_cold). `make pin-sweep` of this revision is in doc/datasheet.rst, section 3.1.
    * - C1
      - The helper-loop integrators had no zero, so bias1 overshot by 14.8 % after an IGC step at fast_cold.
      - medium
@@ -363,7 +363,7 @@ signoff/chuq.toml`.
      - A ground port named gnd is node 0 in ngspice, so no bench could put an impedance in the core's ground.
      - high
      - The ground is vss in every cell, in the select logic's netlist and on the layout's pin, and every bench ties vss to node 0 (doc/failures/ground-net-name.rst).
-     - stability_pins and sparam_pins print the AC current through their ground impedance, and their posts fail under 1 uA (tests/test_stability.py, tests/test_pins.py). Least current: 0.27 mA (stability_pins) and 8.9 mA (sparam_pins, amplifiers off).
+     - stability_pins and sparam_pins print the current of each of the three ground pins, and their posts fail on a shorted or open pin (K3 in section 8).
    * - G2
      - An impedance that both channels share moves the imbalance far more than one channel's gain.
      - high
@@ -404,7 +404,103 @@ Layout items that no finding names are listed in the following table.
      - open
      - Not drawn. The arrays have substrate tie rows above and below, and LU.b is met everywhere (bench layout_rules).
 
-8 CPU time
+8 Findings of the pin repairs
+-----------------------------
+
+The review of the pin repairs and of the plan for them found the cases
+below. Section 10 of the plan first set the gain by resistor ratios
+(H1 to H3) and was replaced by separate stage-2 returns, which K1 to K5
+and M1 to M3 then read. H4, H5 and K4 concern the drawn hybrid cell,
+which is not built in this revision, and stay open. Unless a run is
+named otherwise, the figures come from `signoff sim` of the named bench
+at the four corners on the extracted core of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 28 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - P1
+     - With 50 pH and 0.2 ohm in the one shared vss pin the amplifier is potentially unstable (mu 0.263 at fast_cold), because stage 2's load current returns through the pin that stage 1 uses.
+     - high
+     - Each channel's stage-2 emitters return through a pin of their own (vss_rfi, vss_rfq), a mirror pair of TopMetal2 bars on the top edge, with their substrate on vss (doc/failures/amp-ground-split.rst). The feedback capacitor, stage-2 degeneration and a stage-1 collector RC were tried again with the split.
+     - Row stability_pins, two cases at four corners, both gain ends: 50 pH on each pin holds at every corner (least mu 1.0003, the passive floor at 10 MHz). 50 pH in the shared leg with 10 pH on each pin reads 0.668 at fast_cold and 0.955 at slow_cold, tt and slow_hot met, and stays listed with six recorded attempts (attempts 4 to 6 reach at most 0.911 and each takes core_gain at slow_hot under 12 dB). `make pin-sweep`: the shared leg holds every pin row up to 20 pH (doc/datasheet.rst, section 3.1).
+   * - P2
+     - The undegenerated stages distort at small drive, and at -20 dBm the stage-2 current rises by about 40 % and settles with about 55 ns.
+     - medium
+     - None in the circuit. The testmode wait follows the measured settling: the slower part is 57 ns (tt), 74 ns (slow_cold) and 80 ns (fast_cold), and the RF is applied for 300 ns under SEL 00.
+     - testmode at tt, slow_cold and fast_cold against the 550 ns wait: readout errors within 0.004 dB and 0.045 degrees, DET drift at most 0.8 uV over every reading window, printed beside each reading. A 200 ns wait moved the fast_cold phase by 0.16 degrees with 2.6 uV of drift and was not kept. The linearity record was not run again.
+   * - P3
+     - CI took 67 CPU-minutes in the review's run, 48 of them in testmode and the detector group.
+     - medium
+     - testmode waits 300 ns instead of 550 ns and holds the Q and I+Q codes 60 ns (run end 522 ns instead of 852 ns). The detector group was measured and left as it is: its reading window cannot start before about 26 ns without moving the phase, and a coarser step or looser tolerance moved it by up to 0.44 degrees.
+     - testmode CPU a run 341 to 177 s (tt), 329 to 188 s (slow_cold), 327 to 201 s (fast_cold), one run beside another. The clean-clone CI run of section 9.
+   * - P4
+     - amp_input_reflection_on is missed (0.241 at slow_hot).
+     - low
+     - None new. It stays listed with its three recorded attempts.
+     - Row amp_input_reflection_on: listed in signoff/pending with its figure of this revision (section 9).
+   * - H1
+     - A ratio-set gain cannot reach its loop gain within the 25 mW rail.
+     - high
+     - The ratio-set form was not drawn. The stage-2 returns were split instead (P1).
+     - As P1.
+   * - H2
+     - Feedback around stage 1 takes the gain-control range under 8 dB at the cold corners.
+     - high
+     - Stage 1 keeps its shunt-feedback form.
+     - Row gain_control_range at every corner in signoff/chuq.toml (section 9).
+   * - H3
+     - An emitter resistor on the stage-2 reference alone breaks the mirror's sinks.
+     - high
+     - No emitter resistors were added. The stage-2 reference XQR2, both follower sinks XQB1 and XQB2 and the detector-bias sink's degeneration XRD share one ground, vss_ref, which a TopMetal2 Kelvin line ties to the middle of the I stage-2 plane.
+     - LVS of chuq_core matches with vss_ref on vss_rfi. The pin benches print 4.333 mA out of VSSRFI and 4.020 mA out of VSSRFQ at both IGC 100 and 10 uA (tt, 50 pH case), the I return carrying the 0.31 mA of the reference and sinks.
+   * - K1
+     - A difference between the two stage-2 returns degenerates one channel only and becomes a phase error.
+     - high
+     - The returns are a mirror pair of bars, and the halves are mirror images except for the reference's Kelvin line. sparam_pins also runs either return 3 pH and 15 mohm over the other and takes the worst of the three cases, and the pin sweep steps the difference.
+     - Rows sparam_pins_amplitude and sparam_pins_phase: 0.80 dB and 3.97 degrees (slow_cold), the worst of the three cases. `make pin-sweep`: a difference of 5 pH holds, 10 pH reads 5.29 degrees at slow_cold (doc/datasheet.rst, section 3.1).
+   * - K2
+     - The DC offset between the grounds moves the stage-2 current with IGC, and an open vss would push its current through the stage-2 returns.
+     - medium
+     - With the reference on the I return only the offset between the two returns reaches a stage-2 current. Both pin benches print each pin's current and the offsets at both gain ends, power_grid solves each ground with its pin at 0 V and fails on any island of metal that reaches no pin, and the lifted vss pin is a bad-input bench.
+     - Pin benches: offset between the returns at most 0.06 mV (stability_pins) and 0.08 mV (sparam_pins, skewed), the stage-2 currents equal at both gain ends. Row power_grid_mirror_error: 0.50 mV (0.41 mV inside plus 0.09 mV outside) against 1 mV. bad_ground on the extracted core at tt, slow_cold and fast_cold: with the VSS pin open vss rises to 0.53 to 0.66 V and the stage-2 currents move by at most 2.4 %, where a schematic copy with the reference still on vss drew 17.2 mA a channel (doc/bad_inputs.rst, section 2.1).
+   * - K3
+     - The shorted-ground guard sensed only vss.
+     - medium
+     - A zero-volt source in each of the three pins. The posts refuse a pin whose DC current is under 0.5 mA or negative (a pin shorted to node 0 on the core side carries the other pins' current back) or whose in-band AC current is under 1 uA.
+     - tests/test_pins.py and tests/test_stability.py short each pin in turn, open one and kill each AC sense, and every case fails the post. Least in-band AC current printed: 0.15 mA (VSSRFQ, stability_pins, slow_hot).
+   * - K5
+     - The stage-2 substrate ties shared the emitter spine, and LU.b did not look at connections.
+     - low
+     - The stage-2 tie rows reach vss through Metal2 and the inner spine, away from the return metal. layout/rules.py counts a tie only where its contacts reach a vss pin through the metal and via stack, and prints the floating ties.
+     - LVS match with three ground pins. Row layout_rules_lu_b: 0 violations. tests/cases/lu_b_cases.py holds a floating tie row and a joined row, and the floating row raises a violation.
+   * - M1
+     - The stage-2 mirror spans two grounds, and no row summed the whole offset.
+     - high
+     - The reference sits on the I return (H3). power_grid takes the loop from the reference's emitter to the VSSRFI pin and from the VSSRFQ pin to the farthest Q unit, with each pin at 0 V, and adds the largest offset between the returns over the pin benches' resistances.
+     - Rows power_grid_mirror_drop, 0.41 mV, and power_grid_mirror_error, 0.50 mV, both at most 1 mV. The planted fault starved_reference_landing (the Kelvin line on one TopVia2 cut) reads 1.30 mV and is caught.
+   * - M2
+     - The stability row held only 10 pH in the leg that all returns share.
+     - high
+     - stability_pins takes the least mu of both cases, 50 pH on each pin with 10 pH shared and 10 pH on each pin with 50 pH shared, from 10 MHz to 100 GHz at both gain ends.
+     - As P1. The shared-leg case is the one that misses.
+   * - M3
+     - The inductance of each ground's run inside the IP was in no bench.
+     - high
+     - The layout script estimates each run's partial self-inductance from its drawn segments and writes it beside the GDS, and both pin benches put it in series with the pin. vss got a TopMetal2 pin shape over each stage-1 array, because its run to the bottom bar was estimated at 25 pH and each picohenry there cost about 0.03 dB of amplitude imbalance.
+     - build/layout/chuq_core.returns.inc of this revision: 5.8 pH for vss and 57.5 pH for each return, with a known-answer test in tests/test_returns.py. The pin rows of P1 and K1 are measured with them.
+   * - H4, H5, K4
+     - A listed chuq_hybrid would hide the drawn hybrid cell, a hybrid row into 50 ohm does not bound the loaded share, and the hybrid's recentring breaks the return-loss lines.
+     - medium
+     - Not built. The hybrid is still a schematic level, as in every earlier revision.
+     - Open.
+
+9 CPU time
 ----------
 
 The whole CI of this revision was measured as `/usr/bin/time -v bash
