@@ -119,13 +119,15 @@ Connection                                             Largest that holds Bindin
 Each ground pin's own inductance, outside the core     10 pH, 0.05 ohm    amplitude imbalance at 20 pH, slow_cold, 1.07 dB
 One stage-2 return over the other                      5 pH, 0.025 ohm    phase imbalance at 10 pH, slow_cold, 5.29 deg
 Leg shared by the three grounds                        20 pH, 0.1 ohm     amplitude imbalance at 30 pH, slow_cold, 1.02 dB
-VCC pin inductance, with 0.5 ohm                       VCC_RESULT
+VCC pin inductance, with 0.5 ohm                       30 nH (last step)  none up to 30 nH, the largest step run
 ====================================================== ================== =================================================
 
 The stability row of the project holds 50 pH and 0.2 ohm on each
 ground pin at every corner but not 50 pH in the shared leg (least mu
 0.668 at fast_cold and 0.955 at slow_cold), so the shared leg must stay
-at 20 pH or less, where it also bounds the imbalance. An integrator who
+at 20 pH or less, where it also bounds the imbalance. The VCC steps
+were judged with the 50 pH case of stability_pins, because the shared
+case misses at the nominal VCC pin already. An integrator who
 ties the three grounds together on the chip makes that leg the whole
 ground connection, and the first drawn core with one ground pin held mu
 1 at every corner up to 20 pH in it.
