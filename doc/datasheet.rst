@@ -307,20 +307,27 @@ Circuit noise figure (dB)       8.92   10.43    8.13      7.66
 Phase agreement (deg)           0.062  0.070    0.064     0.064
 =============================== ====== ======== ========= =========
 
-The pin rows hold 50 pH and 0.2 ohm in series with the core's VSS and
-1 nH and 0.5 ohm in series with its VCC (stability_pins), or 10 pH and
-0.05 ohm of ground shared with the source and loads and the same VCC
-pin (sparam_pins).
+The pin rows put 1 nH and 0.5 ohm in series with VCC and an impedance
+in each of the three ground pins, in series with the estimated
+inductance of its run inside the core, to a common node that joins the
+ground of the source and loads through a shared leg. stability_pins
+takes the worse of 50 pH and 0.2 ohm on each pin with 10 pH and
+0.05 ohm shared, and 10 pH and 0.05 ohm on each pin with 50 pH and
+0.2 ohm shared. sparam_pins has 10 pH and 0.05 ohm on each pin and in
+the leg, and takes the worst of equal returns and either return at
+13 pH and 0.065 ohm.
 
 Two rows of the project's own stay unmet after three recorded attempts
 each. Each amplifier input reflects at most 0.244 with the amplifiers on
 (slow_hot) against its 0.18 budget line, set by the extracted load on
 the first base, while the input return loss at RFIN holds at 16.2 dB.
-With 50 pH in its ground the amplifier is potentially unstable at tt,
-slow_cold and fast_cold (least mu 0.271 at fast_cold), because its gain
-spreads from 12.0 dB at slow_hot to 19.6 dB at fast_cold at fixed mirror
-currents. It holds mu 1 at every corner with 20 pH or less
-(section 3.1).
+With 50 pH in the leg that its three grounds share the amplifier is
+potentially unstable at slow_cold and fast_cold (least mu 0.668 at
+fast_cold), because the load current returns to the stage-2 emitters
+through that leg, which the input also uses, and the gain spreads from
+12.0 dB at slow_hot to 19.6 dB at fast_cold at fixed mirror currents.
+It holds mu 1 at every corner with 50 pH on each pin, and with 20 pH or
+less in the shared leg (section 3.1).
 
 7 Typical curves
 ----------------
@@ -355,30 +362,27 @@ kit's mismatch for their sizes, the inductors with 1 % each (an
 assumption, since the kit has no inductor model), and the core's I and
 Q gain and phase as pairs with the covariance of its 30 transistor
 samples. The results are listed in the following table, with the worst
-point taken at the 0.13 % tail. They were made on the first drawn core,
-before the supply grid was redrawn and the stage-2 feedback resistor
-recentred, and were not run again on this revision. The nominal model
-figures of section 6 are of this revision.
+point taken at the 0.13 % tail. They were made on this revision.
 
 ================================== ======== ========= ========== ==========
 Figure                             tt       slow_hot  slow_cold  fast_cold
 ================================== ======== ========= ========== ==========
-Amplitude imbalance, mean (dB)     0.317    0.444     0.315      0.450
-Amplitude imbalance, sigma (dB)    0.090    0.099     0.086      0.155
-Amplitude imbalance, worst (dB)    0.635    0.757     0.614      0.955
-Phase imbalance, mean (deg)        2.47     2.16      3.34       2.71
-Phase imbalance, sigma (deg)       0.52     0.55      0.58       0.57
-Phase imbalance, worst (deg)       4.60     4.51      5.88       4.70
-Image rejection, worst (dB)        26.65    26.54     25.68      25.12
+Amplitude imbalance, mean (dB)     0.317    0.446     0.317      0.449
+Amplitude imbalance, sigma (dB)    0.090    0.100     0.088      0.153
+Amplitude imbalance, worst (dB)    0.641    0.773     0.635      0.952
+Phase imbalance, mean (deg)        2.52     2.19      3.37       2.80
+Phase imbalance, sigma (deg)       0.54     0.56      0.59       0.62
+Phase imbalance, worst (deg)       4.56     4.45      5.72       4.91
+Image rejection, worst (dB)        26.49    26.40     25.60      25.18
 Yield at 22.8 dB image rejection   100 %    100 %     100 %      100 %
-Yield within 1.0 dB                100 %    100 %     100 %      99.95 %
-Yield within 5 deg                 99.99 %  99.99 %   98.72 %    99.99 %
+Yield within 1.0 dB                100 %    100 %     100 %      99.96 %
+Yield within 5 deg                 99.98 %  99.99 %   98.52 %    99.91 %
 ================================== ======== ========= ========== ==========
 
 The assumed inductor spread sets most of the phase tail. With it at zero
-every draw at every corner is within 5 degrees. At each of the 30 seeds
-the model agrees with the sparam run of that seed within 0.032 dB and
-0.23 degrees.
+every draw at every corner was within 5 degrees on the first drawn core,
+which was not run again. At each of the 30 seeds the model agrees with
+the sparam run of that seed within 0.032 dB and 0.23 degrees.
 
 With the amplifiers off, a reflection of 0.5 on each input at opposite
 phases would bring RFIN to 5.94 dB of return loss. The input return loss
@@ -510,8 +514,10 @@ and the pass limits. It cannot see the sign of the quadrature.
 -------------
 
 signoff/pending lists what is not met. At this revision it holds the
-two project rows of section 6 that stay unmet after three recorded
+two project rows of section 6 that stay unmet after their recorded
 attempts and the misses of the corner crossings run outside CI
 (doc/crossings.rst). The HBT arrays have no dummy units and no common
-centroid, and the core has no guard rings. Every row of the specification is met on the
+centroid, and the core has no guard rings. The hybrid's capacitors and
+termination are not drawn yet, so the hybrid is simulated as its
+schematic. Every row of the specification is met on the
 extraction at the four sign-off corners.
