@@ -380,7 +380,7 @@ Yield within 5 deg                 99.98 %  99.99 %   98.52 %    99.91 %
 ================================== ======== ========= ========== ==========
 
 The assumed inductor spread sets most of the phase tail. With it at zero
-every draw at every corner was within 5 degrees on the first drawn core,
+every draw at every corner was within 5 degrees on an earlier revision,
 which was not run again. At each of the 30 seeds the model agrees with
 the sparam run of that seed within 0.032 dB and 0.23 degrees.
 
