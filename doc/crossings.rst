@@ -34,9 +34,13 @@ reaches the model's vce_max (section 4).
 2 Runs
 ------
 
-The whole set was run again on the core with its redrawn supply grid
-(5 min of wall time on one core), and the tables of section 3 give that
-run. The same crossings miss as on the first drawn core.
+The whole set was run on the core with its redrawn supply grid (5 min
+of wall time on one core), and the tables of section 3 give that run.
+The same crossings miss as on the first drawn core. It was run again on
+the core with split stage-2 returns (342 s of user CPU), where the same
+crossings miss, amp_input_reflection_on reading 0.198 to 0.260 at the
+four process crossings. The tables were not updated figure by figure
+from that run.
 
 Every run is one bench at one corner with no mismatch samples, in its own
 folder build/crossings/BENCH/CORNER, as in this example::

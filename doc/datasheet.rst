@@ -258,22 +258,22 @@ Parameter                                           Limit        Worst        Wh
 =================================================== ============ ============ ============== ====================== ==========
 Gain, 4 to 8 GHz, maximum gain                      >= 5 dB      6.84 dB      slow_hot       sparam                 extracted
 Amplitude imbalance, with mismatch                  <= 1.0 dB    0.72 dB      fast_cold s15  sparam, 30 samples     extracted
-Phase imbalance, with mismatch                      <= 5 deg     3.69 deg     fast_cold s5   sparam, 30 samples     extracted
-Input return loss, amplifiers on                    >= 10 dB     16.2 dB      slow_hot       sparam                 extracted
+Phase imbalance, with mismatch                      <= 5 deg     3.76 deg     fast_cold s5   sparam, 30 samples     extracted
+Input return loss, amplifiers on                    >= 10 dB     16.3 dB      slow_hot       sparam                 extracted
 Input return loss, amplifiers off                   >= 10 dB     15.9 dB      slow_cold      sparam_off             extracted
 Input return loss, minimum gain (IGC 10 uA)         >= 10 dB     16.2 dB      slow_cold      sparam_min             extracted
 Gain control range at 6 GHz                         >= 8 dB      17.8 dB      slow_cold      gain_control           extracted
-Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.084 dB     slow_cold      testmode               extracted
-Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.29 deg     slow_cold      testmode               extracted
+Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.085 dB     slow_cold      testmode               extracted
+Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.28 deg     slow_cold      testmode               extracted
 Amplifier-rail power, tt                            <= 25 mW     21.4 mW      tt             power                  extracted
 Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.92 dB      tt             noise                  extracted
 Reverse isolation (stretch)                         >= 30 dB     41.9 dB      slow_hot       sparam                 extracted
-Image rejection, 6 GHz, -20 dBm, transient          >= 22.8 dB   30.8 dB      fast_cold      function               extracted
+Image rejection, 6 GHz, -20 dBm, transient          >= 22.8 dB   30.6 dB      fast_cold      function               extracted
 Stability, least mu, 10 MHz to 100 GHz              >= 1         1.0003       fast_cold      stability              extracted
-Amplitude imbalance with pin impedances (project)   <= 1.0 dB    0.47 dB      fast_cold      sparam_pins            extracted
-Phase imbalance with pin impedances (project)       <= 5 deg     2.87 deg     fast_cold      sparam_pins            extracted
-Stability with pin impedances (project, unmet)      >= 1         0.271        fast_cold      stability_pins         extracted
-Helper-loop phase margin (project)                  >= 60 deg    77.2 deg     slow_hot       bias_loop              extracted
+Amplitude imbalance with pin impedances (project)   <= 1.0 dB    0.80 dB      slow_cold      sparam_pins            extracted
+Phase imbalance with pin impedances (project)       <= 5 deg     3.97 deg     slow_cold      sparam_pins            extracted
+Stability with pin impedances (project, unmet)      >= 1         0.668        fast_cold      stability_pins         extracted
+Helper-loop phase margin (project)                  >= 60 deg    77.1 deg     slow_hot       bias_loop              extracted
 Bias pin voltage, VCC at zero, 110 uA (project)     <= 1.32 V    0.843 V      slow_cold      bias_pins              extracted
 Model phase agreement with the circuit              <= 1.5 deg   0.070 deg    slow_hot       model                  model and extracted
 Select logic bench and reset test failures          0            0                           logic                  RTL and routed netlist
@@ -281,7 +281,8 @@ Select logic slack, slow and fast, 5 % derate       >= 0 ns      3.42 ns      sl
 Select logic routing violations                     0            0                           flow                   routed
 Sizer element values at 5.6 GHz                     <= 3 %       2.07 %                      sizer                  ideal elements
 Grid current density over the rating (project)      <= 0.8       0.785        tt             power_grid             drawn, extracted currents
-Grid mirror drop (project)                          <= 1 mV      0.42 mV      tt             power_grid             drawn, extracted currents
+Grid mirror drop (project)                          <= 1 mV      0.41 mV      tt             power_grid             drawn, extracted currents
+Grid mirror error with return offsets (project)     <= 1 mV      0.50 mV      tt             power_grid             drawn, extracted currents
 Grid VCC drop (project)                             <= 5 mV      3.85 mV      tt             power_grid             drawn, extracted currents
 =================================================== ============ ============ ============== ====================== ==========
 

@@ -123,7 +123,7 @@ enough to read 5 to 6 dB short (doc/failures/gc-readout-expansion.rst).
 
 A die passes when every figure in the following table holds. The
 imbalance limits are the specification's less the largest readout error
-of the detector group with mismatch (0.27 dB and 2.55 degrees, rows
+of the detector group with mismatch (0.28 dB and 2.47 degrees, rows
 detector_mismatch_amplitude and detector_mismatch_phase) and less the
 meter error of section 4 at slow_hot. The gain-control limit is the
 specification's plus the 0.14 dB of meter error at that limit.
@@ -131,15 +131,15 @@ specification's plus the 0.14 dB of meter error at that limit.
 ============================================= ==================
 Figure                                        Pass limit
 ============================================= ==================
-Amplitude imbalance, 4 to 8 GHz               within +-0.70 dB
-Phase imbalance, 4 to 8 GHz                   within +-2.30 deg
+Amplitude imbalance, 4 to 8 GHz               within +-0.69 dB
+Phase imbalance, 4 to 8 GHz                   within +-2.38 deg
 Gain-control range, each channel, 6 GHz       at least 8.2 dB
 Amplifier-rail power, tt supplies             at most 25 mW
 Every corrected reading                       positive
 ============================================= ==================
 
 The phase limit is tighter than the spread that the circuit shows with
-mismatch (3.69 degrees at its worst sample over the band), so the screen
+mismatch (3.76 degrees at its worst sample over the band), so the screen
 rejects some die that meet the specification. A tighter detector match
 would widen it.
 
