@@ -114,8 +114,8 @@ Its findings are kept below.
    * - F1
      - The first RF-on reading of testmode was taken at about three time constants of a 30 ns settling (slow_cold: P_I 1.4915 mV read, about 1.530 mV settled).
      - medium
-     - The node is the amplifier bias under RF: at -20 dBm the stage-2 current rises and IOUT settles with about 55 ns at slow_cold, while the detector gate bias adds a smaller 25 ns part. The RF is applied under SEL 00 for 550 ns, ten of the longer time constants, in the bench and in the tester procedure.
-     - `testmode` at every corner on the extracted core prints the DET drift over the last 20 ns of each RF-on window: at most 0.24 % of the corrected reading. Rows detector_amplitude_error and detector_phase_error: 0.066 dB and 0.25 degrees worst.
+     - The node is the amplifier bias under RF: at -20 dBm the stage-2 current rises and IOUT settles with about 55 ns at slow_cold, while the detector gate bias adds a smaller 25 ns part. The RF is applied under SEL 00 before the first reading, in the bench and in the tester procedure, first for 550 ns and now for 300 ns (P2 in section 8).
+     - `testmode` at every corner on the extracted core prints the DET drift over each reading window, RF on and off: at most 0.10 % (RF on) and 0.15 % (RF off) of the corrected reading in the clean-clone run of section 9. Rows detector_amplitude_error and detector_phase_error: 0.085 dB and 0.28 degrees worst.
    * - F2
      - The power row was read before the rail current settled (21.21 mW read, 21.46 mW settled at tt).
      - medium
@@ -443,7 +443,7 @@ at the four corners on the extracted core of this revision.
      - amp_input_reflection_on is missed (0.241 at slow_hot).
      - low
      - None new. It stays listed with its three recorded attempts.
-     - Row amp_input_reflection_on: listed in signoff/pending with its figure of this revision (section 9).
+     - Row amp_input_reflection_on: 0.244 at slow_hot in the clean-clone run of section 9, listed in signoff/pending.
    * - H1
      - A ratio-set gain cannot reach its loop gain within the 25 mW rail.
      - high
@@ -453,7 +453,7 @@ at the four corners on the extracted core of this revision.
      - Feedback around stage 1 takes the gain-control range under 8 dB at the cold corners.
      - high
      - Stage 1 keeps its shunt-feedback form.
-     - Row gain_control_range at every corner in signoff/chuq.toml (section 9).
+     - Row gain_control_range: 17.8 dB at slow_cold, the least over the four corners, in the clean-clone run of section 9.
    * - H3
      - An emitter resistor on the stage-2 reference alone breaks the mirror's sinks.
      - high
@@ -505,17 +505,20 @@ at the four corners on the extracted core of this revision.
 
 The whole CI of this revision was measured as `/usr/bin/time -v bash
 .ci/run` in a clean clone, with an empty HOME and only PATH, PDK_ROOT,
-PYTHON_EXE, FLOW_HOME and CI in the environment, on 8 cores: 2895 s user
-and 94 s system CPU, 49.8 CPU-minutes in all, and 8 min 13 s of wall
-time, with the Python environment built by make inside it. signoff/chuq.toml
-ended SIGNOFF OPEN on its two pending rows, signoff/chuq_core.toml ended
-SIGNOFF PASS, and the run exited 0. The run before it, on the same
-revision less the PCell temp-folder fix, failed in the build of the
-fault narrowed_supply_strap (doc/failures/layout-pycell-temp-race.rst)
-after 44.6 CPU-minutes. The revision before the grid took 54.6
-CPU-minutes and 9 min 15 s. The table below counts the runs. The rows
-marked as this revision's were read from this run's logs, and the
-others were counted on an earlier revision and not measured again. CPU
+PYTHON_EXE, FLOW_HOME and CI in the environment, on 8 cores: 2726 s user
+and 102 s system CPU, 47.1 CPU-minutes in all, and 8 min 59 s of wall
+time, with the Python environment built by make inside it, while one
+`make crossings` (about 6 CPU-minutes) ran beside it on the same
+machine. pytest passed 552 tests, signoff/chuq.toml ended SIGNOFF OPEN
+on its two pending rows (41 of 43 rows met, 5 of 5 faults caught),
+signoff/chuq_core.toml ended SIGNOFF PASS, and the run exited 0. The
+revision before the split returns took 49.8 CPU-minutes on this
+machine, and the review's run of the revision before that took 67
+CPU-minutes where this machine's run of it took 55, so this run would
+read about 57 CPU-minutes there if the ratio holds, which was not
+measured. The table below counts the runs. The rows marked as this
+revision's were read from this run's logs, and the others were counted
+on an earlier revision and not measured again. CPU
 seconds a run are ngspice's own totals from the run logs where the bench
 prints them, the figure that the flow script prints for itself, and
 otherwise one `signoff sim` call of that bench on one core, which
@@ -532,18 +535,18 @@ includes about 3 s of signoff's own set-up.
      - 124
      - 2.2 inside the run, 5.6 alone
      - about 280
-   * - det, 30 samples at 4 corners
+   * - det, 30 samples at 4 corners (this revision)
      - 120
-     - 9.2
-     - 1101
-   * - testmode, with the 550 ns wait under RF, 12.5 ps steps (this revision)
+     - 9.5
+     - 1142
+   * - testmode, with the 300 ns wait under RF, 12.5 ps steps (this revision)
      - 4
-     - 305 to 341
-     - about 1290
-   * - sparam_min, sparam_pins, stability_pins, bias_loop, bias_pins (this revision)
-     - 20
-     - 3.7, 3.7, 1.4, 4.7 and 4.3
-     - about 70
+     - 186 to 221
+     - 804
+   * - sparam_pins and stability_pins with three ground pins, bias_pins (this revision)
+     - 12
+     - 8.9, 7.8 and 5.9
+     - 90
    * - function
      - 4
      - 43
@@ -572,7 +575,7 @@ includes about 3 s of signoff's own set-up.
      - 1
      - 43
      - 43
-   * - power_grid at tt and its faults narrowed_supply_strap and reference_on_stage1_ground (this revision)
+   * - power_grid at tt and its faults narrowed_supply_strap and starved_reference_landing
      - 3
      - about 12 (6.0 in ngspice)
      - about 36
@@ -589,9 +592,9 @@ includes about 3 s of signoff's own set-up.
      -
      - the rest
 
-testmode takes a third of the whole, because the first RF-on reading
-waits 550 ns with the RF on (F1). Its RF-on step went from 8.33 ps to
-12.5 ps in this revision, which moved its readout errors by at most
+testmode took a third of the whole while the first RF-on reading waited
+550 ns with the RF on (F1), and the wait is now 300 ns (P2, P3). Its
+RF-on step went from 8.33 ps to 12.5 ps in an earlier revision, which moved its readout errors by at most
 0.044 dB and 0.077 degrees at tt and fast_cold and took about a quarter
 off each run. The decoder fault now reruns only the
 logic bench, which took 1291 s off the earlier runs, and the model,
