@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# grid_core_map.py  stand-in terminal map of the drawn core
+# grid_stand_in_map.py  stand-in terminal map of the first drawn core
 # ----------------------------------------------------------------------
 # Pairs every drawn npn13G2, rppd, rhigh and MOS with its schematic
 # device through the nets it lands on, starting from the top-cell labels.
