@@ -11,6 +11,9 @@ try:
 except ImportError:
     sys.exit("rules.py: run under KLayout's Python ($PYTHON_EXE), which has klayout.db")
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gridshapes import METALS  # noqa: E402
+
 USAGE = "usage: $PYTHON_EXE layout/rules.py [--strict] LAYOUT.gds [TOP_CELL]"
 
 # ======================================================================
@@ -29,15 +32,6 @@ LU_B_DISTANCE = 20.0
 CIRCLE_POINTS = 256
 
 # metal stack from the tie up, each cut with the metals it joins
-METALS = {
-    "Metal1":    8,
-    "Metal2":    10,
-    "Metal3":    30,
-    "Metal4":    50,
-    "Metal5":    67,
-    "TopMetal1": 126,
-    "TopMetal2": 134,
-}
 CUTS = [
     ((19, 0),  "Metal1",    "Metal2"),
     ((29, 0),  "Metal2",    "Metal3"),

@@ -112,20 +112,11 @@ def test_falling_drift_keeps_its_sign(tmp_path):
 # Refused input
 # ======================================================================
 
-def test_missing_half_window_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["second_q", "first_off_i"])
+def test_missing_half_window_fails(tmp_path, missing):
     values = readings_for(1e-3, 1e-3, 90)
     log = values | {name: 1e-5 for name in testmode.RIPPLES} | halves(values)
-    del log["second_q"]
-    (tmp_path / "run.log").write_text(log_text(log))
-    (tmp_path / "sp6.dat").write_text("6e9 0 2 6e9 2 0\n")
-    with pytest.raises(ValueError):
-        testmode.figures(tmp_path)
-
-
-def test_missing_offset_half_window_fails(tmp_path):
-    values = readings_for(1e-3, 1e-3, 90)
-    log = values | {name: 1e-5 for name in testmode.RIPPLES} | halves(values)
-    del log["first_off_i"]
+    del log[missing]
     (tmp_path / "run.log").write_text(log_text(log))
     (tmp_path / "sp6.dat").write_text("6e9 0 2 6e9 2 0\n")
     with pytest.raises(ValueError):
