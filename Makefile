@@ -221,7 +221,8 @@ CROSSINGS   := $(foreach corner,$(PROCESS),hybrid@$(corner) sparam@$(corner) spa
                bias_step@tt power@tt sparam@vtest_off bias_step@vtest_off bias_loop@vtest_off \
                power@vtest_off bias_step@slow_cold sparam@vtest_off_cold bias_step@vtest_off_cold \
                bias_loop@vtest_off_cold \
-               sparam_off@vcc_off bias_step@vcc_off sparam_off@fast_cold function@fast_cold
+               sparam_off@vcc_off bias_step@vcc_off sparam_off@fast_cold function@fast_cold \
+               testmode@fast_hot
 AMPS_OFF    := --at iref_on=0 --at igc_on=0
 TIMED       := /usr/bin/time -a -f "cpu %U s user, %S s system"
 

@@ -47,8 +47,38 @@ vsel1 sel1_drv 0 dc 0 pwl(0 0 {t2} 0 {t2+edge} {vtest})
 .options klu
 
 .control
+* DET noise with the RF off at each SEL code, from 1 mHz. KLU breaks
+* .noise, so these runs take the sparse solver. They come first, so
+* that their plots are noise1, noise3 and noise5 and the SEL level
+* stays in the const plot.
+option sparse
+let high = @vtst[dc]
+alter vsel0 dc = high
+noise v(det) vp1 dec 10 1m 100k
+setplot noise1
+wrdata noise_i.dat onoise_spectrum
+alter vsel0 dc = 0
+alter vsel1 dc = high
+noise v(det) vp1 dec 10 1m 100k
+setplot noise3
+wrdata noise_q.dat onoise_spectrum
+alter vsel0 dc = high
+noise v(det) vp1 dec 10 1m 100k
+setplot noise5
+wrdata noise_s.dat onoise_spectrum
+alter vsel0 dc = 0
+alter vsel1 dc = 0
+option klu
+
 ac lin 1 6e9 6e9
 wrdata sp6.dat v(iout) v(qout)
+
+* low-gain outputs, for the gain-control readings of the screen
+alter iigc dc = 10u
+ac lin 1 6e9 6e9
+wrdata sp6_low.dat v(iout) v(qout)
+alter iigc dc = 100u
+
 save det
 
 * offsets, no RF and a long time step

@@ -37,6 +37,7 @@ MODELS = {
 # terminals that may be drawn either way round
 SWAPPABLE = {"rppd": (0, 1), "rhigh": (0, 1), "sg13_lv_nmos": (0, 2), "sg13_lv_pmos": (0, 2)}
 EMITTER = 2
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # ======================================================================
 # Mirrors and loads
@@ -262,6 +263,35 @@ def merge_series(extracted, schematic_nets):
     return merged
 
 
+def merge_fingers(joined, schematic):
+    """Extracted MOS fingers joined into the multi-finger devices of the schematic.
+
+    The extraction writes one device for each finger. Where a group of
+    one model and one set of nets holds fewer schematic devices than
+    extracted ones, and a whole number of fingers each, the fingers are
+    dealt out to the schematic devices. Returns (name, model, nets, members).
+    """
+    counts = {}
+    for _, model, nets in schematic:
+        counts[signature(model, nets)] = counts.get(signature(model, nets), 0) + 1
+    groups = {}
+    for entry in joined:
+        key = signature(entry[1], entry[2])
+        groups.setdefault(key, []).append(entry)
+    merged = []
+    for key, entries in groups.items():
+        wanted = counts.get(key, 0)
+        if key[0] not in MOS or not wanted or len(entries) <= wanted or len(entries) % wanted:
+            merged += entries
+            continue
+        size = len(entries) // wanted
+        for start in range(0, len(entries), size):
+            part = entries[start:start + size]
+            members = tuple(member for entry in part for member in entry[3])
+            merged.append(("+".join(entry[0] for entry in part), part[0][1], part[0][2], members))
+    return merged
+
+
 def schematic_currents(schematic, extracted, injected, networked):
     """Current that each schematic device drives into each networked net it touches.
 
@@ -272,7 +302,7 @@ def schematic_currents(schematic, extracted, injected, networked):
     knows taken as wildcards.
     """
     schematic_nets = {net for _, _, nets in schematic for net in nets}
-    joined = merge_series(extracted, schematic_nets)
+    joined = merge_fingers(merge_series(extracted, schematic_nets), schematic)
     extracted_nets = {net for _, _, nets, _ in joined for net in nets}
     left = [(path, model, nets) for path, model, nets in schematic if touches(model, nets, networked)]
     found = [(name, model, nets, members) for name, model, nets, members in joined if touches(model, nets, networked)]

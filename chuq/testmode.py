@@ -4,13 +4,29 @@
 import re
 from pathlib import Path
 
-from . import readout, sparam
+import numpy as np
+
+from . import meternoise, readout, sparam
 
 READINGS = ("off_i", "off_q", "off_s", "on_i", "on_q", "on_s")
 RIPPLES = tuple("ripple_" + name for name in READINGS)
 HALVES = tuple(half + "_" + code for half in ("first", "second") for code in readout.CODES)
 OFF_HALVES = tuple(half + "_off_" + code for half in ("first", "second") for code in readout.CODES)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# ======================================================================
+# Wafer test procedure
+# ======================================================================
+# Meter timing and pass limits of the wafer test procedure, which states
+# the same figures. Each corrected reading averages PAIRS alternating
+# RF-off and RF-on readings of one SEL code. The meter may add at most
+# METER_NOISE (V rms) to each of its own readings, which is taken in full.
+PROCEDURE = meternoise.Timing(aperture=0.02, spacing=0.025, pairs=48)
+METER_NOISE = 1e-6
+PASS_LIMITS = {"amplitude_db": 0.70, "phase_deg": 2.46, "gain_control_db": 8.2}
+DRAWS = 20000
+SEED = 22
+SHARE = 0.95
 
 
 def measures(text, names):
@@ -55,6 +71,51 @@ def readout_figures(values, reference_amp_db, reference_phase_deg):
     return result, powers
 
 
+def low_gain_powers(powers, high_path, low_path):
+    """Corrected low-gain readings of I and Q, scaled from the max-gain
+    readings by the AC power ratio of each output at 6 GHz."""
+    high = gain_volts(high_path)
+    low = gain_volts(low_path)
+    return {code: powers[code] * abs(low[index] / high[index]) ** 2 for index, code in enumerate(("i", "q"))}
+
+
+def gain_volts(path):
+    freq, volts = sparam.read_wrdata(path, 2)
+    if len(freq) != 1:
+        raise ValueError(f"{path}: expected one frequency, found {len(freq)}")
+    if np.any(volts[0] == 0):
+        raise ValueError(f"{path}: a pin voltage is zero")
+    return volts[0]
+
+
+def noise_figures(folder, powers, sp_amp_db, sp_phase_deg, timing=PROCEDURE, limits=PASS_LIMITS):
+    """Readout error and screen pass share of the nominal die with the
+    device noise on DET, each code's spectrum taken through the meter
+    timing."""
+    folder = Path(folder)
+    result = {}
+    sigmas = {}
+    for code in readout.CODES:
+        freq, density = meternoise.read_spectrum(folder / f"noise_{code}.dat")
+        device = meternoise.reading_rms(freq, density, timing)
+        sigmas[code] = float(np.hypot(device, METER_NOISE * np.sqrt(2.0 / timing.pairs)))
+        result[f"det_noise_{code}_uv_rthz"] = 1e6 * float(np.exp(np.interp(0.0, np.log(freq), np.log(density))))
+        result[f"reading_noise_{code}_uv"] = 1e6 * device
+    result["det_noise_uv_rthz"] = max(result[f"det_noise_{code}_uv_rthz"] for code in readout.CODES)
+    result["reading_noise_uv"] = max(result[f"reading_noise_{code}_uv"] for code in readout.CODES)
+
+    amp_errors, phase_errors = meternoise.readout_errors(powers, sigmas, sp_amp_db, sp_phase_deg, DRAWS, SEED)
+    result["noise_amp_error_db"] = meternoise.error_bound(amp_errors, SHARE)
+    result["noise_phase_error_deg"] = meternoise.error_bound(phase_errors, SHARE)
+
+    low = low_gain_powers(powers, folder / "sp6.dat", folder / "sp6_low.dat")
+    low_sigmas = {code: sigmas[code] for code in ("i", "q")}
+    result["low_i_uv"] = 1e6 * low["i"]
+    result["low_q_uv"] = 1e6 * low["q"]
+    result["screen_pass_pct"] = meternoise.pass_share(powers, sigmas, low, low_sigmas, limits, DRAWS, SEED)
+    return result
+
+
 def figures(folder):
     folder = Path(folder)
     log = folder / "run.log"
@@ -75,4 +136,6 @@ def figures(folder):
             drift = 2.0 * (values["second_" + half] - values["first_" + half])
             result[figure + "_uv"] = 1e6 * drift
             result[figure + "_pct"] = 100.0 * abs(drift) / powers[code]
+
+    result.update(noise_figures(folder, powers, sp_amp_db, sp_phase_deg))
     return result

@@ -18,6 +18,7 @@ The crossing corners are listed in the following table.
 Corner             Process VCC (V) Temp    res   cap   hbt   VTEST   Crossing
 ================== ======= ======= ======= ===== ===== ===== ======= =======================================
 fast_hot_low       ff      1.4     85 C    bcs   bcs   bcs   1.08 V  fast and hot at low supply
+fast_hot           ff      1.6     85 C    bcs   bcs   bcs   1.32 V  fast and hot, for the test-mode noise
 slow_hot_high      ss      1.4     85 C    wcs   wcs   wcs   1.08 V  slow HBT with high resistors, hot
 cap_fast_hbt_slow  ss      1.4     -20 C   wcs   bcs   wcs   1.08 V  low caps against slow HBTs
 cap_slow_hbt_fast  ff      1.6     -20 C   wcs   wcs   bcs   1.32 V  high caps against fast HBTs
@@ -40,7 +41,10 @@ The same crossings miss as on the first drawn core. It was run again on
 the core with split stage-2 returns (342 s of user CPU), where the same
 crossings miss, amp_input_reflection_on reading 0.198 to 0.260 at the
 four process crossings. The tables were not updated figure by figure
-from that run.
+from that run. It was run once more after the detector gate bias chain
+was redrawn for flicker noise, with the testmode bench added at
+fast_hot, and the same crossings miss. The bias, detector and testmode
+tables of section 3 give that run.
 
 Every run is one bench at one corner with no mismatch samples, in its own
 folder build/crossings/BENCH/CORNER, as in this example::
@@ -172,31 +176,35 @@ it comes from the sign-off configuration's own run at that corner.
 Corner             Stage 1   Stage 1   Stage 2   Error   Off       Overshoot  Ringing   Margin
                    IGC 100   IGC 10
 ================== ========= ========= ========= ======= ========= ========== ========= ========
-fast_hot_low       3.020 mA  0.300 mA  4.019 mA  0.66 %  0.006 uA  0.218 %    0.000 %   75.7 deg
-slow_hot_high      2.993 mA  0.299 mA  3.969 mA  0.84 %  0.003 uA  0.006 %    0.000 %   80.9 deg
-cap_fast_hbt_slow  2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.020 %    0.000 %   84.1 deg
-cap_slow_hbt_fast  3.051 mA  0.303 mA  4.067 mA  1.70 %  0.034 uA  2.000 %    0.000 %   83.5 deg
-tt                 3.014 mA  0.300 mA  4.006 mA  0.46 %  0.003 uA  0.044 %    0.000 %   80.1 deg
-vtest_off          3.014 mA  0.300 mA  4.006 mA  0.46 %  0.003 uA  0.051 %    0.000 %   80.1 deg
-slow_cold          2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.020 %    0.000 %   84.4 deg
-vtest_off_cold     2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.025 %    0.000 %   84.4 deg
+fast_hot_low       3.020 mA  0.300 mA  4.030 mA  0.76 %  0.006 uA  0.417 %    0.000 %   75.7 deg
+slow_hot_high      2.993 mA  0.299 mA  3.987 mA  0.42 %  0.003 uA  0.012 %    0.000 %   80.9 deg
+cap_fast_hbt_slow  2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.027 %    0.000 %   84.1 deg
+cap_slow_hbt_fast  3.051 mA  0.303 mA  4.068 mA  1.70 %  0.003 uA  2.025 %    0.000 %   83.5 deg
+tt                 3.014 mA  0.300 mA  4.015 mA  0.46 %  0.003 uA  0.066 %    0.000 %   80.1 deg
+vtest_off          3.014 mA  0.300 mA  3.998 mA  0.77 %  0.003 uA  1.908 %    0.179 %   80.0 deg
+slow_cold          2.979 mA  0.295 mA  3.954 mA  1.62 %  0.001 uA  0.024 %    0.000 %   84.4 deg
+vtest_off_cold     2.979 mA  0.295 mA  3.923 mA  2.57 %  0.001 uA  1.590 %    0.158 %   84.4 deg
 vcc_off            missed
 ================== ========= ========= ========= ======= ========= ========== ========= ========
 
-With VTEST off the stage-2 current is 4.006 mA at tt and 3.954 mA at the
-headroom corner, the same as with VTEST on to better than 0.1 uA. The
-schematic crossings before the fix gave 4.72 mA and 4.65 mA (failure note
-"Bias: stage-2 current rises with VTEST off"). bias_step prints no
-collector drop. At the 93.6 ohm that the stage-2 collector resistor has
-at slow_cold (0.435 V at 4.649 mA in the earlier schematic bias_op run),
-3.954 mA drops about 0.370 V, under the 0.4 V line.
+With VTEST off, XMS opens the detector-bias sink's emitter, and the
+sink's base current leaves the reference base resistor XRR2, which is
+sized for it. The stage-2 current then falls from 4.015 to 3.998 mA at
+tt and from 3.954 to 3.923 mA at the headroom corner, and the stage-2
+reference node overshoots by 1.9 % and swings back by 0.18 % after the
+IREF step, because the open emitter node follows it slowly. The
+schematic crossings before the first fix gave 4.72 mA and 4.65 mA
+(failure note "Bias: stage-2 current rises with VTEST off"). bias_step
+prints no collector drop. At the 93.6 ohm that the stage-2 collector
+resistor has at slow_cold (0.435 V at 4.649 mA in the earlier schematic
+bias_op run), 3.954 mA drops about 0.370 V, under the 0.4 V line.
 
 Each helper loop integrates through a 300 ohm zero resistor (failure
 note "Stage-1 mirror node peak after an IGC step at fast_cold"). Before
 the zero, bias1 overshot by 13.1 % at cap_slow_hbt_fast and swung back
 by 1.65 % at fast_hot_low. The largest overshoot left at the crossings is
-2.00 % on bias1 at cap_slow_hbt_fast, where the stage currents overshoot
-by 0.011 %, and no run rings by more than 0.0001 %. The least margin,
+2.03 % on bias1 at cap_slow_hbt_fast, and no run with VTEST on rings by
+more than 0.0001 %. The least margin,
 75.7 degrees at fast_hot_low, is that of the stage-1 loop at IGC 10 uA.
 
 bias_step at vcc_off runs but misses its rows. The bench forces IREF and
@@ -223,10 +231,10 @@ judged over mismatch samples, so these nominal runs leave them out.
 Corner             Output,   Amplitude Phase     Drift
                    no RF     error     error     (largest)
 ================== ========= ========= ========= ==========
-fast_hot_low       0.224 V   0.044 dB  0.27 deg  0.38 %
-slow_hot_high      0.203 V   0.017 dB  0.27 deg  0.45 %
-cap_fast_hbt_slow  0.111 V   0.025 dB  0.04 deg  0.17 %
-cap_slow_hbt_fast  0.124 V   0.008 dB  0.01 deg  0.31 %
+fast_hot_low       0.246 V   0.042 dB  0.10 deg  0.35 %
+slow_hot_high      0.216 V   0.016 dB  0.03 deg  0.48 %
+cap_fast_hbt_slow  0.110 V   0.021 dB  0.10 deg  0.14 %
+cap_slow_hbt_fast  0.128 V   0.010 dB  0.10 deg  0.29 %
 ================== ========= ========= ========= ==========
 
 The gate sweep of the mux is listed in the following table (schematic,
@@ -242,6 +250,20 @@ slow_hot_high      0.211 V   343 ohm    556 ohm    4.7 mS
 cap_fast_hbt_slow  0.129 V   384 ohm    609 ohm    4.4 mS
 cap_slow_hbt_fast  0.136 V   381 ohm    459 ohm    12.9 mS
 ================== ========= ========== ========== ==========
+
+3.6 Test-mode readout at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+fast_hot takes the fast devices, the high test rail and the hot end
+together, where the detector followers run at their highest current.
+The testmode bench there (whole circuit with the extracted core,
+`signoff sim benches/crossings.toml testmode --corner fast_hot --samples 0 -j 1`)
+reads 0.021 dB and 0.25 degrees of readout error without noise. DET sits
+at 266 mV with the RF off and carries 9.6 uV/rtHz at 1 Hz, the most of
+any corner, and the readings are 0.63 mV (P_I). Through the timing of
+the wafer test procedure the readout lies within 0.056 dB and
+0.54 degrees of the S-parameters in 95 % of draws, and the screen passes
+the nominal die in every draw.
 
 4 Amplifiers off at fast_cold
 -----------------------------
@@ -294,5 +316,5 @@ The following items are also open:
 - The collector drops are no longer printed at the crossings. The
   stage-2 figure at vtest_off_cold is an estimate from its current.
 - The imbalance and detector mismatch rows were run without mismatch
-  samples, and the testmode readout was not run at the crossings.
+  samples, and the testmode readout was run at fast_hot only.
 - The hybrid and the mux gates are run on the schematic only.

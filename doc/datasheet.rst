@@ -148,7 +148,7 @@ VCC         14.3 mA (21.4 mW)     15.7 mA                 rail, via farms on the
 VSS         6.7 mA                7.3 mA                  stage-1 planes, return straps, bars
 VSSRFI      4.3 mA                4.8 mA                  I stage-2 plane and run, with 0.35 mA of bias
 VSSRFQ      4.0 mA                4.4 mA                  Q stage-2 plane and run
-VTEST       not run               0.62 mA                 detector followers and bias replica
+VTEST       not run               0.65 mA                 detector followers and bias replica
 IREF, IGC   100 uA each           110 uA each             mirror references
 =========== ===================== ======================= =========================================
 
@@ -166,7 +166,7 @@ Via1 to Via4, 4.8 TopVia1, 2.6 TopVia2).
 ===================================================== ============================== ===========
 Bound                                                 Limit                          Drawn
 ===================================================== ============================== ===========
-Current density of a wire or cut over 0.1 mA          0.8 of the LEF rating          0.785
+Current density of a wire or cut over 0.1 mA          0.8 of the LEF rating          0.786
 Mirror reference to its farthest output unit          1 mV                           0.41 mV
 Same, plus the largest offset between the returns     1 mV                           0.50 mV
 VCC pin to a collector resistor                       5 mV                           3.85 mV
@@ -265,6 +265,9 @@ Input return loss, minimum gain (IGC 10 uA)         >= 10 dB     16.2 dB      sl
 Gain control range at 6 GHz                         >= 8 dB      17.8 dB      slow_cold      gain_control           extracted
 Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.085 dB     slow_cold      testmode               extracted
 Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.28 deg     slow_cold      testmode               extracted
+Readout amplitude error with noise, 95 % (project)  <= 0.5 dB    0.094 dB     slow_cold      testmode, .noise       extracted
+Readout phase error with noise, 95 % (project)      <= 5 deg     0.56 deg     slow_hot       testmode, .noise       extracted
+Nominal die passed by the wafer screen (project)    >= 99 %      99.9 %       slow_cold      testmode, .noise       extracted
 Amplifier-rail power, tt                            <= 25 mW     21.4 mW      tt             power                  extracted
 Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.92 dB      tt             noise                  extracted
 Reverse isolation (stretch)                         >= 30 dB     41.9 dB      slow_hot       sparam                 extracted
@@ -280,7 +283,7 @@ Select logic bench and reset test failures          0            0              
 Select logic slack, slow and fast, 5 % derate       >= 0 ns      3.42 ns      slow setup     flow                   routed
 Select logic routing violations                     0            0                           flow                   routed
 Sizer element values at 5.6 GHz                     <= 3 %       2.07 %                      sizer                  ideal elements
-Grid current density over the rating (project)      <= 0.8       0.785        tt             power_grid             drawn, extracted currents
+Grid current density over the rating (project)      <= 0.8       0.786        tt             power_grid             drawn, extracted currents
 Grid mirror drop (project)                          <= 1 mV      0.41 mV      tt             power_grid             drawn, extracted currents
 Grid mirror error with return offsets (project)     <= 1 mV      0.50 mV      tt             power_grid             drawn, extracted currents
 Grid VCC drop (project)                             <= 5 mV      3.85 mV      tt             power_grid             drawn, extracted currents
@@ -507,9 +510,16 @@ spacing (bench layout_rules) finds no violation.
 -------
 
 The wafer screen is given in doc/tester_procedure.rst: the waits, the
-reading order, the computation, the 1 uV meter resolution that it needs
-(0.076 degrees and 0.0115 dB per uV at slow_hot), the gain-control check
-and the pass limits. It cannot see the sign of the quadrature.
+reading order, the computation, the gain-control check and the pass
+limits. DET carries 6.5 to 8.6 uV/rtHz of flicker noise at 1 Hz over the
+corners, mostly from the detector followers, so each corrected reading
+averages 48 alternating RF-off and RF-on readings of 20 ms, one every
+25 ms, with the RF switched between readings. With that timing the
+readout of the nominal die, device noise included, lies within 0.094 dB
+and 0.56 degrees of its S-parameters in 95 % of tests, and the screen
+passes it in at least 99.9 % of them at every corner. The pass limits
+(+-0.70 dB, +-2.46 degrees) take the detector mismatch and this noise
+together. The screen cannot see the sign of the quadrature.
 
 14 Open items
 -------------

@@ -206,8 +206,8 @@ found the cases below.
    * - V1
      - With VTEST off in receive mode the detector-bias sink saturated, and its base current on the shared reference base lifted the stage-2 current by 18 % (0.435 V collector drop at the headroom corner).
      - medium
-     - The sink takes its base from bias2 through 370 kohm of its own (nine 78.9 um rppd segments), and the reference base resistor is 51.1 um for the base currents it still carries.
-     - `make crossings` on the extraction: stage 2 carries 4.006 mA with VTEST on and off at tt and 3.954 mA both ways at slow_cold, against 4.03 mA rising to 4.72 mA before, and the rail power is 21.41 mW with VTEST off (doc/failures/bias-vtest-off.rst).
+     - An nmos in the sink's emitter opens with VTEST off. The sink's base sits on br2 since T2, and the reference base resistor (48.2 um) carries its base current.
+     - `make crossings` on the extraction: stage 2 carries 4.015 mA with VTEST on and 3.998 mA off at tt, 3.954 and 3.923 mA at slow_cold, against 4.03 mA rising to 4.72 mA before (doc/failures/bias-vtest-off.rst).
    * - V2
      - signoff takes a command bench's figures only when the command reads the extracted netlist, so the own LU.b and wide-metal measurement on the GDS cannot be a sign-off bench.
      - low
@@ -280,6 +280,11 @@ found the cases below.
      - low
      - None. The detectors and the image rejection take the fundamental, and the test level is 7.5 dB under compression.
      - `make model-linearity` at tt: model within 0.38 dB of the whole circuit's gain from -20 to +3 dBm (doc/bad_inputs.rst).
+   * - T2
+     - DET carried 30 uV/rtHz of flicker noise at 1 Hz, which no transient sees, so 95 % of readings lay within 2.5 dB and 22 degrees at slow_hot.
+     - high
+     - Quiet detector bias chain, 48 alternating pairs of 20 ms readings (doc/failures/readout-noise.rst).
+     - testmode: 0.094 dB, 0.56 degrees, nominal die passed in 99.9 % or more.
 
 7 Findings of the drawn core with real pins
 -------------------------------------------

@@ -76,12 +76,13 @@ SPINE_TIE_U = 40.0               # inner spine's top stack, clear of the stage-2
 
 # bias block tracks and exits
 TRACK = {name: 37.0 + index for index, name in enumerate(
-    ["igc", "cr1", "br1", "bias1", "br2", "bias2", "iref", "cr2", "nd", "vdet", "vcc", "vtest", "vss",
-     "bqd"])}
-RQD_SEGMENTS = 9         # detector-bias sink base feed, 9 x 78.9 um of 0.5 um rppd
-RQD_SEGMENT = 78.9
-RQD_X = 50.0
-RQD_Y = 98.0
+    ["igc", "cr1", "br1", "bias1", "br2", "bias2", "iref", "cr2", "nd", "vdet", "vcc", "vtest", "vss"])}
+MN1_X = -38.0            # replica NMOS on the device row, first strip
+SWITCH_X = 10.5          # XMS beside the degeneration resistor
+SWITCH_Y = 18.0
+PAIR_X = 50.0            # detector-bias PMOS pair, right of CB2
+PAIR_Y = (100.0, 114.6)  # XMP1 and XMP2, their n-well tie between them
+PAIR_DROPS = {"nd": 58.0, "vdet": 60.0, "vtest": 62.0}
 BIAS_VSS_REACH = 79.0    # inner ground spines of both channels
 BIAS1_Y = 91.72          # bias1 run to both channels, on Metal4
 BIAS2_Y = 176.5          # bias2 run, on Metal4
@@ -504,6 +505,44 @@ class Core:
             d.box(cell, "Metal1", rx - 0.13, bottom, rx + 0.13, top)
         return left_point, right_point, gate_point
 
+    def fingers(self, cell, kind, x, y, w, l, count, gate_side=1.0, diode=False):
+        """sg13_lv MOS of several fingers whose first strip is a source.
+
+        The gates join on a poly bar past the finger ends on gate_side,
+        with its contact left of the first strip. The drains join on a
+        Metal1 bar over the poly bar and the sources on a bar on the far
+        side. Returns the source strips, the drain strips, the y of the
+        source and drain bars and the gate contact.
+        """
+        d = self.d
+        child = d.pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(count))
+        trans = d.trans(x, y)
+        cell.insert(db.DCellInstArray(child.cell_index(), trans))
+        strips = d.metal1_strips(child, trans)
+        gates = d.poly_boxes(child, trans)
+        sources, drains = strips[0::2], strips[1::2]
+        first = strips[0]
+        gate_edge, source_edge = (first.top, first.bottom) if gate_side > 0 else (first.bottom, first.top)
+
+        # gate bar and its contact
+        inner, outer = sorted((gate_edge + gate_side * 0.18, gate_edge + gate_side * 0.62))
+        d.box(cell, "GatPoly", first.left - 0.77, inner, gates[-1].right, outer)
+        gate = (first.left - 0.47, gate_edge + gate_side * 0.4)
+        d.box(cell, "Cont", gate[0] - 0.08, gate[1] - 0.08, gate[0] + 0.08, gate[1] + 0.08)
+        d.box(cell, "Metal1", gate[0] - 0.13, gate[1] - 0.13, gate[0] + 0.13, gate[1] + 0.13)
+
+        # drain and source bars
+        drain_y = gate_edge + gate_side * 0.9
+        source_y = source_edge - gate_side * 0.9
+        for group, edge, bar_y in ((drains, gate_edge, drain_y), (sources, source_edge, source_y)):
+            inside = edge - math.copysign(0.1, bar_y - edge)
+            for strip in group:
+                d.path(cell, "Metal1", [(strip.center().x, inside), (strip.center().x, bar_y)], 0.26)
+            d.path(cell, "Metal1", [(group[0].center().x, bar_y), (group[-1].center().x, bar_y)], 0.26)
+        if diode:
+            d.path(cell, "Metal1", [gate, (gate[0], drain_y), (drains[0].center().x, drain_y)], 0.26)
+        return sources, drains, source_y, drain_y, gate
+
     def comb(self, cell, points, track_y, extra=()):
         """Metal3 drops from via points to one Metal2 track.
 
@@ -559,7 +598,7 @@ class Core:
     # ------------------------------------------------------------------
     # mirror sense lines, top-cell x
     # ------------------------------------------------------------------
-    def kelvin_lines(self, cell, stage1_ref, stage2_ref, stage2_sinks, degeneration):
+    def kelvin_lines(self, cell, stage1_ref, stage2_ref, stage2_sinks, sink_switch):
         """Sense lines from the mirror references to their grounds.
 
         Each line carries only the currents of the devices on it. The
@@ -587,9 +626,9 @@ class Core:
         refs = (stage2_ref,) + tuple(stage2_sinks)
         for x_ref, y_ref in refs:
             d.box(cell, "TopMetal2", x_ref - 1.0, KELVIN2_BAND[0], x_ref + 1.0, y_ref + 1.0)
-        x_rd, y_rd = degeneration
-        d.via(cell, x_rd, y_rd, "Metal1", "TopMetal2", columns=2, rows=2)
-        d.box(cell, "TopMetal2", x_rd - 2.0, KELVIN2_BAND[1], x_rd + 2.0, y_rd + 2.0)
+        x_switch, y_switch = sink_switch
+        d.via(cell, x_switch, y_switch, "Metal1", "TopMetal2", columns=2, rows=2)
+        d.box(cell, "TopMetal2", x_switch - 2.0, KELVIN2_BAND[1], x_switch + 2.0, y_switch + 2.0)
 
         def top_x(u):
             return -(CHANNEL_X + u)
@@ -621,7 +660,7 @@ class Core:
         # long mirror base resistors, horizontal below the tie row
         xrr1 = d.place(cell, d.pcell("rppd", w="0.5u", l="116u"), 58.0, 5.0, rotation=90)["Metal1"]
         rr1_left, rr1_right = sorted(xrr1, key=lambda box: box.center().x)
-        xrr2 = d.place(cell, d.pcell("rppd", w="0.5u", l="51.1u"), 25.55, 9.0, rotation=90)["Metal1"]
+        xrr2 = d.place(cell, d.pcell("rppd", w="0.5u", l="48.2u"), 24.1, 9.0, rotation=90)["Metal1"]
         rr2_left, rr2_right = sorted(xrr2, key=lambda box: box.center().x)
         rr1_a = (-62.5, rr1_left.center().y)
         rr1_b = (61.0, rr1_right.center().y)
@@ -639,23 +678,17 @@ class Core:
         qb1_b, qb1_c, qb1_e = self.npn(cell, -48.0, 26.0, "xbias.xqb1", emitter_net="vss_rfi")
         mf1_s, mf1_d, mf1_g = self.mos(cell, "nmos", -42.0, 21.0, 10, 0.13, wide_right=True)
         d.terminal(cell, "xbias.xmf1", "vcc", "Metal1", self.strips[1])
-        mp1_s, mp1_d, mp1_g = self.mos(cell, "pmos", -36.0, 24.0, 4, 0.5)
-        d.terminal(cell, "xbias.xmp1", "vtest", "Metal1", self.strips[0])
-        mp2_s, mp2_d, mp2_g = self.mos(cell, "pmos", -26.0, 24.0, 4, 0.5)
-        d.terminal(cell, "xbias.xmp2", "vtest", "Metal1", self.strips[0])
-        mn1_s, mn1_d, mn1_g = self.mos(cell, "nmos", -18.0, 24.0, 1, 2.5)
-        d.terminal(cell, "xbias.xmn1", "vss", "Metal1", self.strips[0])
+        mn1_sources, _, mn1_source_y, mn1_drain_y, _ = self.fingers(cell, "nmos", MN1_X, 24.0, 3.3, 10, 3,
+                                                                    diode=True)
+        for strip in mn1_sources:
+            d.terminal(cell, "xbias.xmn1", "vss", "Metal1", strip)
         rd_bottom, rd_top = self.rppd_points(cell, 8.0, 20.0, 1, 7.8, side=+1)
-        d.terminal(cell, "xbias.xrd", "vss_rfi", "Metal1", self.ends[0])
+        d.terminal(cell, "xbias.xrd", "xbias_es", "Metal1", self.ends[0])
         d.terminal(cell, "xbias.xrd", "xbias_ed", "Metal1", self.ends[1])
-
-        # detector-bias sink base feed, 370 kohm in series segments
-        d.place(cell, d.pcell("rppd", w="0.5u", l=f"{RQD_SEGMENT}u", NumberOfSegments=RQD_SEGMENTS),
-                RQD_X, RQD_Y)
-        rqd_base = (RQD_X + 0.25, RQD_Y - 0.28)
-        rqd_bias2 = (RQD_X + 0.25 + 2.0 * (RQD_SEGMENTS - 1), RQD_Y + RQD_SEGMENT + 0.28)
-        d.via(cell, rqd_bias2[0], rqd_bias2[1], "Metal1", "Metal4")
-        d.vline(cell, "Metal4", rqd_bias2[0], BIAS2_Y, rqd_bias2[1], WIRE)
+        _, ms_s, ms_g = self.mos(cell, "nmos", SWITCH_X, SWITCH_Y, 4, 0.13, jog=1.0)
+        ms_drain, ms_source = self.strips
+        d.terminal(cell, "xbias.xms", "xbias_es", "Metal1", ms_drain)
+        d.terminal(cell, "xbias.xms", "vss_rfi", "Metal1", ms_source)
         qd_b, qd_c, qd_e = self.npn(cell, 20.0, 26.0, "xbias.xqd", emitter_net="xbias_ed")
         qr2_b, qr2_c, qr2_e = self.npn(cell, 30.0, 26.0, "xbias.xqr2", emitter_net="vss_rfi")
         qb2_b, qb2_c, qb2_e = self.npn(cell, 40.0, 26.0, "xbias.xqb2", emitter_net="vss_rfi")
@@ -664,11 +697,26 @@ class Core:
         rk2_bottom, rk2_top = self.rppd_points(cell, 56.0, 18.0, 1, 15.2, side=+1)
         d.terminal(cell, "xbias.xrk2", "iref", "Metal1", self.ends[0])
 
-        # n-well of the detector-bias mirror with its tie
-        ntap = d.pcell("ntap1", w="1u", l="1u")
-        d.place(cell, ntap, -39.5, 25.0)
-        d.box(cell, "NWell", -39.8, 23.69, -24.51, 28.31)
-        ntap_point = (-39.0, 25.5)
+        # Detector-bias PMOS pair, XMP1 below and XMP2 above their n-well
+        # tie. Each turns its gate and drain bars away from the tie, so
+        # the sources of both join the tie on one Metal1 block.
+        mp1_sources, _, mp1_source_y, mp1_drain_y, mp1_gate = self.fingers(
+            cell, "pmos", PAIR_X, PAIR_Y[0], 40, 5, 4, gate_side=-1.0, diode=True)
+        mp2_sources, _, mp2_source_y, mp2_drain_y, mp2_gate = self.fingers(
+            cell, "pmos", PAIR_X, PAIR_Y[1], 40, 5, 4)
+        for name, sources in (("xbias.xmp1", mp1_sources), ("xbias.xmp2", mp2_sources)):
+            for strip in sources:
+                d.terminal(cell, name, "vtest", "Metal1", strip)
+        d.vline(cell, "Metal1", mp1_gate[0], mp1_drain_y, mp2_gate[1], 0.26)
+        source_left = mp1_sources[0].center().x - 0.13
+        source_right = mp1_sources[-1].center().x + 0.13
+        d.box(cell, "Metal1", source_left, mp1_source_y, source_right, mp2_source_y)
+        tie_y = (mp1_sources[0].top + mp2_sources[0].bottom) / 2
+        d.place(cell, d.pcell("ntap1", w="20u", l="1u"), PAIR_X + 0.9, tie_y - 0.5)
+        d.box(cell, "NWell", mp1_gate[0] - 0.5, mp1_drain_y - 0.3, source_right + 0.8, mp2_drain_y + 0.5)
+        nd_point = (PAIR_DROPS["nd"], mp1_drain_y)
+        vdet_point = (PAIR_DROPS["vdet"], mp2_drain_y)
+        vtest_point = (PAIR_DROPS["vtest"], tie_y)
 
         # The stage-1 reference senses its own plane, so the stage return
         # drop never appears between reference and units. QB1 and QB2 sit
@@ -676,11 +724,13 @@ class Core:
         self.emitter_stack(cell, *qr1_e)
         for point in (qb1_e, qr2_e, qb2_e):
             self.emitter_stack(cell, *point, top="TopMetal2")
-        self.kelvin_lines(cell, qr1_e, qr2_e, (qb1_e, qb2_e), rd_bottom)
+        self.kelvin_lines(cell, qr1_e, qr2_e, (qb1_e, qb2_e), ms_s)
 
-        # MN1 on the tie row
-        d.via(cell, mn1_s[0], mn1_s[1], "Metal1", "Metal2")
-        d.vline(cell, "Metal2", mn1_s[0], 14.5, mn1_s[1], WIRE)
+        # MN1 sources on the tie row, XRD to the XMS drain
+        mn1_tie = (MN1_X + 8.0, mn1_source_y)
+        d.via(cell, mn1_tie[0], mn1_tie[1], "Metal1", "Metal2")
+        d.vline(cell, "Metal2", mn1_tie[0], 14.5, mn1_tie[1], WIRE)
+        d.box(cell, "Metal1", rd_bottom[0], rd_bottom[1] - 0.15, ms_drain.right, rd_bottom[1] + 0.15)
 
         # XQD emitter to the degeneration resistor
         d.via(cell, rd_top[0], rd_top[1], "Metal1", "Metal2")
@@ -717,17 +767,16 @@ class Core:
         self.comb(cell, [m1(rk1_top), m1(qr1_c)], TRACK["cr1"])
         self.comb(cell, [m1(qr1_b), m1(rr1_a), cb1_bottom], TRACK["br1"])
         self.comb(cell, [m1(qb1_c), m1(mf1_s), m1(rr1_b), cb1_top, cd1_top], TRACK["bias1"], extra=(0.0,))
-        self.comb(cell, [m1(qb1_b), m1(qr2_b), m1(qb2_b), m1(rr2_a), cb2_bottom], TRACK["br2"])
-        self.comb(cell, [m1(qd_b), m1(rqd_base)], TRACK["bqd"])
+        self.comb(cell, [m1(qb1_b), m1(qr2_b), m1(qb2_b), m1(rr2_a), cb2_bottom, m1(qd_b)], TRACK["br2"])
         self.comb(cell, [m1(qb2_c), m1(mf2_s), m1(rr2_b), cb2_top, cd2_top], TRACK["bias2"],
                   extra=(-2.0, 2.0))
         self.comb(cell, [m1(rk2_bottom), m1(mf2_g), cc2_top, m1(qp2_b), (*qp2_e, "Metal2")], TRACK["iref"])
         self.comb(cell, [m1(rk2_top), m1(qr2_c)], TRACK["cr2"])
-        self.comb(cell, [m1(qd_c), m1(mp1_d), m1(mp1_g), m1(mp2_g)], TRACK["nd"])
-        self.comb(cell, [m1(mp2_d), m1(mn1_d), m1(mn1_g), cv_top], TRACK["vdet"])
+        self.comb(cell, [m1(qd_c), m1(nd_point)], TRACK["nd"])
+        self.comb(cell, [m1(vdet_point), m1((-10.0, mn1_drain_y)), cv_top], TRACK["vdet"])
         self.comb(cell, [m1(mf1_d), m1(mf2_d), m1(qp1_c), m1(qp2_c)], TRACK["vcc"],
                   extra=(VCC_DROP_X,))
-        self.comb(cell, [m1(mp1_s), m1(mp2_s), m1(ntap_point)], TRACK["vtest"], extra=(10.0,))
+        self.comb(cell, [m1(ms_g), m1(vtest_point)], TRACK["vtest"], extra=(10.0,))
         self.comb(cell, [cd1_bottom, cd2_bottom, cv_bottom], TRACK["vss"],
                   extra=(-BIAS_VSS_REACH, BIAS_VSS_REACH))
 

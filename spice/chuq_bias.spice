@@ -31,7 +31,8 @@ XCD1   bias1  vss         cap_cmim w=26u   l=26u         $ 1 pF AC ground for th
 * Stage-2 mirror, 1:40 from IREF
 * ======================================================================
 * The reference base resistor also carries the base currents of both
-* follower sinks, so it is 40 x 2 kohm divided by three.
+* follower sinks and of the 20 uA detector-bias sink, so it is 40 x 2 kohm
+* divided by 3.2.
 * The reference, both sinks and the detector-bias sink sit on vss_ref,
 * which the core ties by a Kelvin line to the middle of the I channel's
 * stage-2 emitter plane. A reference on vss would follow the vss pin's
@@ -41,7 +42,7 @@ XCD1   bias1  vss         cap_cmim w=26u   l=26u         $ 1 pF AC ground for th
 * carry nothing with the amplifiers off.
 XRK2   iref   cr2    vss  rppd     w=1u    l=15.2u       $ 4 kohm, sets the reference VCE
 XQR2   cr2    br2    vss_ref vss   npn13G2 Nx=1          $ reference unit
-XRR2   bias2  br2    vss  rppd     w=0.5u  l=51.1u       $ 26.5 kohm, 80 kohm / 3
+XRR2   bias2  br2    vss  rppd     w=0.5u  l=48.2u       $ 25 kohm, 80 kohm / 3.2
 XCB2   bias2  br2         cap_cmim w=18u   l=18u         $ 0.5 pF bypass
 XMF2   vcc    iref   bias2 vss     sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ wide for a low VGS
 XQB2   bias2  br2    vss_ref vss   npn13G2 Nx=1          $ 0.1 mA sink keeps the follower fast
@@ -63,17 +64,22 @@ XQP2   vcc    iref   iref vss      npn13G2 Nx=1          $ IREF to VCC
 * ======================================================================
 * Detector gate bias on VTEST
 * ======================================================================
-* The emitter resistor drops Vt ln 5, so the Nx=1 output sinks about
-* 20 uA from the 100 uA reference. Its base is fed from bias2 through a
-* resistor of its own, which drops what the reference base resistor
-* drops. With VTEST off the sink saturates, and on the shared reference
-* base node its base current lifted the stage-2 current by 18 %.
-XQD    nd     bqd    ed   vss      npn13G2 Nx=1          $ 20 uA detector-bias sink
-XRQD   bias2  bqd    vss  rppd     w=0.5u  l=710.1u      $ 370 kohm, its own base feed from bias2
-XRD    ed     vss_ref vss rppd     w=1u    l=7.8u        $ 2.1 kohm degeneration
-XMP1   nd     nd     vtest vtest   sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA diode, VSG near 0.55 V
-XMP2   vdet   nd     vtest vtest   sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1:1 copy into the replica
-XMN1   vdet   vdet   vss  vss      sg13_lv_nmos w=1u l=2.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long replica, sets the detector gates near 0.77 V
+* DET carries the low-frequency noise of this chain at about 0.6 of
+* vdet, and a DC meter reads it down to 1 Hz, so every device here is
+* sized for flicker noise. The sink's base sits on br2, which the helper
+* loop holds at the reference's VBE and which carries none of the
+* base-current noise that bias2 has through XRR2. A base feed of several
+* hundred kilohms from bias2 turned the sink's own base-current flicker
+* into 19 uV/rtHz at DET.
+* With VTEST off the sink would saturate and pull its emitter current
+* out of br2 through XRR2, which lifts every stage-2 unit, so XMS opens
+* its emitter then. XRR2 carries its base current as a fifth of a unit.
+XQD    nd     br2    ed   vss      npn13G2 Nx=1          $ 20 uA detector-bias sink, Vt ln 5 under the reference
+XRD    ed     es     vss  rppd     w=1u    l=7.8u        $ 2.1 kohm degeneration
+XMS    es     vtest  vss_ref vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ about 250 ohm, opens with VTEST off
+XMP1   nd     nd     vtest vtest   sg13_lv_pmos w=40u l=5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   $ 20 uA diode, 200 um2 for flicker
+XMP2   vdet   nd     vtest vtest   sg13_lv_pmos w=40u l=5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   $ 1:1 copy into the replica
+XMN1   vdet   vdet   vss  vss      sg13_lv_nmos w=3.3u l=10u ng=3 as=0.79p ad=0.79p ps=5.84u pd=5.84u   $ 1.1 um fingers keep vdet within 25 mV of a 1 um device
 XCV    vdet   vss         cap_cmim w=40u   l=40u         $ 2.4 pF gate bias hold
 
 .ends chuq_bias

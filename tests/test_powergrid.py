@@ -87,6 +87,31 @@ def test_grouping_unequal_counts():
         powergrid.schematic_currents(schematic(), extracted(text), injected_by_device(), NETWORKED)
 
 
+def test_grouping_joins_mos_fingers():
+    # a two-finger device extracts as two, and its current is their sum
+    text = (CASES / "grid_extracted.spice").read_text().replace(
+        "X3 out bias vcc vss sg13_lv_nmos w=1u l=0.13u",
+        "X3 out bias vcc vss sg13_lv_nmos w=0.5u l=0.13u\nX11 vcc bias out vss sg13_lv_nmos w=0.5u l=0.13u")
+    injected = injected_by_device()
+    injected["X3"] = {"vcc": -0.04e-3, "out": 0.04e-3}
+    injected["X11"] = {"vcc": -0.06e-3, "out": 0.06e-3}
+    currents = powergrid.schematic_currents(schematic(), extracted(text), injected, NETWORKED)
+    assert currents["xa.xm1"]["out"] == pytest.approx(0.1e-3)
+    assert currents["xa.xm1"]["vcc"] == pytest.approx(-0.1e-3)
+
+
+def test_grouping_uneven_fingers_refused():
+    # three fingers cannot be dealt out to two schematic devices
+    text = (CASES / "grid_extracted.spice").read_text().replace(
+        "X3 out bias vcc vss sg13_lv_nmos w=1u l=0.13u",
+        "X3 out bias vcc vss sg13_lv_nmos w=1u l=0.13u\nX11 out bias vcc vss sg13_lv_nmos w=1u l=0.13u\n"
+        "X12 out bias vcc vss sg13_lv_nmos w=1u l=0.13u")
+    devices = schematic() + [("xm2", "sg13_lv_nmos", ("out", "bias", "vcc", "vss"))]
+    injected = injected_by_device() | {"X11": {}, "X12": {}}
+    with pytest.raises(ValueError, match="2 in the schematic, 3 extracted"):
+        powergrid.schematic_currents(devices, extracted(text), injected, NETWORKED)
+
+
 def test_grouping_device_missing_from_extraction():
     text = (CASES / "grid_extracted.spice").read_text().replace("X9 vss out vss rppd l=2u w=1u b=0\n", "")
     with pytest.raises(ValueError, match="differ"):

@@ -39,3 +39,10 @@ vtest_off is 11.11 dB, as at tt in sign-off. bias_step does not print the
 collector drops. At the 93.6 ohm that the stage-2 collector resistor has
 at slow_cold (0.435 V at 4.649 mA in the earlier bias_op run), 3.954 mA
 drops about 0.370 V, under the 0.4 V line.
+
+The 370 kohm base feed turned the sink's base-current flicker into
+19 uV/rtHz on DET (doc/failures/readout-noise.rst). XQD's base now sits
+on br2 again, and an nmos in its emitter opens with VTEST off, so no
+saturated sink can draw on XRR2. XRR2 is 48.2 um for the sink's base
+current, which leaves it with VTEST off, and stage 2 then falls by 0.4 %
+at tt and 0.8 % at slow_cold (doc/crossings.rst, section 3.4).

@@ -107,6 +107,9 @@ The project's own rows, from the same run and from
 |---|---|---|---|---|---|
 | Detector group amplitude error, with mismatch | at most 0.5 dB | 0.28 dB | slow_hot sample 26 | bench det, 30 samples | extracted |
 | Detector group phase error, with mismatch | at most 5 deg | 2.47 deg | slow_hot sample 22 | bench det, 30 samples | extracted |
+| Readout amplitude error with DET's device noise, 95 % of tests, nominal die | at most 0.5 dB | 0.094 dB | slow_cold | bench testmode, .noise through the procedure's meter timing | extracted |
+| Readout phase error with DET's device noise, 95 % of tests, nominal die | at most 5 deg | 0.56 deg | slow_hot | bench testmode, .noise through the procedure's meter timing | extracted |
+| Nominal die passed by the wafer screen with that noise | at least 99 % | 99.9 % | slow_cold | bench testmode, 20,000 fixed-seed draws | extracted |
 | Amplifier input reflection, on | at most 0.18 | **0.244, unmet** | slow_hot | bench core_match | extracted |
 | Amplifier input reflection, off | at most 0.5 | 0.486 | slow_cold | bench core_match | extracted |
 | Phase difference of the two off-state input reflections | at most 41 deg | 0.24 deg | fast_cold | bench core_match | extracted |
@@ -120,7 +123,7 @@ The project's own rows, from the same run and from
 | Stability, worse of 50 pH on each ground pin with 10 pH shared and 10 pH on each with 50 pH shared, 1 nH and 0.5 ohm in VCC | at least 1 | **0.668, unmet** | fast_cold, 50 pH shared | bench stability_pins | extracted |
 | Amplitude imbalance, 10 pH and 0.05 ohm on each ground pin and shared, worst of equal and skewed returns, 1 nH and 0.5 ohm in VCC | at most 1.0 dB | 0.80 dB | slow_cold | bench sparam_pins | extracted |
 | Phase imbalance, same pins | at most 5 deg | 3.97 deg | slow_cold | bench sparam_pins | extracted |
-| Current density over the kit's LEF rating, every wire and via over 0.1 mA of the three grounds, VCC, VTEST and the collector nets, IREF and IGC 110 uA | at most 0.8 | 0.785 | stage-2 collector strap | bench power_grid, at tt | drawn, with extracted currents |
+| Current density over the kit's LEF rating, every wire and via over 0.1 mA of the three grounds, VCC, VTEST and the collector nets, IREF and IGC 110 uA | at most 0.8 | 0.786 | stage-2 collector strap | bench power_grid, at tt | drawn, with extracted currents |
 | Drop between a mirror reference and its farthest unit, each ground pin at 0 V | at most 1 mV | 0.41 mV | stage-2 mirror, Q | bench power_grid | drawn, with extracted currents |
 | Stage-2 mirror error with the largest offset between the two returns | at most 1 mV | 0.50 mV | stage-2 mirror, Q | bench power_grid | drawn, with extracted currents |
 | Drop from the VCC pin to a collector resistor | at most 5 mV | 3.85 mV | stage-2 load | bench power_grid | drawn, with extracted currents |
@@ -243,7 +246,7 @@ The folders are listed below.
 | rtl/ | chuq_ctrl.sv, its self-checking Icarus bench, and the yosys script and writer that turn the routed netlist into SPICE (build/ctrl, not committed) |
 | flow/ | stock OpenROAD flow configuration, constraints and timing script of chuq_ctrl |
 | benches/ | one ngspice deck a bench, named as in signoff/chuq.toml and signoff/chuq_core.toml, and the configurations of the crossings and of the records outside CI |
-| chuq/ | sizer, S-parameter reduction, bench reductions, detector readout, channel model and Monte Carlo, grid solver and power_grid bench, layout_rules bench, logic and flow runners, records, plots |
+| chuq/ | sizer, S-parameter reduction, bench reductions, detector readout and its noise through the meter timing, channel model and Monte Carlo, grid solver and power_grid bench, layout_rules bench, logic and flow runners, records, plots |
 | signoff/ | chuq.toml, chuq_core.toml, the locked limits files, pending |
 | tests/ | pytest cases, own test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | datasheet, tester procedure, design review table, model and bad-input records, crossings, design failure notes, figures |
