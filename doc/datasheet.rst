@@ -519,7 +519,9 @@ readout of the nominal die, device noise included, lies within 0.094 dB
 and 0.56 degrees of its S-parameters in 95 % of tests, and the screen
 passes it in at least 99.9 % of them at every corner. The pass limits
 (+-0.70 dB, +-2.46 degrees) take the detector mismatch and this noise
-together. The screen cannot see the sign of the quadrature.
+together, but the mismatch figure is the worst of 30 samples at half the
+test level, so a die whose phase imbalance lies near 5 degrees can pass.
+The screen cannot see the sign of the quadrature.
 
 14 Open items
 -------------

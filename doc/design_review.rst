@@ -285,6 +285,11 @@ found the cases below.
      - high
      - Quiet detector bias chain, 48 alternating pairs of 20 ms readings (doc/failures/readout-noise.rst).
      - testmode: 0.094 dB, 0.56 degrees, nominal die passed in 99.9 % or more.
+   * - T3
+     - The phase pass limit took the detector group's worst of 30 samples, at half the test level, as a bound on every die's readout error.
+     - low
+     - The procedure says so, and that a die near 5 degrees can pass.
+     - Wafer test procedure, section 5.
 
 7 Findings of the drawn core with real pins
 -------------------------------------------

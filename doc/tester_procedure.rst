@@ -140,7 +140,11 @@ A die passes when every figure in the following table holds. The
 imbalance limits are the specification's less the root sum square of
 two readout errors, each taken where it is largest. The first is the
 detector group's error with mismatch, 0.28 dB and 2.47 degrees (rows
-detector_mismatch_amplitude and detector_mismatch_phase). The second is the 95 % bound of the noise
+detector_mismatch_amplitude and detector_mismatch_phase). These are the
+worst of 30 fixed-seed samples of bench det, which drives the core alone
+at IOUT and QOUT at half the test-mode level. The guard band therefore
+does not bound the readout error of every die at -20 dBm, and a die
+whose phase imbalance lies near 5 degrees can pass. The second is the 95 % bound of the noise
 error of section 4, 0.094 dB (slow_cold) and 0.56 degrees (slow_hot).
 The gain-control limit is 0.2 dB over the specification's, for the
 noise on a low-gain reading at that limit (2 uV on 63 uV at slow_hot is
