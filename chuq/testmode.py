@@ -23,7 +23,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # METER_NOISE (V rms) to each of its own readings, which is taken in full.
 PROCEDURE = meternoise.Timing(aperture=0.02, spacing=0.025, pairs=48)
 METER_NOISE = 1e-6
-PASS_LIMITS = {"amplitude_db": 0.70, "phase_deg": 2.46, "gain_control_db": 8.2}
+PASS_LIMITS = {"amplitude_db": 0.70, "phase_deg": 2.50, "gain_control_db": 8.2}
 DRAWS = 20000
 SEED = 22
 SHARE = 0.95

@@ -124,7 +124,7 @@ VCC pin inductance, with 0.5 ohm                       30 nH (last step)  none u
 
 The stability row of the project holds 50 pH and 0.2 ohm on each
 ground pin at every corner but not 50 pH in the shared leg (least mu
-0.668 at fast_cold and 0.955 at slow_cold), so the shared leg must stay
+0.662 at fast_cold and 0.950 at slow_cold), so the shared leg must stay
 at 20 pH or less, where it also bounds the imbalance. The VCC steps
 were judged with the 50 pH case of stability_pins, because the shared
 case misses at the nominal VCC pin already. An integrator who
@@ -256,26 +256,26 @@ from the logic flow.
 =================================================== ============ ============ ============== ====================== ==========
 Parameter                                           Limit        Worst        Where          Run                    Source
 =================================================== ============ ============ ============== ====================== ==========
-Gain, 4 to 8 GHz, maximum gain                      >= 5 dB      6.84 dB      slow_hot       sparam                 extracted
-Amplitude imbalance, with mismatch                  <= 1.0 dB    0.72 dB      fast_cold s15  sparam, 30 samples     extracted
-Phase imbalance, with mismatch                      <= 5 deg     3.76 deg     fast_cold s5   sparam, 30 samples     extracted
+Gain, 4 to 8 GHz, maximum gain                      >= 5 dB      6.87 dB      slow_hot       sparam                 extracted
+Amplitude imbalance, with mismatch                  <= 1.0 dB    0.61 dB      fast_cold s2   sparam, 30 samples     extracted
+Phase imbalance, with mismatch                      <= 5 deg     3.80 deg     slow_cold s30  sparam, 30 samples     extracted
 Input return loss, amplifiers on                    >= 10 dB     16.3 dB      slow_hot       sparam                 extracted
 Input return loss, amplifiers off                   >= 10 dB     15.9 dB      slow_cold      sparam_off             extracted
 Input return loss, minimum gain (IGC 10 uA)         >= 10 dB     16.2 dB      slow_cold      sparam_min             extracted
 Gain control range at 6 GHz                         >= 8 dB      17.8 dB      slow_cold      gain_control           extracted
 Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.085 dB     slow_cold      testmode               extracted
-Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.28 deg     slow_cold      testmode               extracted
+Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.29 deg     slow_cold      testmode               extracted
 Readout amplitude error with noise, 95 % (project)  <= 0.5 dB    0.094 dB     slow_cold      testmode, .noise       extracted
 Readout phase error with noise, 95 % (project)      <= 5 deg     0.56 deg     slow_hot       testmode, .noise       extracted
-Nominal die passed by the wafer screen (project)    >= 99 %      99.9 %       slow_cold      testmode, .noise       extracted
+Nominal die passed by the wafer screen (project)    >= 99 %      100 %        every corner     testmode, .noise       extracted
 Amplifier-rail power, tt                            <= 25 mW     21.4 mW      tt             power                  extracted
 Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.92 dB      tt             noise                  extracted
 Reverse isolation (stretch)                         >= 30 dB     41.9 dB      slow_hot       sparam                 extracted
 Image rejection, 6 GHz, -20 dBm, transient          >= 22.8 dB   30.6 dB      fast_cold      function               extracted
 Stability, least mu, 10 MHz to 100 GHz              >= 1         1.0003       fast_cold      stability              extracted
 Amplitude imbalance with pin impedances (project)   <= 1.0 dB    0.80 dB      slow_cold      sparam_pins            extracted
-Phase imbalance with pin impedances (project)       <= 5 deg     3.97 deg     slow_cold      sparam_pins            extracted
-Stability with pin impedances (project, unmet)      >= 1         0.668        fast_cold      stability_pins         extracted
+Phase imbalance with pin impedances (project)       <= 5 deg     3.94 deg     slow_cold      sparam_pins            extracted
+Stability with pin impedances (project, unmet)      >= 1         0.662        fast_cold      stability_pins         extracted
 Helper-loop phase margin (project)                  >= 60 deg    77.1 deg     slow_hot       bias_loop              extracted
 Bias pin voltage, VCC at zero, 110 uA (project)     <= 1.32 V    0.843 V      slow_cold      bias_pins              extracted
 Model phase agreement with the circuit              <= 1.5 deg   0.070 deg    slow_hot       model                  model and extracted
@@ -326,7 +326,7 @@ each. Each amplifier input reflects at most 0.244 with the amplifiers on
 (slow_hot) against its 0.18 budget line, set by the extracted load on
 the first base, while the input return loss at RFIN holds at 16.2 dB.
 With 50 pH in the leg that its three grounds share the amplifier is
-potentially unstable at slow_cold and fast_cold (least mu 0.668 at
+potentially unstable at slow_cold and fast_cold (least mu 0.662 at
 fast_cold), because the load current returns to the stage-2 emitters
 through that leg, which the input also uses, and the gain spreads from
 12.0 dB at slow_hot to 19.6 dB at fast_cold at fixed mirror currents.
@@ -517,10 +517,12 @@ averages 48 alternating RF-off and RF-on readings of 20 ms, one every
 25 ms, with the RF switched between readings. With that timing the
 readout of the nominal die, device noise included, lies within 0.094 dB
 and 0.56 degrees of its S-parameters in 95 % of tests, and the screen
-passes it in at least 99.9 % of them at every corner. The pass limits
-(+-0.70 dB, +-2.46 degrees) take the detector mismatch and this noise
-together, but the mismatch figure is the worst of 30 samples at half the
-test level, so a die whose phase imbalance lies near 5 degrees can pass.
+passes it in all of them at every corner. The pass limits
+(+-0.70 dB, +-2.50 degrees) take 95 % bounds of the detector mismatch
+error and of this noise together. The mismatch bound comes from 30
+samples at half the test level, and the worst of them reads
+3.40 degrees, so the guard band does not bound every die, and a die
+whose phase imbalance lies near 5 degrees can pass.
 The screen cannot see the sign of the quadrature.
 
 14 Open items

@@ -28,12 +28,12 @@ at the corners tt, slow_hot, slow_cold and fast_cold.
      - Resistor and HBT corners paired so that the gain and loop-gain extremes were never run.
      - high
      - Locked corners pair them against each other (slow_hot gain corner, fast_cold loop-gain corner).
-     - Rows gain and stability at every corner on the extracted core: least gain 6.84 dB at slow_hot, least mu 1.0003 at fast_cold.
+     - Rows gain and stability at every corner on the extracted core: least gain 6.87 dB at slow_hot, least mu 1.0003 at fast_cold.
    * - R3
      - A DC-coupled feedback resistor sets the stage current to (VCC - VBE)/Rc whatever the mirror asks.
      - high
      - Each feedback resistor has a series cap_cmim, each base is fed from its mirror node through 2 kohm of rppd.
-     - `bias_step` on the extracted core at every corner: every stage within 1.70 % of its mirror target at IGC 100 and 10 uA, at most 0.034 uA with both bias currents at zero (rows stage_current_*). Rows gain_control_range (17.8 dB worst), power (21.4 mW) and input_return_loss_off (15.9 dB worst) are met.
+     - `bias_step` on the extracted core at every corner: every stage within 1.70 % of its mirror target at IGC 100 and 10 uA, at most 0.0034 uA with both bias currents at zero (rows stage_current_*). Rows gain_control_range (17.8 dB worst), power (21.4 mW) and input_return_loss_off (15.9 dB worst) are met.
    * - R4
      - Unequal output match of the hybrid returns equal amplifier reflections unequally, and the sum path of the detector network pulls the phase.
      - high
@@ -135,7 +135,7 @@ Its findings are kept below.
      - Covering runs of the amplifier input reflection, hybrid and stage currents were not in CI.
      - low
      - Rows of the project's own on the core: amp_input_reflection_on and _off (core_match), stage_current_max_gain, _min_gain and _off (bias_step). The hybrid alone is a make-target run with recorded results (doc/crossings.rst).
-     - On the extracted core at every corner: on-state reflection 0.244 (unmet, see R4), off-state 0.486, stage currents within 1.70 %, off at most 0.034 uA.
+     - On the extracted core at every corner: on-state reflection 0.244 (unmet, see R4), off-state 0.486, stage currents within 1.70 %, off at most 0.0034 uA.
    * - F6
      - The CPU time did not fit a 2-core machine (detector group 34 s a run, 120 runs).
      - medium
@@ -212,7 +212,7 @@ found the cases below.
      - signoff takes a command bench's figures only when the command reads the extracted netlist, so the own LU.b and wide-metal measurement on the GDS cannot be a sign-off bench.
      - low
      - The reason was untrue (L9 below): a command bench with no cell and no_corners is accepted. The measurement is now the bench layout_rules of signoff/chuq.toml, and its rows are met.
-     - Bench layout_rules on the drawn core: 156 N+ areas, 0 LU.b violations, 0 wide-metal violations. tests/test_rules.py holds each bound broken by 0.01 um on each side.
+     - Bench layout_rules on the drawn core: 157 N+ areas, 0 LU.b violations, 0 wide-metal violations. tests/test_rules.py holds each bound broken by 0.01 um on each side.
    * - V3
      - The kit's rppd PCell draws no body shorter than 0.5 um, so the 40 um by 0.4 um series input resistor would have been drawn 25 % high with LVS still matching.
      - low
@@ -284,7 +284,7 @@ found the cases below.
      - DET carried 30 uV/rtHz of flicker noise at 1 Hz, which no transient sees, so 95 % of readings lay within 2.5 dB and 22 degrees at slow_hot.
      - high
      - Quiet detector bias chain, 48 alternating pairs of 20 ms readings (doc/failures/readout-noise.rst).
-     - testmode: 0.094 dB, 0.56 degrees, nominal die passed in 99.9 % or more.
+     - testmode: 0.094 dB, 0.56 degrees, nominal die passed in every draw.
    * - T3
      - The phase pass limit took the detector group's worst of 30 samples, at half the test level, as a bound on every die's readout error.
      - low
@@ -328,17 +328,17 @@ signoff/chuq.toml`.
      - Wires carry up to ten times their rated current (stage 1's collector on 0.3 um Metal1 at 3 mA).
      - high
      - The collector lines widen in steps toward their strap, each collector strap is Metal2 sized for its current, each load meets its strap through a Metal1 and Metal2 block with cuts over all of it, each load is fed from VCC through a via farm of a few hundred cuts a level, and the detector and follower drain strips are widened to 0.26 um. The extra collector metal cost 0.06 dB of core gain at 8 GHz, so the stage-1 feedback resistor was moved to its strap and the stage-2 feedback resistor recentred from 500 to 521 ohm.
-     - Rows power_grid_density and power_grid_vcc_drop: 0.785 of the LEF rating (stage-2 collector strap) over every wire and cut above 0.1 mA of vss, vcc, vtest and the four collector nets, and 3.85 mV from the VCC pin to the stage-2 loads. The first drawn core read 14.7 and 428 mV. Row core_gain: 12.02 dB at slow_hot. The planted fault narrowed_supply_strap reads 11.2 mV and is caught.
+     - Rows power_grid_density and power_grid_vcc_drop: 0.786 of the LEF rating (stage-2 collector strap) over every wire and cut above 0.1 mA of vss, vcc, vtest and the four collector nets, and 3.85 mV from the VCC pin to the stage-2 loads. The first drawn core read 14.7 and 428 mV. Row core_gain: 12.02 dB at slow_hot. The planted fault narrowed_supply_strap reads 11.2 mV and is caught.
    * - L9
      - The 'tool:' reason of the three rule rows is untrue, because a command bench with no cell and no_corners can draw and measure the GDS.
      - medium
      - The command bench layout_rules of signoff/chuq.toml, with no cell and no_corners, draws the core into its run folder and measures it. The rows layout_rules_lu_b, layout_rules_wide_metal and layout_rules_measured replace the three rows of signoff/chuq_core.toml, which left the pending list.
-     - Rows layout_rules_*: 0 LU.b and 0 wide-metal violations, 156 N+ areas measured. tests/test_layoutrules.py holds a drawn case of known counts and the missing-input cases.
+     - Rows layout_rules_*: 0 LU.b and 0 wide-metal violations, 157 N+ areas measured. tests/test_layoutrules.py holds a drawn case of known counts and the missing-input cases.
    * - L10
      - With no VCC decoupling in the core, 1 nH in VCC took the imbalance at tt to 1.00 dB and 9.8 degrees.
      - high
      - Six 74 um cap_cmim units (8.1 pF each) from VCC to vss, and two more behind 28 ohm of rppd each as the damped bank, drawn outside both VCC rails with a TopMetal2 vss rail of their own.
-     - Rows sparam_pins_amplitude and sparam_pins_phase with the three ground pins of section 8: 0.80 dB and 3.97 degrees (slow_cold). `make pin-sweep` of this revision is in doc/datasheet.rst, section 3.1.
+     - Rows sparam_pins_amplitude and sparam_pins_phase with the three ground pins of section 8: 0.80 dB and 3.94 degrees (slow_cold). `make pin-sweep` of this revision is in doc/datasheet.rst, section 3.1.
    * - C1
      - The helper-loop integrators had no zero, so bias1 overshot by 14.8 % after an IGC step at fast_cold.
      - medium
@@ -438,7 +438,7 @@ at the four corners on the extracted core of this revision.
      - With 50 pH and 0.2 ohm in the one shared vss pin the amplifier is potentially unstable (mu 0.263 at fast_cold), because stage 2's load current returns through the pin that stage 1 uses.
      - high
      - Each channel's stage-2 emitters return through a pin of their own (vss_rfi, vss_rfq), a mirror pair of TopMetal2 bars on the top edge, with their substrate on vss (doc/failures/amp-ground-split.rst). The feedback capacitor, stage-2 degeneration and a stage-1 collector RC were tried again with the split.
-     - Row stability_pins, two cases at four corners, both gain ends: 50 pH on each pin holds at every corner (least mu 1.0003, the passive floor at 10 MHz). 50 pH in the shared leg with 10 pH on each pin reads 0.668 at fast_cold and 0.955 at slow_cold, tt and slow_hot met, and stays listed with six recorded attempts (attempts 4 to 6 reach at most 0.911 and each takes core_gain at slow_hot under 12 dB). `make pin-sweep`: the shared leg holds every pin row up to 20 pH (doc/datasheet.rst, section 3.1).
+     - Row stability_pins, two cases at four corners, both gain ends: 50 pH on each pin holds at every corner (least mu 1.0003, the passive floor at 10 MHz). 50 pH in the shared leg with 10 pH on each pin reads 0.662 at fast_cold and 0.950 at slow_cold, tt and slow_hot met, and stays listed with six recorded attempts (attempts 4 to 6 reach at most 0.911 and each takes core_gain at slow_hot under 12 dB). `make pin-sweep`: the shared leg holds every pin row up to 20 pH (doc/datasheet.rst, section 3.1).
    * - P2
      - The undegenerated stages distort at small drive, and at -20 dBm the stage-2 current rises by about 40 % and settles with about 55 ns.
      - medium
@@ -473,7 +473,7 @@ at the four corners on the extracted core of this revision.
      - A difference between the two stage-2 returns degenerates one channel only and becomes a phase error.
      - high
      - The returns are a mirror pair of bars, and the halves are mirror images except for the reference's Kelvin line. sparam_pins also runs either return 3 pH and 15 mohm over the other and takes the worst of the three cases, and the pin sweep steps the difference.
-     - Rows sparam_pins_amplitude and sparam_pins_phase: 0.80 dB and 3.97 degrees (slow_cold), the worst of the three cases. `make pin-sweep`: a difference of 5 pH holds, 10 pH reads 5.29 degrees at slow_cold (doc/datasheet.rst, section 3.1).
+     - Rows sparam_pins_amplitude and sparam_pins_phase: 0.80 dB and 3.94 degrees (slow_cold), the worst of the three cases. `make pin-sweep`: a difference of 5 pH holds, 10 pH reads 5.29 degrees at slow_cold (doc/datasheet.rst, section 3.1).
    * - K2
      - The DC offset between the grounds moves the stage-2 current with IGC, and an open vss would push its current through the stage-2 returns.
      - medium
@@ -515,20 +515,21 @@ at the four corners on the extracted core of this revision.
 
 The whole CI of this revision was measured as `/usr/bin/time -v bash
 .ci/run` in a clean clone, with an empty HOME and only PATH, PDK_ROOT,
-PYTHON_EXE, FLOW_HOME and CI in the environment, on 8 cores: 2726 s user
-and 102 s system CPU, 47.1 CPU-minutes in all, and 8 min 59 s of wall
-time, with the Python environment built by make inside it, while one
-`make crossings` (about 6 CPU-minutes) ran beside it on the same
-machine. pytest passed 552 tests, signoff/chuq.toml ended SIGNOFF OPEN
-on its two pending rows (41 of 43 rows met, 5 of 5 faults caught),
+PYTHON_EXE, FLOW_HOME and CI in the environment, on 8 cores with nothing
+else running: 3235 s user and 119 s system CPU, 55.9 CPU-minutes in all,
+and 9 min 40 s of wall time, with the Python environment built by make
+inside it. pytest passed 666 tests, signoff/chuq.toml ended SIGNOFF OPEN
+on its two pending rows (44 of 46 items met, 5 of 5 faults caught),
 signoff/chuq_core.toml ended SIGNOFF PASS, and the run exited 0. The
-revision before the split returns took 49.8 CPU-minutes on this
-machine, and the review's run of the revision before that took 67
-CPU-minutes where this machine's run of it took 55, so this run would
-read about 57 CPU-minutes there if the ratio holds, which was not
-measured. The table below counts the runs. The rows marked as this
-revision's were read from this run's logs, and the others were counted
-on an earlier revision and not measured again. CPU
+revision before took 47.1 CPU-minutes on this machine with one `make
+crossings` beside it. The testmode noise runs added about 35 s a corner of ngspice time,
+and the rest of the rise was not traced. The review's run of an earlier
+revision read 67 CPU-minutes where this machine read 55, so this run
+would read about 68 CPU-minutes there if the ratio holds, over the
+60 CPU-minutes of P3, which was not measured. The table below counts
+the runs. The rows marked as this revision's were read from this run's
+logs, and the others were counted on an earlier revision and not
+measured again. CPU
 seconds a run are ngspice's own totals from the run logs where the bench
 prints them, the figure that the flow script prints for itself, and
 otherwise one `signoff sim` call of that bench on one core, which
@@ -549,10 +550,10 @@ includes about 3 s of signoff's own set-up.
      - 120
      - 9.5
      - 1142
-   * - testmode, with the 300 ns wait under RF, 12.5 ps steps (this revision)
+   * - testmode, with the 300 ns wait under RF, 12.5 ps steps and the DET noise runs (this revision)
      - 4
-     - 186 to 221
-     - 804
+     - 222 to 252, ngspice's elapsed time
+     - 943
    * - sparam_pins and stability_pins with three ground pins, bias_pins (this revision)
      - 12
      - 8.9, 7.8 and 5.9

@@ -117,54 +117,58 @@ Corner     P_I        DET noise at  Die noise on Readout      Readout      Die p
 ========== ========== ============= ============ ============ ============ ========== ==========
 tt         1.154 mV   8.1 uV/rtHz   1.80 uV      0.042 dB     0.20 deg     100 %      14.0 uV
 slow_hot   0.383 mV   8.6 uV/rtHz   1.92 uV      0.075 dB     0.56 deg     100 %      3.4 uV
-slow_cold  1.712 mV   6.7 uV/rtHz   1.51 uV      0.094 dB     0.37 deg     99.9 %     28.4 uV
+slow_cold  1.712 mV   6.7 uV/rtHz   1.51 uV      0.094 dB     0.37 deg     100 %      28.4 uV
 fast_cold  2.963 mV   6.5 uV/rtHz   1.44 uV      0.012 dB     0.17 deg     100 %      46.7 uV
 fast_hot   0.627 mV   9.6 uV/rtHz   2.14 uV      0.056 dB     0.54 deg     100 %      5.2 uV
 ========== ========== ============= ============ ============ ============ ========== ==========
 
 The readout error is the 95 % bound of the derived imbalance less the
 S-parameter value, and includes the detectors' own error without noise.
-The share of draws that pass is that of the nominal die, which meets every
-row. The low-gain readings are the high-gain ones scaled by the AC power
-ratio of each output at IGC 10 uA. bench gc_readout, last run on an
-earlier revision of the detector bias, read the range through the
+The share of draws that pass is that of the nominal die, which meets
+every row. The low-gain readings are the high-gain ones scaled by the AC
+power ratio of each output at IGC 10 uA. bench gc_readout, last run on
+an earlier revision of the detector bias, read the range through the
 detectors 0.5 to 1.2 dB under the AC range, which still leaves every
-low-gain reading more than 10 dB under the high-gain one. With one reading of 0.2 s and 1 s from each RF-off reading
-to its RF-on reading, the same die would read within 0.69 dB and
-5.7 degrees only, at slow_hot (doc/failures/readout-noise.rst).
+low-gain reading more than 10 dB under the high-gain one. With one
+reading of 0.2 s and 1 s from each RF-off reading to its RF-on reading,
+the same die would read within 0.69 dB and 5.7 degrees only, at slow_hot
+(doc/failures/readout-noise.rst).
 
 5 Pass limits
 -------------
 
 A die passes when every figure in the following table holds. The
 imbalance limits are the specification's less the root sum square of
-two readout errors, each taken where it is largest. The first is the
-detector group's error with mismatch, 0.28 dB and 2.47 degrees (rows
-detector_mismatch_amplitude and detector_mismatch_phase). These are the
-worst of 30 fixed-seed samples of bench det, which drives the core alone
-at IOUT and QOUT at half the test-mode level. The guard band therefore
-does not bound the readout error of every die at -20 dBm, and a die
-whose phase imbalance lies near 5 degrees can pass. The second is the 95 % bound of the noise
-error of section 4, 0.094 dB (slow_cold) and 0.56 degrees (slow_hot).
-The gain-control limit is 0.2 dB over the specification's, for the
-noise on a low-gain reading at that limit (2 uV on 63 uV at slow_hot is
-0.14 dB).
+two 95 % bounds of the readout error, each taken at the corner where it
+is largest. The first is that of the detector group with mismatch,
+1.96 times the rms of the signed readout errors of the 30 fixed-seed
+samples of bench det, 0.28 dB and 2.43 degrees at slow_hot. Those
+samples drive the core alone at IOUT and QOUT at half the test-mode
+level, and their worst reads 0.31 dB and 3.40 degrees (rows
+detector_mismatch_amplitude and detector_mismatch_phase). The guard
+band therefore does not bound the readout error of every die at
+-20 dBm, and a die whose phase imbalance lies near 5 degrees can pass.
+The second is the 95 % bound of the noise error of section 4, 0.094 dB
+(slow_cold) and 0.56 degrees (slow_hot). The gain-control limit is
+0.2 dB over the specification's, for the noise on a low-gain reading at
+that limit (2 uV on 63 uV at slow_hot is 0.14 dB).
 
 ============================================= ==================
 Figure                                        Pass limit
 ============================================= ==================
 Amplitude imbalance, 4 to 8 GHz               within +-0.70 dB
-Phase imbalance, 4 to 8 GHz                   within +-2.46 deg
+Phase imbalance, 4 to 8 GHz                   within +-2.50 deg
 Gain-control range, each channel, 6 GHz       at least 8.2 dB
 Amplifier-rail power, tt supplies             at most 25 mW
 P_I, P_Q and P_S                              positive
 ============================================= ==================
 
 The phase limit is tighter than the spread that the circuit shows with
-mismatch (3.76 degrees at its worst sample over the band), so the screen
-rejects some die that meet the specification. The nominal die reads
-2.31 degrees at 6 GHz at slow_cold, 0.15 degrees inside the limit. A
-tighter detector match would widen it.
+mismatch (3.80 degrees at its worst sample over the band), so the screen
+rejects some die that meet the specification. The nominal die reads 2.31
+degrees at 6 GHz at slow_cold, 0.19 degrees inside the limit, and the
+screen passes it in every draw of section 4 at every corner. A tighter
+detector match would widen the limit.
 
 6 What the screen cannot see
 ----------------------------

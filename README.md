@@ -71,15 +71,15 @@ signoff/pending.
 
 | Row | Limit | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|
-| Gain RFIN to weaker output, 4 to 8 GHz | at least 5 dB | 6.84 dB | slow_hot | bench sparam | extracted |
-| Amplitude imbalance, with mismatch | at most 1.0 dB | 0.72 dB | fast_cold sample 15 | bench sparam, 30 samples | extracted |
-| Phase imbalance, with mismatch | at most 5 deg | 3.76 deg | fast_cold sample 5 | bench sparam, 30 samples | extracted |
+| Gain RFIN to weaker output, 4 to 8 GHz | at least 5 dB | 6.87 dB | slow_hot | bench sparam | extracted |
+| Amplitude imbalance, with mismatch | at most 1.0 dB | 0.61 dB | fast_cold sample 2 | bench sparam, 30 samples | extracted |
+| Phase imbalance, with mismatch | at most 5 deg | 3.80 deg | slow_cold sample 30 | bench sparam, 30 samples | extracted |
 | Input return loss, amplifiers on | at least 10 dB | 16.3 dB | slow_hot | bench sparam | extracted |
 | Input return loss, amplifiers off | at least 10 dB | 15.9 dB | slow_cold | bench sparam_off | extracted |
 | Input return loss, minimum gain (IGC 10 uA) | at least 10 dB | 16.2 dB | slow_cold | bench sparam_min | extracted |
 | Gain control range at 6 GHz | at least 8 dB | 17.8 dB | slow_cold | bench gain_control | extracted |
 | Detector amplitude error, test mode | at most 0.5 dB | 0.085 dB | slow_cold | bench testmode | extracted |
-| Detector phase error, test mode | at most 5 deg | 0.28 deg | slow_cold | bench testmode | extracted |
+| Detector phase error, test mode | at most 5 deg | 0.29 deg | slow_cold | bench testmode | extracted |
 | Amplifier-rail power, typical | at most 25 mW | 21.4 mW | tt | bench power | extracted |
 | Noise figure at 6 GHz, typical (stretch), referred to 290 K | at most 9 dB | 8.92 dB | tt | bench noise, from .noise | extracted |
 | Reverse isolation (stretch) | at least 30 dB | 41.9 dB | slow_hot | bench sparam | extracted |
@@ -105,41 +105,41 @@ The project's own rows, from the same run and from
 
 | Row | Limit | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|
-| Detector group amplitude error, with mismatch | at most 0.5 dB | 0.28 dB | slow_hot sample 26 | bench det, 30 samples | extracted |
-| Detector group phase error, with mismatch | at most 5 deg | 2.47 deg | slow_hot sample 22 | bench det, 30 samples | extracted |
+| Detector group amplitude error, with mismatch | at most 0.5 dB | 0.31 dB | slow_hot sample 25 | bench det, 30 samples | extracted |
+| Detector group phase error, with mismatch | at most 5 deg | 3.40 deg | slow_hot sample 21 | bench det, 30 samples | extracted |
 | Readout amplitude error with DET's device noise, 95 % of tests, nominal die | at most 0.5 dB | 0.094 dB | slow_cold | bench testmode, .noise through the procedure's meter timing | extracted |
 | Readout phase error with DET's device noise, 95 % of tests, nominal die | at most 5 deg | 0.56 deg | slow_hot | bench testmode, .noise through the procedure's meter timing | extracted |
-| Nominal die passed by the wafer screen with that noise | at least 99 % | 99.9 % | slow_cold | bench testmode, 20,000 fixed-seed draws | extracted |
+| Nominal die passed by the wafer screen with that noise | at least 99 % | 100 % | every corner | bench testmode, 20,000 fixed-seed draws | extracted |
 | Amplifier input reflection, on | at most 0.18 | **0.244, unmet** | slow_hot | bench core_match | extracted |
 | Amplifier input reflection, off | at most 0.5 | 0.486 | slow_cold | bench core_match | extracted |
 | Phase difference of the two off-state input reflections | at most 41 deg | 0.24 deg | fast_cold | bench core_match | extracted |
 | Stage current against its mirror, IGC 100 uA | at most 10 % | 1.70 % | fast_cold | bench bias_step | extracted |
 | Stage current against its mirror, IGC 10 uA | at most 10 % | 1.67 % | fast_cold | bench bias_step | extracted |
-| Stage current, bias currents at zero | at most 1 uA | 0.034 uA | fast_cold | bench bias_step | extracted |
+| Stage current, bias currents at zero | at most 1 uA | 0.0034 uA | slow_hot | bench bias_step | extracted |
 | Helper-loop overshoot after a 10 % step | at most 10 % | 4.74 % | fast_cold | bench bias_step | extracted |
 | Helper-loop ringing after a 10 % step | at most 1 % | 0.00001 % | fast_cold | bench bias_step | extracted |
 | Helper-loop phase margin, broken loop | at least 60 deg | 77.1 deg | slow_hot | bench bias_loop | extracted |
 | Bias pin voltage, VCC at zero, 110 uA forced | at most 1.32 V | 0.843 V | slow_cold | bench bias_pins | extracted |
-| Stability, worse of 50 pH on each ground pin with 10 pH shared and 10 pH on each with 50 pH shared, 1 nH and 0.5 ohm in VCC | at least 1 | **0.668, unmet** | fast_cold, 50 pH shared | bench stability_pins | extracted |
+| Stability, worse of 50 pH on each ground pin with 10 pH shared and 10 pH on each with 50 pH shared, 1 nH and 0.5 ohm in VCC | at least 1 | **0.662, unmet** | fast_cold, 50 pH shared | bench stability_pins | extracted |
 | Amplitude imbalance, 10 pH and 0.05 ohm on each ground pin and shared, worst of equal and skewed returns, 1 nH and 0.5 ohm in VCC | at most 1.0 dB | 0.80 dB | slow_cold | bench sparam_pins | extracted |
-| Phase imbalance, same pins | at most 5 deg | 3.97 deg | slow_cold | bench sparam_pins | extracted |
+| Phase imbalance, same pins | at most 5 deg | 3.94 deg | slow_cold | bench sparam_pins | extracted |
 | Current density over the kit's LEF rating, every wire and via over 0.1 mA of the three grounds, VCC, VTEST and the collector nets, IREF and IGC 110 uA | at most 0.8 | 0.786 | stage-2 collector strap | bench power_grid, at tt | drawn, with extracted currents |
 | Drop between a mirror reference and its farthest unit, each ground pin at 0 V | at most 1 mV | 0.41 mV | stage-2 mirror, Q | bench power_grid | drawn, with extracted currents |
 | Stage-2 mirror error with the largest offset between the two returns | at most 1 mV | 0.50 mV | stage-2 mirror, Q | bench power_grid | drawn, with extracted currents |
 | Drop from the VCC pin to a collector resistor | at most 5 mV | 3.85 mV | stage-2 load | bench power_grid | drawn, with extracted currents |
-| Core gain, hybrid port to output, 4 to 8 GHz | at least 12 dB | 12.02 dB | slow_hot | bench core_gain (chuq_core.toml) | extracted |
+| Core gain, hybrid port to output, 4 to 8 GHz | at least 12 dB | 12.06 dB | slow_hot | bench core_gain (chuq_core.toml) | extracted |
 | Detector node capacitance spread | at most 0.1 fF | 0.002 fF | | bench detnodes (chuq_core.toml) | extracted |
 | Coupling from the opposite output into a node | at most 0.02 fF | 0 fF | | bench detnodes (chuq_core.toml) | extracted |
 | LU.b, N+ area more than 20 um from a tie | 0 | 0 | | bench layout_rules | drawn |
 | Wide-metal spacing violations | 0 | 0 | | bench layout_rules | drawn |
-| N+ areas measured, so that an empty measurement cannot pass | at least 1 | 156 | | bench layout_rules | drawn |
+| N+ areas measured, so that an empty measurement cannot pass | at least 1 | 157 | | bench layout_rules | drawn |
 
 The two unmet rows stay open in signoff/pending after their recorded
 attempts (doc/failures/core-input-reflection.rst,
 doc/failures/amp-ground-return.rst and doc/failures/amp-ground-split.rst).
 With each channel's stage 2 on a ground pin of its own the amplifier
 holds mu 1 at every corner with 50 pH on each pin, but not with 50 pH in
-the leg that the three grounds share (0.668 at fast_cold, 0.955 at
+the leg that the three grounds share (0.662 at fast_cold, 0.950 at
 slow_cold), because the load current still returns to the stage-2
 emitters through that leg and the gain spreads from 12.0 dB at slow_hot
 to 19.6 dB at fast_cold at fixed mirror currents. Every pin row holds
@@ -181,7 +181,7 @@ from drawn asymmetry. It comes from the extracted load at each amplifier
 input (about 66 fF on the first base), which the hybrid returns
 unequally near the band edges. It is over the 0.1 dB and 0.4 degree
 layout line of the imbalance budget at slow_hot and slow_cold, and the
-rows with mismatch hold at 0.72 dB and 3.76 degrees.
+rows with mismatch hold at 0.61 dB and 3.80 degrees.
 
 The curves below were made by `make corners` (bench sparam, extracted
 core, nominal, IGC 100 uA, at the four corners). The PNG is generated by
@@ -233,7 +233,7 @@ signoff/chuq_core.toml, which judges the drawn core alone, ends
 The two commands `make` and `make check` work in a fresh clone with an
 empty HOME, because make builds its own environment first. The CPU and
 wall time of one whole `.ci/run` are given in doc/design_review.rst,
-section 8.
+section 9.
 
 ## 4 Files
 
