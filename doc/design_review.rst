@@ -516,24 +516,28 @@ at the four corners on the extracted core of this revision.
 The whole CI of this revision was measured as `/usr/bin/time -v bash
 .ci/run` in a clean clone, with an empty HOME and only PATH, PDK_ROOT,
 PYTHON_EXE, FLOW_HOME and CI in the environment, on 8 cores with nothing
-else running: 3235 s user and 119 s system CPU, 55.9 CPU-minutes in all,
-and 9 min 40 s of wall time, with the Python environment built by make
+else running: 3504 s user and 121 s system CPU, 60.4 CPU-minutes in all,
+and 10 min 18 s of wall time, with the Python environment built by make
 inside it. pytest passed 666 tests, signoff/chuq.toml ended SIGNOFF OPEN
 on its two pending rows (44 of 46 items met, 5 of 5 faults caught),
 signoff/chuq_core.toml ended SIGNOFF PASS, and the run exited 0. The
-revision before took 47.1 CPU-minutes on this machine with one `make
-crossings` beside it. The testmode noise runs added about 35 s a corner of ngspice time,
-and the rest of the rise was not traced. The review's run of an earlier
-revision read 67 CPU-minutes where this machine read 55, so this run
-would read about 68 CPU-minutes there if the ratio holds, over the
-60 CPU-minutes of P3, which was not measured. The table below counts
-the runs. The rows marked as this revision's were read from this run's
-logs, and the others were counted on an earlier revision and not
-measured again. CPU
-seconds a run are ngspice's own totals from the run logs where the bench
-prints them, the figure that the flow script prints for itself, and
-otherwise one `signoff sim` call of that bench on one core, which
-includes about 3 s of signoff's own set-up.
+same run of the commit before, whose benches differ only in the pass
+limits of the testmode post, took 55.9 CPU-minutes and 9 min 40 s, so
+the spread between two runs on this machine is about 8 %. The revision
+before the detector bias change took 47.1 CPU-minutes with one `make
+crossings` beside it. testmode, with its new noise runs, took 35 to 55 s
+more ngspice time a corner than before, the noise runs and the machine's
+load not separated, and the rest of the rise was not traced. The
+review's run of an earlier revision read 67 CPU-minutes where this
+machine read 55, so these runs would read about 68 to 74 CPU-minutes
+there if the ratio holds, over the 60 CPU-minutes of P3, which was not
+measured. The table below counts the runs. The rows marked as this
+revision's were read from this run's logs, and the others were counted
+on an earlier revision and not measured again. CPU seconds a run are
+ngspice's own totals from the run logs where the bench prints them, the
+figure that the flow script prints for itself, and otherwise one
+`signoff sim` call of that bench on one core, which includes about 3 s
+of signoff's own set-up.
 
 .. list-table::
    :header-rows: 1
@@ -552,8 +556,8 @@ includes about 3 s of signoff's own set-up.
      - 1142
    * - testmode, with the 300 ns wait under RF, 12.5 ps steps and the DET noise runs (this revision)
      - 4
-     - 222 to 252, ngspice's elapsed time
-     - 943
+     - 246 to 273, ngspice's elapsed time
+     - 1021
    * - sparam_pins and stability_pins with three ground pins, bias_pins (this revision)
      - 12
      - 8.9, 7.8 and 5.9
