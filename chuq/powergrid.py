@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -271,9 +272,7 @@ def merge_fingers(joined, schematic):
     extracted ones, and a whole number of fingers each, the fingers are
     dealt out to the schematic devices. Returns (name, model, nets, members).
     """
-    counts = {}
-    for _, model, nets in schematic:
-        counts[signature(model, nets)] = counts.get(signature(model, nets), 0) + 1
+    counts = Counter(signature(model, nets) for _, model, nets in schematic)
     groups = {}
     for entry in joined:
         key = signature(entry[1], entry[2])

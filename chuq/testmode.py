@@ -42,15 +42,20 @@ def measures(text, names):
     return found
 
 
-def reference_imbalance(path):
-    """(amplitude in dB, phase less 90 in degrees) of IOUT against QOUT
-    from a one-frequency wrdata file of the two pin voltages."""
+def pin_volts(path):
+    """IOUT and QOUT from a one-frequency wrdata file of the two pin voltages."""
     freq, volts = sparam.read_wrdata(path, 2)
     if len(freq) != 1:
         raise ValueError(f"{path}: expected one frequency, found {len(freq)}")
-    v_i, v_q = volts[0, 0], volts[0, 1]
-    if v_i == 0 or v_q == 0:
+    if np.any(volts[0] == 0):
         raise ValueError(f"{path}: a pin voltage is zero")
+    return volts[0]
+
+
+def reference_imbalance(path):
+    """(amplitude in dB, phase less 90 in degrees) of IOUT against QOUT
+    from a one-frequency wrdata file of the two pin voltages."""
+    v_i, v_q = pin_volts(path)
     return float(sparam.db(v_i) - sparam.db(v_q)), float(sparam.quadrature_angle_deg(v_i, v_q)) - 90.0
 
 
@@ -74,18 +79,9 @@ def readout_figures(values, reference_amp_db, reference_phase_deg):
 def low_gain_powers(powers, high_path, low_path):
     """Corrected low-gain readings of I and Q, scaled from the max-gain
     readings by the AC power ratio of each output at 6 GHz."""
-    high = gain_volts(high_path)
-    low = gain_volts(low_path)
+    high = pin_volts(high_path)
+    low = pin_volts(low_path)
     return {code: powers[code] * abs(low[index] / high[index]) ** 2 for index, code in enumerate(("i", "q"))}
-
-
-def gain_volts(path):
-    freq, volts = sparam.read_wrdata(path, 2)
-    if len(freq) != 1:
-        raise ValueError(f"{path}: expected one frequency, found {len(freq)}")
-    if np.any(volts[0] == 0):
-        raise ValueError(f"{path}: a pin voltage is zero")
-    return volts[0]
 
 
 def noise_figures(folder, powers, sp_amp_db, sp_phase_deg, timing=PROCEDURE, limits=PASS_LIMITS):
