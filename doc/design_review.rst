@@ -290,6 +290,11 @@ found the cases below.
      - low
      - The procedure says so, and that a die near 5 degrees can pass.
      - Wafer test procedure, section 5.
+   * - T4
+     - The procedure did not say when the VCC current is read; read under the -20 dBm drive it includes the amplifiers' rectification.
+     - low
+     - The procedure reads the VCC current with the RF off.
+     - Wafer test procedure, section 3 (a change to the text alone, no run).
 
 7 Findings of the drawn core with real pins
 -------------------------------------------

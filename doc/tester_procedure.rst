@@ -90,7 +90,8 @@ be at least 8.2 dB under the high-gain one.
 computation from the means, and `make readout` runs the sequence on the
 extracted core at tt with one reading a code (bench testmode).
 
-The VCC current gives the rail power. Stepping the CW frequency from 4 to
+The VCC current, read with the RF off, gives the rail power; the -20 dBm
+drive raises it (section 2). Stepping the CW frequency from 4 to
 8 GHz and repeating steps 2 to 4 at each frequency screens the imbalance
 over the band.
 
@@ -159,7 +160,7 @@ Figure                                        Pass limit
 Amplitude imbalance, 4 to 8 GHz               within +-0.70 dB
 Phase imbalance, 4 to 8 GHz                   within +-2.50 deg
 Gain-control range, each channel, 6 GHz       at least 8.2 dB
-Amplifier-rail power, tt supplies             at most 25 mW
+Amplifier-rail power, RF off, tt supplies     at most 25 mW
 P_I, P_Q and P_S                              positive
 ============================================= ==================
 
