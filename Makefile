@@ -17,7 +17,7 @@ export PATH := $(VENV)/bin:$(PATH)
 SIM     := signoff sim signoff/chuq.toml
 NOMINAL := --samples 0 -j 1
 
-.PHONY: all venv ctrl layout rules layout-plot pin-sweep sparams gain-control readout gc-readout corners model-mc model-reflection model-linearity model-spectra bad-inputs crossings test signoff check clean
+.PHONY: all venv ctrl layout rules layout-plot pin-sweep sparams gain-control readout gc-readout band-check screen-crossings corners model-mc model-reflection model-linearity model-spectra bad-inputs crossings test signoff check clean
 
 all: sparams gain-control readout
 
@@ -98,6 +98,34 @@ readout: $(BUILT)
 # Gain-control range read through the detectors, as the tester does
 gc-readout: $(BUILT)
 	$(SIM) gc_readout --corner $(CORNER) $(NOMINAL) --out $(BUILD)/make/gc_readout/$(CORNER)
+
+# Band screen of the nominal die against RFIN-driven transients at every
+# band step, at the sign-off corners, at fast_hot and at the wafer test
+# procedure's own supplies on three process sets, and at BAND_FINE again
+# with both time steps halved at three steps. chuq.bandcheck writes the
+# harmonics table that det and testmode read (chuq/band_harmonics.toml)
+# from these runs. Each band_check run takes about 10 CPU-minutes.
+BAND_STEPS   := 4e9,4.5e9,5e9,5.5e9,6e9,6.5e9,7e9,7.5e9,8e9
+BAND_HALVED  := 4.5e9,6e9,7.5e9
+BAND_SIGNOFF := tt slow_hot slow_cold fast_cold
+BAND_CROSSED := fast_hot tester_slow_hot tester_slow_cold tester_fast_cold
+BAND_FINE    := fast_cold
+BAND_OUT     := $(BUILD)/band_check
+
+# A missed row ends signoff sim with an error, so make goes on, and
+# chuq.bandcheck fails on any run that left no readings.
+band-check: $(BUILT)
+	for corner in $(BAND_SIGNOFF) $(BAND_CROSSED); do \
+	    config=signoff/chuq.toml; \
+	    case " $(BAND_CROSSED) " in *" $$corner "*) config=benches/crossings.toml;; esac; \
+	    signoff sim $$config det --corner $$corner $(NOMINAL) --out $(BAND_OUT)/$$corner/det; \
+	    signoff sim $$config band_check --corner $$corner --samples 0 -j 8 --at freq=$(BAND_STEPS) \
+	        --out $(BAND_OUT)/$$corner/coarse; \
+	done; true
+	-$(SIM) det --corner $(BAND_FINE) $(NOMINAL) --at tmax=5e-12 --out $(BAND_OUT)/$(BAND_FINE)/det_fine
+	-$(SIM) band_check --corner $(BAND_FINE) --samples 0 -j 8 --at freq=$(BAND_HALVED) --at tmax=2.5e-12 \
+	    --out $(BAND_OUT)/$(BAND_FINE)/fine
+	$(PYTHON) -m chuq.bandcheck $(BAND_OUT) --write chuq/band_harmonics.toml
 
 # Gain and both imbalances at every corner, for the datasheet
 CORNERS := tt slow_hot slow_cold fast_cold
@@ -247,6 +275,21 @@ crossings: $(BUILT)
 	    cat $$log; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings missed or failed:$$failed"; exit 1; fi
+
+# The band screen over 30 fixed-seed samples at the crossings where the
+# wafer test procedure's own supplies apply, and at fast_hot; one line a
+# corner: samples, samples that meet the rows, mean pass share.
+SCREEN_CROSSED := fast_hot tester_slow_hot tester_slow_cold tester_fast_cold
+
+screen-crossings: $(BUILT)
+	mkdir -p $(CROSSED)/screen
+	for corner in $(SCREEN_CROSSED); do \
+	    $(CROSS) det --corner $$corner --samples 30 -j 8 --out $(CROSSED)/screen/$$corner \
+	        > $(CROSSED)/screen/$$corner.log 2>&1; \
+	done; true
+	for corner in $(SCREEN_CROSSED); do \
+	    $(PYTHON) -m chuq.screen $(CROSSED)/screen/$$corner/spec/det || exit 1; \
+	done
 
 # ======================================================================
 # Check

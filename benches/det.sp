@@ -1,62 +1,147 @@
-CHUQ det: detector group of the core read against known pin voltages
+CHUQ det: detector group read against known pin voltages, and its band screen
 * ----------------------------------------------------------------------
-* det.sp  three detector outputs at once, one RF window
+* det.sp  detector outputs at once, DET noise and the band AC
 * ----------------------------------------------------------------------
+.include ../spice/chuq_ind.spice
+.include ../spice/chuq_hybrid.spice
 .include ../spice/chuq_core.spice
-.include core_fixture.inc
 .param iref_on=100u igc_on=100u
 
 * ======================================================================
-* Stimulus
+* Supplies, select gates and DET
 * ======================================================================
-.param freq      = 6e9
-.param emf       = 0.22
-.param ratio_db  = 0.5
-.param phase_deg = 93
-.param t_q       = {phase_deg/360/freq}
+vcc    vcc    0      dc {vdd}
+vtst   vtest  0      dc {vtest}
+iiref  0      iref   dc {iref_on}
+iigc   0      igc    dc {igc_on}
+rsel0  sel0   0      100
+rsel1  sel1   0      100
+rdet   det    0      10meg
+cdet   det    0      10p
+
+* Every select gate is off except in the noise runs. The resistors stand
+* in for the output resistance of the select logic's drivers.
+ven_i   dri    0  dc 0
+ven_ib  drib   0  dc {vtest}
+ven_q   drq    0  dc 0
+ven_qb  drqb   0  dc {vtest}
+ven_s   drs    0  dc 0
+ven_sb  drsb   0  dc {vtest}
+ren_i   dri    en_i   1k
+ren_ib  drib   en_ib  1k
+ren_q   drq    en_q   1k
+ren_qb  drqb   en_qb  1k
+ren_s   drs    en_s   1k
+ren_sb  drsb   en_sb  1k
+
+xdut   hyb_i hyb_q iout qout det vcc vtest 0 0 0 iref igc sel0 sel1
++      en_i en_ib en_q en_qb en_s en_sb  chuq_core
+
+* ======================================================================
+* Hybrid, linked to the core for the band AC only
+* ======================================================================
+* The links are open and the core inputs sit in 50 ohm for the readings,
+* so that the idle hybrid costs the transient nothing. For the band AC
+* the links close and the core inputs see the hybrid, as in chuq_top.
+xhyb      rfin   hyb_i_h  hyb_q_h  0  chuq_hybrid
+xcw_hyb_i hyb_i_h  0  cparasitic c=7.4f
+xcw_hyb_q hyb_q_h  0  cparasitic c=7.4f
+rlink_i  hyb_i_h  hyb_i  1e9
+rlink_q  hyb_q_h  hyb_q  1e9
+rin_i    hyb_i    0      50
+rin_q    hyb_q    0      50
+vp1      p1       0      dc 0 ac 0
+rp1      p1       rfin   50
 
 * ======================================================================
 * IOUT and QOUT driven behind 50 ohm
 * ======================================================================
-* The amplifiers stay biased with their inputs in 50 ohm, so IOUT and
-* QOUT carry the output impedance that the detectors see in test mode.
-* 0.22 V of EMF puts about 100 mV peak on IOUT, half of what -20 dBm at
-* RFIN gives in test mode, because the full level takes 60 % more Newton
-* iterations. The testmode rows cover the full level.
-rin_i  hyb_i  0      50
-rin_q  hyb_q  0      50
+* 0.44 V of EMF puts about 200 mV peak on IOUT, the level that -20 dBm
+* at RFIN gives. At half that level the RF kick to the gate-bias hold is
+* still recovering in the window and adds the same few microvolts to
+* all three readings, which read the detectors 0.3 degrees high.
+.param freq      = 6e9
+.param emf       = 0.44
+.param ratio_db  = 0.5
+.param phase_deg = 93
+.param t_q       = {phase_deg/360/freq}
+.param tmax      = 10p
+.csparam step = {tmax}
 vrfi   src_i  0      dc 0 ac {emf} sin(0 {emf} {freq} 0 0 0)
 vrfq   src_q  0      dc 0 ac {emf*10**(-ratio_db/20)} {-phase_deg}
 +      sin(0 {emf*10**(-ratio_db/20)} {freq} {t_q} 0 0)
 rsi    src_i  iout   50
 rsq    src_q  qout   50
 
-.options method=gear reltol=1e-4 klu
+.options reltol=1e-4
 
 .control
-save v(iout) v(qout)
+* DET noise with the RF off at each SEL code, from 1 mHz. KLU breaks
+* .noise, so these runs take the sparse solver. They come first, so
+* that their plots are noise1, noise3 and noise5.
+option sparse
+let high = @vtst[dc]
+alter ven_i dc = high
+alter ven_ib dc = 0
+noise v(det) vp1 dec 10 1m 100k
+setplot noise1
+wrdata noise_i.dat onoise_spectrum
+alter ven_i dc = 0
+alter ven_ib dc = high
+alter ven_q dc = high
+alter ven_qb dc = 0
+noise v(det) vp1 dec 10 1m 100k
+setplot noise3
+wrdata noise_q.dat onoise_spectrum
+alter ven_q dc = 0
+alter ven_qb dc = high
+alter ven_s dc = high
+alter ven_sb dc = 0
+noise v(det) vp1 dec 10 1m 100k
+setplot noise5
+wrdata noise_s.dat onoise_spectrum
+alter ven_s dc = 0
+alter ven_sb dc = high
+option klu
 
-* reference at the pins
+save v(rfin) v(iout) v(qout)
++ v(xdut.det_i) v(xdut.det_q) v(xdut.det_s)
++ v(xdut.out_i) v(xdut.out_q) v(xdut.out_s)
+
+* pin reference and each detector's gate-source voltage
 ac lin 1 6e9 6e9
 wrdata pins.dat v(iout) v(qout)
+wrdata gates.dat v(xdut.det_i)-v(xdut.out_i) v(xdut.det_q)-v(xdut.out_q)
++ v(xdut.det_s)-v(xdut.out_s)
+
+* band, hybrid linked, 1 V of EMF at RFIN, IOUT and QOUT in 50 ohm
+alter rlink_i resistance = 1e-3
+alter rlink_q resistance = 1e-3
+alter rin_i resistance = 1e9
+alter rin_q resistance = 1e9
+alter vp1 ac = 1
+alter vrfi ac = 0
+alter vrfq ac = 0
+ac lin 81 4e9 8e9
+wrdata band.dat v(rfin) v(iout) v(qout)
+wrdata band_gates.dat v(xdut.det_i)-v(xdut.out_i) v(xdut.det_q)-v(xdut.out_q)
++ v(xdut.det_s)-v(xdut.out_s)
+alter rlink_i resistance = 1e9
+alter rlink_q resistance = 1e9
+alter rin_i resistance = 50
+alter rin_q resistance = 50
+alter vp1 ac = 0
 
 * Offsets are the operating point, which the transient starts from with
-* the sources at zero, so they have no drift. At slow_cold the outputs
-* follow the RF with about 5 ns, but the RF also kicks the detector gate
-* bias hold by 150 uV, and it comes back through a 40 uV undershoot with
-* about 55 ns. The readout of a 4 ns window is within 0.06 degrees of
-* the one from 28 to 32 ns (24 periods) for starts from 28 to 48 ns, but
-* 0.08 degrees higher at 24 ns and 0.23 degrees higher at 20 ns, so the
-* window cannot move earlier. A 20 ps step or reltol 1e-3 moves the
-* phase by up to 0.44 and 0.09 degrees for no gain in time, since the
-* gear steps stay near 10 ps.
-*
-* The drift is read against the 4 ns before, because the means of 2 ns
-* half windows differ by up to 5 uV even late in the run. The run ends
-* past the window, because an average that ends on the final point of a
-* run is unreliable.
+* the sources at zero, so they have no drift. The RF kicks the detector
+* gate-bias hold, which comes back through an undershoot with about
+* 55 ns, so the window cannot move earlier. The drift is read against
+* the 4 ns before. The run ends past the window, because an average
+* that ends on the final point of a run is unreliable. The run keeps
+* ngspice's trapezoidal rule, because gear damps the carrier at this
+* step and read the phase 0.24 degrees low at fast_cold.
 save v(xdut.out_i) v(xdut.out_q) v(xdut.out_s)
-tran 1n 32.5n 0 10p
+tran 1n 32.5n 0 $&step
 meas tran off_i find v(xdut.out_i) at=0
 meas tran off_q find v(xdut.out_q) at=0
 meas tran off_s find v(xdut.out_s) at=0

@@ -290,8 +290,11 @@ def error_bound(errors, share=0.95):
 # Pass share
 # ======================================================================
 
-def pass_share(powers, sigmas, low_powers, low_sigmas, limits, draws, seed):
+def pass_share(powers, sigmas, low_powers, low_sigmas, limits, draws, seed, correction=(0.0, 0.0)):
     """Percent of draws that pass the amplitude, phase and gain-control checks.
+
+    correction (dB, degrees) is taken off each drawn imbalance before
+    the limits are applied, as the procedure does.
 
     The low-gain readings of I and Q must not exceed the same draw's
     max-gain reading less gain_control_db. The check is made on the
@@ -315,8 +318,8 @@ def pass_share(powers, sigmas, low_powers, low_sigmas, limits, draws, seed):
     low_readings = _draw(low_levels, low_spreads, draws, rng)
 
     amp_db, phase_deg = imbalance(*readings)
-    passed = np.abs(amp_db) <= amp_limit
-    passed &= np.abs(phase_deg) <= phase_limit
+    passed = np.abs(amp_db - float(correction[0])) <= amp_limit
+    passed &= np.abs(phase_deg - float(correction[1])) <= phase_limit
     ceiling = 10 ** (-gain_control / 10)
     for row, code in enumerate(LOW_CODES):
         passed &= low_readings[row] <= readings[CODES.index(code)] * ceiling

@@ -135,6 +135,9 @@ def main(argv):
     elif bench == "det":
         from . import detgroup
         figures = detgroup.figures(folder)
+    elif bench == "band_check":
+        from . import detgroup
+        figures = detgroup.check_figures(folder)
     else:
         raise SystemExit(f"post: no bench {bench}")
     sparam.print_figures(figures)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import meternoise, readout, sparam
+from . import meternoise, readout, screen, sparam
 
 READINGS = ("off_i", "off_q", "off_s", "on_i", "on_q", "on_s")
 RIPPLES = tuple("ripple_" + name for name in READINGS)
@@ -23,7 +23,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # METER_NOISE (V rms) to each of its own readings, which is taken in full.
 PROCEDURE = meternoise.Timing(aperture=0.02, spacing=0.025, pairs=48)
 METER_NOISE = 1e-6
-PASS_LIMITS = {"amplitude_db": 0.70, "phase_deg": 2.50, "gain_control_db": 8.2}
+PASS_LIMITS = {"amplitude_db": 0.80, "phase_deg": 3.25, "gain_control_db": 8.2}
 DRAWS = 20000
 SEED = 22
 SHARE = 0.95
@@ -84,10 +84,10 @@ def low_gain_powers(powers, high_path, low_path):
     return {code: powers[code] * abs(low[index] / high[index]) ** 2 for index, code in enumerate(("i", "q"))}
 
 
-def noise_figures(folder, powers, sp_amp_db, sp_phase_deg, timing=PROCEDURE, limits=PASS_LIMITS):
-    """Readout error and screen pass share of the nominal die with the
-    device noise on DET, each code's spectrum taken through the meter
-    timing."""
+def reading_sigmas(folder, timing=PROCEDURE):
+    """Noise of one corrected reading of each code, device and meter, from
+    the DET spectra noise_i.dat, noise_q.dat and noise_s.dat; with the
+    figures of the spectra."""
     folder = Path(folder)
     result = {}
     sigmas = {}
@@ -99,6 +99,15 @@ def noise_figures(folder, powers, sp_amp_db, sp_phase_deg, timing=PROCEDURE, lim
         result[f"reading_noise_{code}_uv"] = 1e6 * device
     result["det_noise_uv_rthz"] = max(result[f"det_noise_{code}_uv_rthz"] for code in readout.CODES)
     result["reading_noise_uv"] = max(result[f"reading_noise_{code}_uv"] for code in readout.CODES)
+    return sigmas, result
+
+
+def noise_figures(folder, powers, sp_amp_db, sp_phase_deg, timing=PROCEDURE, limits=PASS_LIMITS):
+    """Readout error and screen pass share of the nominal die with the
+    device noise on DET, each code's spectrum taken through the meter
+    timing."""
+    folder = Path(folder)
+    sigmas, result = reading_sigmas(folder, timing)
 
     amp_errors, phase_errors = meternoise.readout_errors(powers, sigmas, sp_amp_db, sp_phase_deg, DRAWS, SEED)
     result["noise_amp_error_db"] = meternoise.error_bound(amp_errors, SHARE)
@@ -108,7 +117,8 @@ def noise_figures(folder, powers, sp_amp_db, sp_phase_deg, timing=PROCEDURE, lim
     low_sigmas = {code: sigmas[code] for code in ("i", "q")}
     result["low_i_uv"] = 1e6 * low["i"]
     result["low_q_uv"] = 1e6 * low["q"]
-    result["screen_pass_pct"] = meternoise.pass_share(powers, sigmas, low, low_sigmas, limits, DRAWS, SEED)
+    result["screen_pass_pct"] = meternoise.pass_share(powers, sigmas, low, low_sigmas, limits, DRAWS, SEED,
+                                                      correction=screen.correction_at(6.0))
     return result
 
 

@@ -25,6 +25,9 @@ cap_slow_hbt_fast  ff      1.6     -20 C   wcs   wcs   bcs   1.32 V  high caps a
 vtest_off          tt      1.5     27 C    typ   typ   typ   0       receive mode with VTEST off
 vtest_off_cold     ss      1.4     -20 C   wcs   wcs   wcs   0       the same at the headroom corner
 vcc_off            tt      0       27 C    typ   typ   typ   1.2 V   amplifiers off with VCC at zero
+tester_slow_hot    ss      1.5     27 C    bcs   wcs   wcs   1.2 V   wafer test supplies, slow_hot's sets
+tester_slow_cold   ss      1.5     27 C    wcs   wcs   wcs   1.2 V   wafer test supplies, slow_cold's sets
+tester_fast_cold   ff      1.5     27 C    wcs   bcs   bcs   1.2 V   wafer test supplies, fast_cold's sets
 ================== ======= ======= ======= ===== ===== ===== ======= =======================================
 
 bias_step is also run at the sign-off corners tt and slow_cold, and power
@@ -46,6 +49,14 @@ was redrawn for flicker noise, with the testmode bench added at
 fast_hot, and the same crossings miss. The bias, detector and testmode
 tables of section 3 give that run.
 
+The detectors and their network were then redrawn for matching
+(doc/failures/screen-band.rst), and `make crossings` was not run again.
+On that revision the band screen was run over 30 fixed-seed samples at
+fast_hot and at the three tester corners (`make screen-crossings`,
+section 3.7), band_check at the same four corners (`make band-check`),
+and testmode at fast_hot (section 3.6). The det table of section 3.5
+gives the earlier detectors.
+
 Every run is one bench at one corner with no mismatch samples, in its own
 folder build/crossings/BENCH/CORNER, as in this example::
 
@@ -54,8 +65,9 @@ folder build/crossings/BENCH/CORNER, as in this example::
 chuq_core is simulated from its extraction. The whole-circuit benches
 (sparam, sparam_off, power, function) hold the extracted core with the
 schematic hybrid and select logic, so signoff reports their rows as met
-on the schematic. The core benches (core_match, bias_step, bias_loop,
-det) hold the extracted core alone. hybrid and gate_sweep include blocks
+on the schematic. The core benches (core_match, bias_step, bias_loop)
+hold the extracted core alone, and det holds it with the schematic
+hybrid, which it links to the core for its band AC only. hybrid and gate_sweep include blocks
 below chuq_top directly and are run with `--schematic`. They are kept because no core
 bench covers the hybrid or the mux gates. bias_op is no longer run,
 because bias_step covers chuq_bias on the extraction.
@@ -257,13 +269,29 @@ cap_slow_hbt_fast  0.136 V   381 ohm    459 ohm    12.9 mS
 fast_hot takes the fast devices, the high test rail and the hot end
 together, where the detector followers run at their highest current.
 The testmode bench there (whole circuit with the extracted core,
-`signoff sim benches/crossings.toml testmode --corner fast_hot --samples 0 -j 1`)
-reads 0.021 dB and 0.25 degrees of readout error without noise. DET sits
-at 266 mV with the RF off and carries 9.6 uV/rtHz at 1 Hz, the most of
-any corner, and the readings are 0.63 mV (P_I). Through the timing of
-the wafer test procedure the readout lies within 0.056 dB and
-0.54 degrees of the S-parameters in 95 % of draws, and the screen passes
-the nominal die in every draw.
+`signoff sim benches/crossings.toml testmode --corner fast_hot --samples 0 -j 1`),
+run again with the redrawn detectors, reads 0.022 dB and 0.18 degrees of
+readout error without noise. DET sits at 307 mV with the RF off and
+carries 7.8 uV/rtHz at 1 Hz, the most of any corner, and the readings
+are 0.81 mV (P_I). Through the timing of the wafer test procedure the
+readout lies within 0.044 dB and 0.36 degrees of the S-parameters in
+95 % of draws, and the screen passes the nominal die at 6 GHz in every
+draw.
+
+3.7 Band screen
+~~~~~~~~~~~~~~~
+
+The wafer screen over the band was run at fast_hot and at the wafer
+test procedure's own supplies (VCC 1.5 V, VTEST 1.2 V, 27 C) on the
+process and passive sets of slow_hot, slow_cold and fast_cold, with the
+nominal die and 30 fixed-seed samples a corner (`make screen-crossings`,
+bench det, extracted core). band_check ran at the same corners for the
+correction table. The figures are those of the last four rows of the
+screen table in section 5 of the wafer test procedure: the nominal die
+passes at every band step in every draw, every sample meets the rows,
+and the mean share of samples passed is 0.94 at fast_hot, 0.93 at
+tester_slow_hot, 0.71 at tester_slow_cold and 0.81 at
+tester_fast_cold.
 
 4 Amplifiers off at fast_cold
 -----------------------------

@@ -124,7 +124,7 @@ VCC pin inductance, with 0.5 ohm                       30 nH (last step)  none u
 
 The stability row of the project holds 50 pH and 0.2 ohm on each
 ground pin at every corner but not 50 pH in the shared leg (least mu
-0.662 at fast_cold and 0.950 at slow_cold), so the shared leg must stay
+0.674 at fast_cold and 0.950 at slow_cold), so the shared leg must stay
 at 20 pH or less, where it also bounds the imbalance. The VCC steps
 were judged with the 50 pH case of stability_pins, because the shared
 case misses at the nominal VCC pin already. An integrator who
@@ -256,29 +256,31 @@ from the logic flow.
 =================================================== ============ ============ ============== ====================== ==========
 Parameter                                           Limit        Worst        Where          Run                    Source
 =================================================== ============ ============ ============== ====================== ==========
-Gain, 4 to 8 GHz, maximum gain                      >= 5 dB      6.87 dB      slow_hot       sparam                 extracted
-Amplitude imbalance, with mismatch                  <= 1.0 dB    0.61 dB      fast_cold s2   sparam, 30 samples     extracted
-Phase imbalance, with mismatch                      <= 5 deg     3.80 deg     slow_cold s30  sparam, 30 samples     extracted
+Gain, 4 to 8 GHz, maximum gain                      >= 5 dB      6.88 dB      slow_hot       sparam                 extracted
+Amplitude imbalance, with mismatch                  <= 1.0 dB    0.61 dB      fast_cold s26  sparam, 30 samples     extracted
+Phase imbalance, with mismatch                      <= 5 deg     4.03 deg     fast_cold s23  sparam, 30 samples     extracted
 Input return loss, amplifiers on                    >= 10 dB     16.3 dB      slow_hot       sparam                 extracted
 Input return loss, amplifiers off                   >= 10 dB     15.9 dB      slow_cold      sparam_off             extracted
 Input return loss, minimum gain (IGC 10 uA)         >= 10 dB     16.2 dB      slow_cold      sparam_min             extracted
 Gain control range at 6 GHz                         >= 8 dB      17.8 dB      slow_cold      gain_control           extracted
-Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.085 dB     slow_cold      testmode               extracted
-Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.29 deg     slow_cold      testmode               extracted
-Readout amplitude error with noise, 95 % (project)  <= 0.5 dB    0.094 dB     slow_cold      testmode, .noise       extracted
-Readout phase error with noise, 95 % (project)      <= 5 deg     0.56 deg     slow_hot       testmode, .noise       extracted
-Nominal die passed by the wafer screen (project)    >= 99 %      100 %        every corner     testmode, .noise       extracted
+Detector amplitude error, 6 GHz, -20 dBm            <= 0.5 dB    0.083 dB     slow_cold      testmode               extracted
+Detector phase error, 6 GHz, -20 dBm                <= 5 deg     0.21 deg     slow_cold      testmode               extracted
+Readout amplitude error with noise, 95 % (project)  <= 0.5 dB    0.088 dB     slow_cold      testmode, .noise       extracted
+Readout phase error with noise, 95 % (project)      <= 5 deg     0.38 deg     slow_hot       testmode, .noise       extracted
+Nominal die passed, 6 GHz (project)                 >= 99 %      100 %        every corner   testmode, .noise       extracted
+Nominal die passed over the band (project)          >= 99 %      100 %        every corner   det, .noise            extracted
+Mean share of samples passed, band (project)        >= 0.51      0.70         fast_cold      det, 30 samples        extracted
 Amplifier-rail power, tt                            <= 25 mW     21.4 mW      tt             power                  extracted
-Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.92 dB      tt             noise                  extracted
-Reverse isolation (stretch)                         >= 30 dB     41.9 dB      slow_hot       sparam                 extracted
-Image rejection, 6 GHz, -20 dBm, transient          >= 22.8 dB   30.6 dB      fast_cold      function               extracted
-Stability, least mu, 10 MHz to 100 GHz              >= 1         1.0003       fast_cold      stability              extracted
-Amplitude imbalance with pin impedances (project)   <= 1.0 dB    0.80 dB      slow_cold      sparam_pins            extracted
-Phase imbalance with pin impedances (project)       <= 5 deg     3.94 deg     slow_cold      sparam_pins            extracted
-Stability with pin impedances (project, unmet)      >= 1         0.662        fast_cold      stability_pins         extracted
+Noise figure at 6 GHz, tt (stretch, from .noise)    <= 9 dB      8.88 dB      tt             noise                  extracted
+Reverse isolation (stretch)                         >= 30 dB     42.2 dB      slow_hot       sparam                 extracted
+Image rejection, 6 GHz, -20 dBm, transient          >= 22.8 dB   30.3 dB      fast_cold      function               extracted
+Stability, least mu, 10 MHz to 100 GHz              >= 1         1.0007       fast_cold      stability              extracted
+Amplitude imbalance with pin impedances (project)   <= 1.0 dB    0.85 dB      slow_cold      sparam_pins            extracted
+Phase imbalance with pin impedances (project)       <= 5 deg     3.90 deg     slow_cold      sparam_pins            extracted
+Stability with pin impedances (project, unmet)      >= 1         0.674        fast_cold      stability_pins         extracted
 Helper-loop phase margin (project)                  >= 60 deg    77.1 deg     slow_hot       bias_loop              extracted
 Bias pin voltage, VCC at zero, 110 uA (project)     <= 1.32 V    0.843 V      slow_cold      bias_pins              extracted
-Model phase agreement with the circuit              <= 1.5 deg   0.070 deg    slow_hot       model                  model and extracted
+Model phase agreement with the circuit              <= 1.5 deg   0.069 deg    slow_hot       model                  model and extracted
 Select logic bench and reset test failures          0            0                           logic                  RTL and routed netlist
 Select logic slack, slow and fast, 5 % derate       >= 0 ns      3.42 ns      slow setup     flow                   routed
 Select logic routing violations                     0            0                           flow                   routed
@@ -322,11 +324,11 @@ the leg, and takes the worst of equal returns and either return at
 13 pH and 0.065 ohm.
 
 Two rows of the project's own stay unmet after three recorded attempts
-each. Each amplifier input reflects at most 0.244 with the amplifiers on
+each. Each amplifier input reflects at most 0.241 with the amplifiers on
 (slow_hot) against its 0.18 budget line, set by the extracted load on
 the first base, while the input return loss at RFIN holds at 16.2 dB.
 With 50 pH in the leg that its three grounds share the amplifier is
-potentially unstable at slow_cold and fast_cold (least mu 0.662 at
+potentially unstable at slow_cold and fast_cold (least mu 0.674 at
 fast_cold), because the load current returns to the stage-2 emitters
 through that leg, which the input also uses, and the gain spreads from
 12.0 dB at slow_hot to 19.6 dB at fast_cold at fixed mirror currents.
@@ -500,7 +502,7 @@ resistors.
 
 The drawn core has zero DRC errors in the kit's deck and matches its
 schematic in LVS (`signoff run signoff/chuq_core.toml`). The extracted
-detector nodes agree within 0.002 fF, with no coupling extracted from the
+detector nodes agree within 0.0002 fF, with no coupling extracted from the
 opposite output. The own measurement of LU.b and of the wide-metal
 spacing (bench layout_rules) finds no violation.
 
@@ -510,19 +512,28 @@ spacing (bench layout_rules) finds no violation.
 -------
 
 The wafer screen is given in doc/tester_procedure.rst: the waits, the
-reading order, the computation, the gain-control check and the pass
-limits. DET carries 6.5 to 8.6 uV/rtHz of flicker noise at 1 Hz over the
-corners, mostly from the detector followers, so each corrected reading
-averages 48 alternating RF-off and RF-on readings of 20 ms, one every
-25 ms, with the RF switched between readings. With that timing the
-readout of the nominal die, device noise included, lies within 0.094 dB
-and 0.56 degrees of its S-parameters in 95 % of tests, and the screen
-passes it in all of them at every corner. The pass limits
-(+-0.70 dB, +-2.50 degrees) take 95 % bounds of the detector mismatch
-error and of this noise together. The mismatch bound comes from 30
-samples at half the test level, and the worst of them reads
-3.40 degrees, so the guard band does not bound every die, and a die
-whose phase imbalance lies near 5 degrees can pass.
+reading order, the computation, the band steps and their correction,
+the gain-control check and the pass limits. DET carries 5.7 to 7.8
+uV/rtHz of flicker noise at 1 Hz over the corners, mostly from the
+detector followers, so each corrected reading averages 48 alternating
+RF-off and RF-on readings of 20 ms, one every 25 ms, with the RF
+switched between readings. The CW frequency is stepped from 4 to 8 GHz
+by 0.5 GHz, and each step's imbalance is corrected for the amplifiers'
+second harmonic, which the sum detector reads as well. The pass limits
+(+-0.80 dB, +-3.25 degrees) are the specification's less the residual
+of that correction and 95 % bounds of the detector group's mismatch and
+of the noise. Over the band the screen passes the nominal die at every
+step in every one of 20,000 noise draws at each of the four sign-off
+corners, and it passes a mean share of 0.70 (fast_cold) to 0.93
+(slow_hot) of the 30 fixed-seed mismatch samples, every one of which meets the specification (bench det, rows
+screen_band_pass and screen_sample_pass). It thus fails about 3 in 10
+dice that meet the specification at slow_cold and fast_cold, and at the
+procedure's own supplies on slow_cold's process, at fast_hot and the
+other tester corners 2 in 10 or fewer (`make screen-crossings`, outside
+CI). The phase limit is tighter than the specification's 5 degrees by
+the detector mismatch and noise guard band and the residual of the
+correction, and a die just outside the specification can pass where its
+readout error exceeds that guard band in its favour.
 The screen cannot see the sign of the quadrature.
 
 14 Open items

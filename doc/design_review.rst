@@ -278,7 +278,7 @@ found the cases below.
    * - B3
      - The core compresses early (input 1 dB point -12.5 dBm at RFIN at 6 GHz) and each output carries its second harmonic at -18.5 dBc at the -20 dBm test level.
      - low
-     - None. The detectors and the image rejection take the fundamental, and the test level is 7.5 dB under compression.
+     - None in the amplifier. The detectors read the harmonic too, and the wafer test procedure corrects each band reading for it (T5). The test level is 7.5 dB under compression.
      - `make model-linearity` at tt: model within 0.38 dB of the whole circuit's gain from -20 to +3 dBm (doc/bad_inputs.rst).
    * - T2
      - DET carried 30 uV/rtHz of flicker noise at 1 Hz, which no transient sees, so 95 % of readings lay within 2.5 dB and 22 degrees at slow_hot.
@@ -288,13 +288,18 @@ found the cases below.
    * - T3
      - The phase pass limit took the detector group's worst of 30 samples, at half the test level, as a bound on every die's readout error.
      - low
-     - The procedure says so, and that a die near 5 degrees can pass.
+     - The limits take 95 % bounds, and the procedure says that a die just outside the specification can pass.
      - Wafer test procedure, section 5.
    * - T4
      - The procedure did not say when the VCC current is read; read under the -20 dBm drive it includes the amplifiers' rectification.
      - low
      - The procedure reads the VCC current with the RF off.
      - Wafer test procedure, section 3 (a change to the text alone, no run).
+   * - T5
+     - The 2.50 degree limit failed good dice over the band: detector mismatch took half the specification, and amplifier harmonics shift the readings.
+     - high
+     - Larger detectors, a band correction table, limits 0.80 dB and 3.25 degrees.
+     - det: screen_band_pass, screen_sample_pass (doc/failures/screen-band.rst).
 
 7 Findings of the drawn core with real pins
 -------------------------------------------
@@ -443,7 +448,7 @@ at the four corners on the extracted core of this revision.
      - With 50 pH and 0.2 ohm in the one shared vss pin the amplifier is potentially unstable (mu 0.263 at fast_cold), because stage 2's load current returns through the pin that stage 1 uses.
      - high
      - Each channel's stage-2 emitters return through a pin of their own (vss_rfi, vss_rfq), a mirror pair of TopMetal2 bars on the top edge, with their substrate on vss (doc/failures/amp-ground-split.rst). The feedback capacitor, stage-2 degeneration and a stage-1 collector RC were tried again with the split.
-     - Row stability_pins, two cases at four corners, both gain ends: 50 pH on each pin holds at every corner (least mu 1.0003, the passive floor at 10 MHz). 50 pH in the shared leg with 10 pH on each pin reads 0.662 at fast_cold and 0.950 at slow_cold, tt and slow_hot met, and stays listed with six recorded attempts (attempts 4 to 6 reach at most 0.911 and each takes core_gain at slow_hot under 12 dB). `make pin-sweep`: the shared leg holds every pin row up to 20 pH (doc/datasheet.rst, section 3.1).
+     - Row stability_pins, two cases at four corners, both gain ends: 50 pH on each pin holds at every corner (least mu 1.0007, the passive floor at 10 MHz). 50 pH in the shared leg with 10 pH on each pin reads 0.674 at fast_cold and 0.950 at slow_cold, tt and slow_hot met, and stays listed with six recorded attempts (attempts 4 to 6 reach at most 0.911 and each takes core_gain at slow_hot under 12 dB). `make pin-sweep`: the shared leg holds every pin row up to 20 pH (doc/datasheet.rst, section 3.1).
    * - P2
      - The undegenerated stages distort at small drive, and at -20 dBm the stage-2 current rises by about 40 % and settles with about 55 ns.
      - medium

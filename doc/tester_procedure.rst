@@ -16,9 +16,10 @@ loads, as the datasheet gives.
 
 The meter reads DET with a 20 ms aperture (one power-line cycle at
 50 Hz), one triggered reading every 25 ms with autozero off, and its own
-noise must be at most 1 uV rms on each reading. DET sits between 110 mV
-and 270 mV over the corners, so a 6.5-digit meter on its 1 V range, or a
-270 mV offset nulled before a more sensitive range, meets this. The CW
+noise must be at most 1 uV rms on each reading. DET sits between 160 mV
+and 310 mV over the corners (bench det, fast_hot included), so a
+6.5-digit meter on its 1 V range, or a 310 mV offset nulled before a
+more sensitive range, meets this. The CW
 source must switch its output on and off in the 5 ms between two
 readings (RF on and off, or pulse modulation), because every corrected
 reading alternates the two. Section 4 gives the reason.
@@ -91,9 +92,39 @@ computation from the means, and `make readout` runs the sequence on the
 extracted core at tt with one reading a code (bench testmode).
 
 The VCC current, read with the RF off, gives the rail power; the -20 dBm
-drive raises it (section 2). Stepping the CW frequency from 4 to
-8 GHz and repeating steps 2 to 4 at each frequency screens the imbalance
-over the band.
+drive raises it (section 2).
+
+The imbalance is screened over the band by stepping the CW frequency
+from 4 to 8 GHz by 0.5 GHz and repeating steps 2 to 4 at each of the
+nine frequencies (the 6 GHz step is the one of the table). At each step
+the amplitude and phase imbalance computed as above are corrected by
+taking off the values of the following table. With the -20 dBm drive
+the amplifiers' second harmonic reaches the detectors as well, and at
+the sum node the I and Q harmonics cancel, so the phase reads high. Each
+value is the mean over eight corners (the four sign-off corners,
+fast_hot, and this procedure's own supplies at 27 C on the process sets
+of slow_hot, slow_cold and fast_cold) of the nominal die's reading less
+its S-parameters, from RFIN-driven transients of the whole
+circuit (`make band-check`, which writes chuq/band_harmonics.toml). The
+nominal die's corrected readings then lie within 0.075 dB and 0.64
+degrees of its S-parameters at every corner and step.
+
+========= ================ ================
+Step      Amplitude        Phase
+========= ================ ================
+4.0 GHz   0.008 dB         0.746 deg
+4.5 GHz   0.035 dB         0.785 deg
+5.0 GHz   0.049 dB         0.527 deg
+5.5 GHz   0.036 dB         0.208 deg
+6.0 GHz   0.003 dB         0.059 deg
+6.5 GHz   -0.019 dB        0.128 deg
+7.0 GHz   -0.013 dB        0.253 deg
+7.5 GHz   -0.001 dB        0.235 deg
+8.0 GHz   0.002 dB         -0.027 deg
+========= ================ ================
+
+The band takes 27 corrected readings and the low-gain check two more,
+so a die is read in about 70 s.
 
 4 Noise on DET
 --------------
@@ -114,13 +145,13 @@ fast_hot (ff, 1.6 V, 85 C, passives and HBT bcs) is a crossing run by
 
 ========== ========== ============= ============ ============ ============ ========== ==========
 Corner     P_I        DET noise at  Die noise on Readout      Readout      Die passed Low-gain
-                      1 Hz          a reading    error, 95 %  error, 95 %             P_I
+                      1 Hz          a reading    error, 95 %  error, 95 %  at 6 GHz   P_I
 ========== ========== ============= ============ ============ ============ ========== ==========
-tt         1.154 mV   8.1 uV/rtHz   1.80 uV      0.042 dB     0.20 deg     100 %      14.0 uV
-slow_hot   0.383 mV   8.6 uV/rtHz   1.92 uV      0.075 dB     0.56 deg     100 %      3.4 uV
-slow_cold  1.712 mV   6.7 uV/rtHz   1.51 uV      0.094 dB     0.37 deg     100 %      28.4 uV
-fast_cold  2.963 mV   6.5 uV/rtHz   1.44 uV      0.012 dB     0.17 deg     100 %      46.7 uV
-fast_hot   0.627 mV   9.6 uV/rtHz   2.14 uV      0.056 dB     0.54 deg     100 %      5.2 uV
+tt         1.655 mV   6.8 uV/rtHz   1.51 uV      0.035 dB     0.15 deg     100 %      20.2 uV
+slow_hot   0.509 mV   6.4 uV/rtHz   1.43 uV      0.053 dB     0.38 deg     100 %      4.5 uV
+slow_cold  2.680 mV   5.9 uV/rtHz   1.32 uV      0.088 dB     0.26 deg     100 %      44.8 uV
+fast_cold  4.917 mV   5.7 uV/rtHz   1.26 uV      0.016 dB     0.21 deg     100 %      78.3 uV
+fast_hot   0.810 mV   7.8 uV/rtHz   1.73 uV      0.044 dB     0.36 deg     100 %      6.8 uV
 ========== ========== ============= ============ ============ ============ ========== ==========
 
 The readout error is the 95 % bound of the derived imbalance less the
@@ -132,44 +163,99 @@ an earlier revision of the detector bias, read the range through the
 detectors 0.5 to 1.2 dB under the AC range, which still leaves every
 low-gain reading more than 10 dB under the high-gain one. With one
 reading of 0.2 s and 1 s from each RF-off reading to its RF-on reading,
-the same die would read within 0.69 dB and 5.7 degrees only, at slow_hot
+the nominal die of an earlier revision of the detectors read within
+0.69 dB and 5.7 degrees only, at slow_hot
 (doc/failures/readout-noise.rst).
+
+The testmode bench runs the sequence at 6 GHz, where the correction of
+section 3 is small, with a 12.5 ps step that leaves a few tenths of a
+degree of step error in its readings. The band screen is simulated by
+bench det (section 5), which draws each band step's readings with the
+same noise. The nominal die's 95 % noise bound over the band steps is at
+most 0.068 dB and 0.56 degrees, both at slow_hot.
 
 5 Pass limits
 -------------
 
-A die passes when every figure in the following table holds. The
-imbalance limits are the specification's less the root sum square of
-two 95 % bounds of the readout error, each taken at the corner where it
-is largest. The first is that of the detector group with mismatch,
-1.96 times the rms of the signed readout errors of the 30 fixed-seed
-samples of bench det, 0.28 dB and 2.43 degrees at slow_hot. Those
-samples drive the core alone at IOUT and QOUT at half the test-mode
-level, and their worst reads 0.31 dB and 3.40 degrees (rows
-detector_mismatch_amplitude and detector_mismatch_phase). The guard
-band therefore does not bound the readout error of every die at
--20 dBm, and a die whose phase imbalance lies near 5 degrees can pass.
-The second is the 95 % bound of the noise error of section 4, 0.094 dB
-(slow_cold) and 0.56 degrees (slow_hot). The gain-control limit is
-0.2 dB over the specification's, for the noise on a low-gain reading at
-that limit (2 uV on 63 uV at slow_hot is 0.14 dB).
+A die passes when every figure in the following table holds. Each
+imbalance limit is the specification's less three parts of the
+corrected reading's error, each taken at the corner where it is largest
+(`python3 -m chuq.passlimits` on the det runs of the eight corners of
+section 3):
+
+- the largest error of the nominal die's corrected reading over the
+  corners and band steps (section 3), 0.075 dB and 0.64 degrees, with
+  the 0.002 dB and 0.09 degrees that the transient readings moved when
+  their time step was halved at fast_cold;
+- 1.96 times the rms of the detector group's mismatch error, each
+  sample's readout error less the nominal die's at the same step, over
+  the 30 fixed-seed samples of bench det and the nine band steps,
+  0.066 dB and 0.83 degrees (slow_hot);
+- the nominal die's 95 % noise bound over the band steps (section 4),
+  0.068 dB and 0.56 degrees (slow_hot).
+
+The last two are taken in root sum square, which leaves 0.83 dB and
+3.27 degrees, rounded down to the limits of the table. The mismatch part
+is a 95 % bound and not a worst case, so a die just outside the
+specification can pass where its readout error exceeds the guard band
+in its favour. The harmonic shift of each sample is taken as that of
+the nominal die at its corner; the RFIN-driven transients were not run
+on mismatch samples. The gain-control limit is 0.2 dB over the
+specification's, for the noise on a low-gain reading at that limit
+(2 uV on 63 uV at slow_hot is 0.14 dB).
 
 ============================================= ==================
 Figure                                        Pass limit
 ============================================= ==================
-Amplitude imbalance, 4 to 8 GHz               within +-0.70 dB
-Phase imbalance, 4 to 8 GHz                   within +-2.50 deg
+Amplitude imbalance, corrected, 4 to 8 GHz    within +-0.80 dB
+Phase imbalance, corrected, 4 to 8 GHz        within +-3.25 deg
 Gain-control range, each channel, 6 GHz       at least 8.2 dB
 Amplifier-rail power, RF off, tt supplies     at most 25 mW
 P_I, P_Q and P_S                              positive
 ============================================= ==================
 
-The phase limit is tighter than the spread that the circuit shows with
-mismatch (3.80 degrees at its worst sample over the band), so the screen
-rejects some die that meet the specification. The nominal die reads 2.31
-degrees at 6 GHz at slow_cold, 0.19 degrees inside the limit, and the
-screen passes it in every draw of section 4 at every corner. A tighter
-detector match would widen the limit.
+Bench det applies the screen at each band step to the nominal die and to
+each of its 30 samples: it scales the readings at the pin drive to each
+step by the band AC of the whole circuit, adds the corner's harmonic
+shift less the correction, and draws each step's readings 20,000 times
+with the die's own DET noise (fixed seed) through the timing of
+section 3. A sample that misses the gain, either imbalance or the input
+return loss row in that AC counts as failed. The following table gives
+the result on the extracted core, at the sign-off corners in CI and at
+the last four, which are crossings, by `make screen-crossings` outside
+CI. At a corner outside the table of section 3, such as the process
+crossings of `make crossings`, det moves each reading the largest
+departure of the corners' shifts from their mean, 0.078 dB and 0.57
+degrees, further from zero.
+
+================ ========== ========== ========== ========== ========== ========== ==========
+Corner           Nominal    Nominal    Samples    Mean       Samples    Worst      Worst
+                 die        die, worst meeting    share of   passed in  sample,    sample,
+                 passed     corrected  the rows   samples    half the   corrected  S
+                            reading               passed     draws      reading
+================ ========== ========== ========== ========== ========== ========== ==========
+tt               100 %      2.30 deg   30 of 30   0.89       27 of 30   4.09 deg   3.38 deg
+slow_hot         100 %      1.80 deg   30 of 30   0.93       28 of 30   3.75 deg   3.01 deg
+slow_cold        100 %      2.72 deg   30 of 30   0.74       22 of 30   4.60 deg   3.89 deg
+fast_cold        100 %      2.91 deg   30 of 30   0.70       21 of 30   4.61 deg   3.85 deg
+fast_hot         100 %      1.75 deg   30 of 30   0.94       28 of 30   3.52 deg   2.62 deg
+tester_slow_hot  100 %      2.04 deg   30 of 30   0.93       28 of 30   3.88 deg   3.16 deg
+tester_slow_cold 100 %      2.68 deg   30 of 30   0.71       21 of 30   4.62 deg   3.93 deg
+tester_fast_cold 100 %      2.67 deg   30 of 30   0.81       24 of 30   4.45 deg   3.62 deg
+================ ========== ========== ========== ========== ========== ========== ==========
+
+The share of samples passed is the mean, over the 30 samples, of the
+share of noise draws in which the screen passes the sample at every
+step, and the corrected readings in the table are noise-free. The
+samples' amplitude readings reach at most 0.70 dB (a sample at
+tester_fast_cold), under the 0.80 dB limit, so the samples that the
+screen fails are mostly those whose phase imbalance comes near
+3.25 degrees at some step, while the specification allows 5. Over the
+band the screen fails about 3 in 10 dice that meet the specification at
+slow_cold, fast_cold and the tester corner on slow_cold's process, about
+2 in 10 at the tester corner on fast_cold's process, and about 1 in 10
+or fewer at the other four corners. The nominal die passes at every
+step in every draw at all eight corners.
 
 6 What the screen cannot see
 ----------------------------

@@ -32,7 +32,8 @@ STRAP = 1.0                     # width of Metal1 straps
 SPINE = 3.0                     # width of the Metal3 ground spines
 WIRE = 0.4                      # ordinary Metal2 to Metal4 wires
 GRID = 0.01                     # drawing grid kept by computed widths
-VTEST_FEED = 0.8                # VTEST pin to the detectors, 0.6 mA
+VTEST_FEED = 0.8                # VTEST pin to the detectors, 0.85 mA
+VTEST_RUN = 0.6                 # Metal2 across the gates, 0.53 mA beside the feed
 VIA_PITCH = 0.46                # Via1 to Via4 pitch in the kit's via stack
 BRIDGE_DEPTH = 3.7              # collector block below a load's head
 
@@ -41,8 +42,8 @@ VSS_OUTER = 114.0        # outer ground spine
 
 # supply rail and the stage returns, channel u
 RF1_U = 85.5                     # stage-1 feedback resistor beside its collector strap
-RF2_U = 66.0                     # stage-2 feedback resistor beside its cap, f2 is the more sensitive node
-RF2_L = 3.75                     # 521 ohm, recentred for the grid's collector load
+RF2_U = 65.45                    # stage-2 feedback resistor beside its cap, f2 is the more sensitive node
+RF2_L = 4.3                      # 598 ohm, recentred for the detector network load
 RAIL = (118.0, 126.0)            # VCC rail, TopMetal1 and TopMetal2
 RAIL_INNER = 101.0               # rail widened below the interstage cap, under the slit width
 RAIL_WIDE_TOP = 117.0
@@ -102,7 +103,18 @@ DET_BASE = 190.0
 DET_PITCH = 44.0
 DET_A_Y = -5.2           # iout or qout enters on Metal4 here
 DET_B_Y = -8.0
-NODE_Y = 28.6
+DET_CAP = 14.0           # coupling caps, inner MIM edges either side of the feed
+DET_CAP_X = 3.0
+BRANCH = (3, 17)         # branch rppd w, l, over the caps' inner halves
+BRANCH_X = 3.0
+NODE_Y = 33.28           # branch and feed resistor top heads
+DET_X = -1.11            # detector's first strip, gate contact over the node
+DET_Y = 35.0
+LOAD = (4, 13.3)         # load rppd w, l, turned to lie beside the detector
+LOAD_X = -3.0
+FILTER_Y = 40.6          # 2 pF filter MIM bottom
+VTEST_DROP_X = 1.6
+OUT_DROP_X = -1.6
 MUX_Y = 95.0             # transmission gate, local
 MUX_N_X = -4.0
 MUX_P_X = 2.0
@@ -844,62 +856,82 @@ class Core:
         points = {}
 
         # coupling caps and network resistors
-        self.cap(cell, -12.5, 0.0, 8.1)
-        self.cap(cell, 4.4, 0.0, 8.1)
-        ra = self.rppd(cell, -8.0, 10.0, 1, 17)
-        rb = self.rppd(cell, 7.0, 10.0, 1, 17)
-        for rend, x in ((ra, -7.5), (rb, 7.5)):
-            self.plate_tab(cell, x - 0.7, 8.0, x + 0.7, 10.3, x, rend[0].center().y)
+        self.cap(cell, -DET_CAP_X - DET_CAP, 0.0, DET_CAP)
+        self.cap(cell, DET_CAP_X, 0.0, DET_CAP)
+        # rppd head centres sit 0.28 um past the body ends
+        branch_y = NODE_Y - BRANCH[1] - 0.28
+        ra = self.rppd(cell, -BRANCH_X - BRANCH[0], branch_y, *BRANCH)
+        rb = self.rppd(cell, BRANCH_X, branch_y, *BRANCH)
+        for rend in (ra, rb):
+            x = rend[0].center().x
+            self.plate_tab(cell, x - 0.7, DET_CAP - 0.6, x + 0.7, branch_y + 0.3, x, rend[0].center().y)
         self.top_tab(cell, -9.9, DET_A_Y - 1.1, -7.1, 1.5, -8.5, DET_A_Y, bottom="Metal4")
         self.top_tab(cell, 7.1, DET_B_Y - 1.1, 9.9, 1.5, 8.5, DET_B_Y, bottom="Metal4")
         points["a"] = (-8.5, DET_A_Y)
         points["b"] = (8.5, DET_B_Y)
 
-        # bias feed from vdet
-        rf = self.rppd(cell, -0.25, -21.0, 0.5, 48)
+        # bias feed from vdet, its top head level with the branch heads
+        rf = self.rppd(cell, -0.25, NODE_Y - 48.28, 0.5, 48)
         d.via(cell, 0.0, rf[0].center().y, "Metal1", "Metal2")
         points["vbias"] = (0.0, rf[0].center().y)
 
-        # the node: three resistor ends and the gate on one Metal1 line
-        d.box(cell, "Metal1", -7.98, NODE_Y - 0.15, 7.98, NODE_Y + 0.15)
-        for rend in (ra[1], rb[1], rf[1]):
-            d.box(cell, "Metal1", rend.left, rend.bottom, rend.right, NODE_Y)
-        points["node"] = (-4.0, NODE_Y)
-        # The drain strip carries the follower's 0.18 mA, over the rating
-        # of the PCell's 0.16 um Metal1, so it is widened to 0.26 um.
-        out_point, vtest_point, _ = self.mos(cell, "nmos", -0.405, NODE_Y + 1.4, 6, 0.13, wide_right=True)
-        d.terminal(cell, "xdet_{name}.xm1", "vtest", "Metal1", self.strips[1])
+        # the node: three resistor heads and the gate on one Metal1 line
+        d.box(cell, "Metal1", ra[1].left, NODE_Y - 0.15, rb[1].right, NODE_Y + 0.15)
+        points["node"] = (-2.5, NODE_Y)
+
+        # Detector, gate bar toward the node. The inner strips carry two
+        # thirds of the follower's 0.26 mA and each bar all of it, so the
+        # strips are widened to 0.3 um and the bars to 0.5 um.
+        sources, drains, source_y, drain_y, gate = self.fingers(cell, "nmos", DET_X, DET_Y, 9, 0.26, 3,
+                                                                gate_side=-1.0)
+        for group, bar_y in ((sources, source_y), (drains, drain_y)):
+            for strip in group:
+                x = strip.center().x
+                d.box(cell, "Metal1", x - 0.15, min(strip.bottom, bar_y), x + 0.15, max(strip.top, bar_y))
+        for strip in drains:
+            d.terminal(cell, "xdet_{name}.xm1", "vtest", "Metal1", strip)
+        d.path(cell, "Metal1", [gate, (gate[0], NODE_Y)], 0.26)
+        d.hline(cell, "Metal1", drains[0].center().x - 0.25, VTEST_DROP_X + 0.35, drain_y, 0.5)
+        vtest_point = (VTEST_DROP_X, drain_y)
+        out_point = (OUT_DROP_X, source_y)
+
+        # load, out head widened where the source bar meets it
+        load = self.rppd(cell, LOAD_X, DET_Y, *LOAD, rotation=90)
+        vss_head, out_head = sorted(load, key=lambda box: box.center().x)
+        d.terminal(cell, "xdet_{name}.xr1", "vss", "Metal1", vss_head)
+        d.box(cell, "Metal1", out_head.left, out_head.bottom, out_head.right + 0.4, out_head.top)
+        d.hline(cell, "Metal1", out_head.left, sources[-1].center().x + 0.25, source_y, 0.5)
 
         # grounded shield over the node, tied to the local substrate tie
-        d.box(cell, "Metal2", -9.0, NODE_Y - 2.6, 9.0, NODE_Y + 1.3)
-        d.box(cell, "Metal3", -9.0, NODE_Y - 2.6, 9.0, NODE_Y + 1.3)
-        d.via(cell, -6.0, NODE_Y - 0.8, "Metal2", "Metal3", columns=4)
-        d.via(cell, 6.0, NODE_Y - 0.8, "Metal2", "Metal3", columns=4)
-        d.place(cell, d.pcell("ptap1", w="2u", l="2u"), 3.0, NODE_Y + 2.6)
-        d.via(cell, 4.0, NODE_Y + 3.6, "Metal1", "Metal2")
-        gnd_y = NODE_Y + 17.3
-        d.vline(cell, "Metal2", 4.0, NODE_Y + 1.0, gnd_y, WIRE)
+        shield = (-8.5, NODE_Y - 1.0, 8.5, NODE_Y + 0.32)
+        for metal in ("Metal2", "Metal3"):
+            d.box(cell, metal, *shield)
+        d.via(cell, -6.0, NODE_Y - 0.34, "Metal2", "Metal3", columns=4)
+        d.via(cell, 6.0, NODE_Y - 0.34, "Metal2", "Metal3", columns=4)
+        d.place(cell, d.pcell("ptap1", w="2u", l="2u"), 3.2, DET_Y - 0.4)
+        d.via(cell, 4.2, DET_Y + 0.6, "Metal1", "Metal2")
+        d.vline(cell, "Metal2", 4.2, shield[1], DET_Y + 0.6, WIRE)
 
-        # load and 2 pF filter
-        load = self.rppd(cell, -7.0, NODE_Y + 10.4, 2, 6.65)
-        d.terminal(cell, "xdet_{name}.xr1", "vss", "Metal1", load[1])
-        d.path(cell, "Metal1", [out_point, (out_point[0], load[0].center().y), (-6.0, load[0].center().y)], 0.26)
-        d.vline(cell, "Metal1", out_point[0], out_point[1], NODE_Y + 18.7, 0.26)
-        self.cap(cell, -18.25, NODE_Y + 20.4, 36.5)
-        self.top_tab(cell, out_point[0] - 1.4, NODE_Y + 17.9, out_point[0] + 1.4, NODE_Y + 22.0,
-                     out_point[0], NODE_Y + 18.7)
-        d.via(cell, -6.0, load[1].center().y, "Metal1", "Metal2")
-        d.hline(cell, "Metal2", -6.0, 11.0, gnd_y, WIRE)
-        self.plate_tab(cell, 10.3, gnd_y - 0.6, 11.7, NODE_Y + 20.4, 11.0, gnd_y, bottom="Metal2")
-        d.vline(cell, "Metal4", 11.0, gnd_y, VSS_TOP_LOCAL, 1.0)
-        d.via(cell, 11.0, VSS_TOP_LOCAL, "Metal4", "TopMetal2", columns=2, rows=2)
+        # 2 pF filter
+        self.cap(cell, -18.25, FILTER_Y, 36.5)
+        self.top_tab(cell, out_point[0] - 1.4, out_point[1] - 0.8, out_point[0] + 1.4, FILTER_Y + 1.5,
+                     out_point[0], out_point[1])
+
+        # load, filter plate and shield to the top ground bar
+        ground = (vss_head.center().x, vss_head.center().y)
+        d.via(cell, ground[0], ground[1], "Metal1", "Metal5", rows=6)
+        d.box(cell, "Metal5", ground[0] - 0.7, ground[1] - 1.5, ground[0] + 0.7, FILTER_Y)
+        d.box(cell, "Metal2", ground[0] - 0.3, shield[1], shield[0], shield[1] + 0.6)
+        d.vline(cell, "Metal2", ground[0], shield[1], ground[1], 0.6)
+        d.vline(cell, "Metal4", ground[0], ground[1], VSS_TOP_LOCAL, 1.0)
+        d.via(cell, ground[0], VSS_TOP_LOCAL, "Metal4", "TopMetal2", columns=2, rows=2)
 
         # output and test-rail drops to the gate above
-        d.via(cell, vtest_point[0], vtest_point[1], "Metal1", "Metal3")
+        d.via(cell, vtest_point[0], vtest_point[1], "Metal1", "Metal3", columns=2)
         d.vline(cell, "Metal3", vtest_point[0], vtest_point[1], MUX_Y + VTEST_LINE, WIRE)
-        d.via(cell, vtest_point[0], MUX_Y + VTEST_LINE, "Metal2", "Metal3")
-        d.vline(cell, "Metal3", out_point[0], NODE_Y + 18.7, MUX_Y + 7.5, WIRE)
-        points["out"] = (out_point[0], NODE_Y + 30.0)
+        d.via(cell, vtest_point[0], MUX_Y + VTEST_LINE, "Metal2", "Metal3", columns=2)
+        d.vline(cell, "Metal3", out_point[0], out_point[1], MUX_Y + 7.5, WIRE)
+        points["out"] = (out_point[0], FILTER_Y + 18.0)
 
         # transmission gate
         n_in, n_det, n_gate = self.mos2(cell, "nmos", MUX_N_X, MUX_Y, 10, 0.13)
@@ -1171,7 +1203,7 @@ def draw_core(path):
     vtest_y = DET_BASE + MUX_Y + VTEST_LINE
     det_y = DET_BASE + MUX_Y + DET_LINE
     gnd_y = DET_BASE + MUX_Y + MUX_VSS_LINE
-    d.hline(top, "Metal2", -DET_PITCH - 6.0, DET_PITCH + 6.0, vtest_y, WIRE)
+    d.hline(top, "Metal2", -DET_PITCH - 6.0, DET_PITCH + 6.0, vtest_y, VTEST_RUN)
     d.hline(top, "Metal2", -DET_PITCH - 4.0, DET_PITCH + 4.0, det_y, WIRE)
     d.hline(top, "Metal2", -MUX_VSS_REACH, MUX_VSS_REACH, gnd_y, WIRE)
     d.vline(top, "Metal3", 10.0, VTEST_TOP, vtest_y, WIRE)

@@ -112,7 +112,7 @@ XQ2_38 out    b2     vss_rf vss    npn13G2 Nx=1
 XQ2_39 out    b2     vss_rf vss    npn13G2 Nx=1
 XQ2_40 out    b2     vss_rf vss    npn13G2 Nx=1
 XRC2   vcc    out    vss  rppd     w=10u   l=3.04u       $ 86 ohm, 0.38 V at slow_cold
-XRF2   out    f2     vss  rppd     w=2u    l=3.75u       $ 521 ohm feedback, recentred for the drawn collector load
+XRF2   out    f2     vss  rppd     w=2u    l=4.3u        $ 598 ohm feedback, recentred for the detector network load
 XCF2   f2     b2          cap_cmim w=26u   l=26u         $ 1.0 pF feedback DC block
 
 .ends chuq_amp

@@ -336,6 +336,15 @@ def share(powers, low_powers=LOW, sigmas=ZERO_SIGMAS, low_sigmas=ZERO_LOW, limit
     return meternoise.pass_share(powers, sigmas, low_powers, low_sigmas, limits, draws, SEED)
 
 
+@pytest.mark.parametrize("correction, passed", [((0.0, 1.5), 100.0), ((0.0, -1.5), 0.0),
+                                                 ((0.4, 0.0), 100.0), ((-0.4, 0.0), 0.0)])
+def test_correction_is_taken_off_before_the_limits(correction, passed):
+    # 0.7 dB and 3.5 degrees: outside both limits until the correction comes off
+    powers = powers_for(0.7, 2.0) if correction[0] else powers_for(0.3, 3.5)
+    result = meternoise.pass_share(powers, ZERO_SIGMAS, LOW, ZERO_LOW, LIMITS, 100, SEED, correction=correction)
+    assert result == passed
+
+
 def test_die_inside_every_limit_passes():
     assert share(powers_for(0.3, 2.0), draws=100) == 100.0
     assert share(powers_for(-0.3, -2.0), draws=100) == 100.0

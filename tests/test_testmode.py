@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from chuq import readout, testmode
+from chuq import bandcheck, readout, screen, testmode
 
 
 def log_text(values):
@@ -60,6 +60,18 @@ def readings_for(p_i, p_q, degrees, offset=0.16):
 # ======================================================================
 # Known answers
 # ======================================================================
+
+def correction_table(path, phase_deg=0.0, amp_db=0.0):
+    """A harmonics table whose correction is the given one at every step."""
+    table = {"tt": (np.full(9, amp_db), np.full(9, phase_deg))}
+    path.write_text(bandcheck.table_text(table, table))
+    return path
+
+
+@pytest.fixture(autouse=True)
+def no_correction(tmp_path_factory, monkeypatch):
+    monkeypatch.setattr(screen, "HARMONICS_FILE", correction_table(tmp_path_factory.mktemp("table") / "h.toml"))
+
 
 def test_detector_agrees_with_sparam(tmp_path):
     gain = 10 ** (0.3 / 20)
@@ -184,6 +196,16 @@ def test_quiet_die_outside_the_phase_limit_fails(tmp_path):
     write_bench(tmp_path, readings_for(1e-3, 1e-3, degrees), 2.0j * np.exp(1j * math.radians(degrees - 90)), 2.0 + 0j)
     write_noise(tmp_path, {code: 1e-9 / np.sqrt(FREQ) for code in readout.CODES})
     assert testmode.figures(tmp_path)["screen_pass_pct"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("correction, passed", [(1.0, 100.0), (-1.0, 0.0)])
+def test_procedure_correction_is_taken_off_the_reading(tmp_path, monkeypatch, correction, passed):
+    # the die reads 0.5 degrees over the limit; taking 1 degree off passes it
+    degrees = 90 + testmode.PASS_LIMITS["phase_deg"] + 0.5
+    monkeypatch.setattr(screen, "HARMONICS_FILE", correction_table(tmp_path / "h.toml", correction))
+    write_bench(tmp_path, readings_for(1e-3, 1e-3, degrees), 2.0j * np.exp(1j * math.radians(degrees - 90)), 2.0 + 0j)
+    write_noise(tmp_path, {code: 1e-9 / np.sqrt(FREQ) for code in readout.CODES})
+    assert testmode.figures(tmp_path)["screen_pass_pct"] == pytest.approx(passed)
 
 
 def test_noise_widens_the_readout_error(tmp_path):

@@ -71,26 +71,26 @@ signoff/pending.
 
 | Row | Limit | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|
-| Gain RFIN to weaker output, 4 to 8 GHz | at least 5 dB | 6.87 dB | slow_hot | bench sparam | extracted |
-| Amplitude imbalance, with mismatch | at most 1.0 dB | 0.61 dB | fast_cold sample 2 | bench sparam, 30 samples | extracted |
-| Phase imbalance, with mismatch | at most 5 deg | 3.80 deg | slow_cold sample 30 | bench sparam, 30 samples | extracted |
+| Gain RFIN to weaker output, 4 to 8 GHz | at least 5 dB | 6.88 dB | slow_hot | bench sparam | extracted |
+| Amplitude imbalance, with mismatch | at most 1.0 dB | 0.61 dB | fast_cold sample 26 | bench sparam, 30 samples | extracted |
+| Phase imbalance, with mismatch | at most 5 deg | 4.03 deg | fast_cold sample 23 | bench sparam, 30 samples | extracted |
 | Input return loss, amplifiers on | at least 10 dB | 16.3 dB | slow_hot | bench sparam | extracted |
 | Input return loss, amplifiers off | at least 10 dB | 15.9 dB | slow_cold | bench sparam_off | extracted |
 | Input return loss, minimum gain (IGC 10 uA) | at least 10 dB | 16.2 dB | slow_cold | bench sparam_min | extracted |
 | Gain control range at 6 GHz | at least 8 dB | 17.8 dB | slow_cold | bench gain_control | extracted |
-| Detector amplitude error, test mode | at most 0.5 dB | 0.085 dB | slow_cold | bench testmode | extracted |
-| Detector phase error, test mode | at most 5 deg | 0.29 deg | slow_cold | bench testmode | extracted |
+| Detector amplitude error, test mode | at most 0.5 dB | 0.083 dB | slow_cold | bench testmode | extracted |
+| Detector phase error, test mode | at most 5 deg | 0.21 deg | slow_cold | bench testmode | extracted |
 | Amplifier-rail power, typical | at most 25 mW | 21.4 mW | tt | bench power | extracted |
-| Noise figure at 6 GHz, typical (stretch), referred to 290 K | at most 9 dB | 8.92 dB | tt | bench noise, from .noise | extracted |
-| Reverse isolation (stretch) | at least 30 dB | 41.9 dB | slow_hot | bench sparam | extracted |
-| Image rejection, whole circuit, typical | at least 22.8 dB | 32.5 dB | tt | bench function | extracted |
-| Image rejection, whole circuit | at least 22.8 dB | 30.6 dB | fast_cold | bench function | extracted |
-| Stability, Edwards-Sinsky mu | at least 1 | 1.0003 | fast_cold | bench stability | extracted |
+| Noise figure at 6 GHz, typical (stretch), referred to 290 K | at most 9 dB | 8.88 dB | tt | bench noise, from .noise | extracted |
+| Reverse isolation (stretch) | at least 30 dB | 42.2 dB | slow_hot | bench sparam | extracted |
+| Image rejection, whole circuit, typical | at least 22.8 dB | 32.2 dB | tt | bench function | extracted |
+| Image rejection, whole circuit | at least 22.8 dB | 30.3 dB | fast_cold | bench function | extracted |
+| Stability, Edwards-Sinsky mu | at least 1 | 1.0007 | fast_cold | bench stability | extracted |
 | Sizer values at 5.6 GHz | at most 3 % | 2.07 % | ideal | python3 -m chuq.sizer | ideal elements |
 | Sizer split, ideal | at most 0.01 dB | 0.000 dB | ideal | python3 -m chuq.sizer | ideal elements |
 | Sizer quadrature, ideal | at most 0.1 deg | 0.000 deg | ideal | python3 -m chuq.sizer | ideal elements |
 | Sizer match, ideal | at most -60 dB | -194 dB | ideal | python3 -m chuq.sizer | ideal elements |
-| Model phase agreement with the circuit | at most 1.5 deg | 0.070 deg | slow_hot | bench model | model against extracted |
+| Model phase agreement with the circuit | at most 1.5 deg | 0.069 deg | slow_hot | bench model | model against extracted |
 | Logic bench and reset test failures | 0 | 0 | | bench logic (Icarus) | RTL and routed netlist |
 | Logic slack, slow and fast, 5 % derate | at least 0 ns | 3.42 ns | slow corner, setup | bench flow (stock OpenROAD flow) | routed |
 | Logic routing violations | 0 | 0 | | bench flow | routed |
@@ -105,41 +105,52 @@ The project's own rows, from the same run and from
 
 | Row | Limit | Worst | Where | Run | Netlist |
 |---|---|---|---|---|---|
-| Detector group amplitude error, with mismatch | at most 0.5 dB | 0.31 dB | slow_hot sample 25 | bench det, 30 samples | extracted |
-| Detector group phase error, with mismatch | at most 5 deg | 3.40 deg | slow_hot sample 21 | bench det, 30 samples | extracted |
-| Readout amplitude error with DET's device noise, 95 % of tests, nominal die | at most 0.5 dB | 0.094 dB | slow_cold | bench testmode, .noise through the procedure's meter timing | extracted |
-| Readout phase error with DET's device noise, 95 % of tests, nominal die | at most 5 deg | 0.56 deg | slow_hot | bench testmode, .noise through the procedure's meter timing | extracted |
-| Nominal die passed by the wafer screen with that noise | at least 99 % | 100 % | every corner | bench testmode, 20,000 fixed-seed draws | extracted |
-| Amplifier input reflection, on | at most 0.18 | **0.244, unmet** | slow_hot | bench core_match | extracted |
-| Amplifier input reflection, off | at most 0.5 | 0.486 | slow_cold | bench core_match | extracted |
+| Detector group amplitude error, with mismatch, 6 GHz at the test level | at most 0.5 dB | 0.073 dB | slow_hot sample 1 | bench det, 30 samples | extracted |
+| Detector group phase error, with mismatch, 6 GHz at the test level | at most 5 deg | 1.02 deg | fast_cold sample 26 | bench det, 30 samples | extracted |
+| Readout amplitude error with DET's device noise, 95 % of tests, nominal die | at most 0.5 dB | 0.088 dB | slow_cold | bench testmode, .noise through the procedure's meter timing | extracted |
+| Readout phase error with DET's device noise, 95 % of tests, nominal die | at most 5 deg | 0.38 deg | slow_hot | bench testmode, .noise through the procedure's meter timing | extracted |
+| Nominal die passed by the wafer screen with that noise, 6 GHz | at least 99 % | 100 % | every corner | bench testmode, 20,000 fixed-seed draws | extracted |
+| Nominal die passed by the wafer screen at every band step, 4 to 8 GHz, with that noise | at least 99 % | 100 % | every corner | bench det, 20,000 fixed-seed draws | extracted |
+| Mean share of the mismatch samples passed by the band screen, each sample meeting the gain, imbalance and return-loss rows | more than 0.5 (at least 0.51) | 0.70 | fast_cold | bench det, 30 samples | extracted |
+| Amplifier input reflection, on | at most 0.18 | **0.241, unmet** | slow_hot | bench core_match | extracted |
+| Amplifier input reflection, off | at most 0.5 | 0.487 | slow_cold | bench core_match | extracted |
 | Phase difference of the two off-state input reflections | at most 41 deg | 0.24 deg | fast_cold | bench core_match | extracted |
 | Stage current against its mirror, IGC 100 uA | at most 10 % | 1.70 % | fast_cold | bench bias_step | extracted |
 | Stage current against its mirror, IGC 10 uA | at most 10 % | 1.67 % | fast_cold | bench bias_step | extracted |
 | Stage current, bias currents at zero | at most 1 uA | 0.0034 uA | slow_hot | bench bias_step | extracted |
 | Helper-loop overshoot after a 10 % step | at most 10 % | 4.74 % | fast_cold | bench bias_step | extracted |
-| Helper-loop ringing after a 10 % step | at most 1 % | 0.00001 % | fast_cold | bench bias_step | extracted |
+| Helper-loop ringing after a 10 % step | at most 1 % | 0.0010 % | tt | bench bias_step | extracted |
 | Helper-loop phase margin, broken loop | at least 60 deg | 77.1 deg | slow_hot | bench bias_loop | extracted |
 | Bias pin voltage, VCC at zero, 110 uA forced | at most 1.32 V | 0.843 V | slow_cold | bench bias_pins | extracted |
-| Stability, worse of 50 pH on each ground pin with 10 pH shared and 10 pH on each with 50 pH shared, 1 nH and 0.5 ohm in VCC | at least 1 | **0.662, unmet** | fast_cold, 50 pH shared | bench stability_pins | extracted |
-| Amplitude imbalance, 10 pH and 0.05 ohm on each ground pin and shared, worst of equal and skewed returns, 1 nH and 0.5 ohm in VCC | at most 1.0 dB | 0.80 dB | slow_cold | bench sparam_pins | extracted |
-| Phase imbalance, same pins | at most 5 deg | 3.94 deg | slow_cold | bench sparam_pins | extracted |
+| Stability, worse of 50 pH on each ground pin with 10 pH shared and 10 pH on each with 50 pH shared, 1 nH and 0.5 ohm in VCC | at least 1 | **0.674, unmet** | fast_cold, 50 pH shared | bench stability_pins | extracted |
+| Amplitude imbalance, 10 pH and 0.05 ohm on each ground pin and shared, worst of equal and skewed returns, 1 nH and 0.5 ohm in VCC | at most 1.0 dB | 0.85 dB | slow_cold | bench sparam_pins | extracted |
+| Phase imbalance, same pins | at most 5 deg | 3.90 deg | slow_cold | bench sparam_pins | extracted |
 | Current density over the kit's LEF rating, every wire and via over 0.1 mA of the three grounds, VCC, VTEST and the collector nets, IREF and IGC 110 uA | at most 0.8 | 0.786 | stage-2 collector strap | bench power_grid, at tt | drawn, with extracted currents |
 | Drop between a mirror reference and its farthest unit, each ground pin at 0 V | at most 1 mV | 0.41 mV | stage-2 mirror, Q | bench power_grid | drawn, with extracted currents |
 | Stage-2 mirror error with the largest offset between the two returns | at most 1 mV | 0.50 mV | stage-2 mirror, Q | bench power_grid | drawn, with extracted currents |
 | Drop from the VCC pin to a collector resistor | at most 5 mV | 3.85 mV | stage-2 load | bench power_grid | drawn, with extracted currents |
-| Core gain, hybrid port to output, 4 to 8 GHz | at least 12 dB | 12.06 dB | slow_hot | bench core_gain (chuq_core.toml) | extracted |
-| Detector node capacitance spread | at most 0.1 fF | 0.002 fF | | bench detnodes (chuq_core.toml) | extracted |
+| Core gain, hybrid port to output, 4 to 8 GHz | at least 12 dB | 12.03 dB | slow_hot | bench core_gain (chuq_core.toml) | extracted |
+| Detector node capacitance spread | at most 0.1 fF | 0.0002 fF | | bench detnodes (chuq_core.toml) | extracted |
 | Coupling from the opposite output into a node | at most 0.02 fF | 0 fF | | bench detnodes (chuq_core.toml) | extracted |
 | LU.b, N+ area more than 20 um from a tie | 0 | 0 | | bench layout_rules | drawn |
 | Wide-metal spacing violations | 0 | 0 | | bench layout_rules | drawn |
 | N+ areas measured, so that an empty measurement cannot pass | at least 1 | 157 | | bench layout_rules | drawn |
+
+The wafer screen of doc/tester_procedure.rst steps the CW source from 4
+to 8 GHz and corrects each step's reading for the amplifiers' second
+harmonic, which the sum detector reads as well. Its limits are
++-0.80 dB and +-3.25 degrees. It passes the nominal die at every step
+in every noise draw at every corner, and a mean share of 0.70 to 0.93 of
+the mismatch samples that meet the specification over the sign-off
+corners, so it fails about 3 in 10 good dice at slow_cold and fast_cold
+(doc/failures/screen-band.rst).
 
 The two unmet rows stay open in signoff/pending after their recorded
 attempts (doc/failures/core-input-reflection.rst,
 doc/failures/amp-ground-return.rst and doc/failures/amp-ground-split.rst).
 With each channel's stage 2 on a ground pin of its own the amplifier
 holds mu 1 at every corner with 50 pH on each pin, but not with 50 pH in
-the leg that the three grounds share (0.662 at fast_cold, 0.950 at
+the leg that the three grounds share (0.674 at fast_cold, 0.950 at
 slow_cold), because the load current still returns to the stage-2
 emitters through that leg and the gain spreads from 12.0 dB at slow_hot
 to 19.6 dB at fast_cold at fixed mirror currents. Every pin row holds
@@ -176,12 +187,12 @@ loads.
 | fast_cold | 16.59 to 15.07 (-1.52) | 0.42 to 0.44 (+0.02) | 2.48 to 2.57 (+0.09) | 19.25 to 19.27 (+0.02) | 18.68 to 19.18 (+0.50) |
 
 The two channels are exact mirror images and their detector nodes agree
-within 0.002 fF, so the imbalance that extraction adds does not come
+within 0.0002 fF, so the imbalance that extraction adds does not come
 from drawn asymmetry. It comes from the extracted load at each amplifier
 input (about 66 fF on the first base), which the hybrid returns
 unequally near the band edges. It is over the 0.1 dB and 0.4 degree
 layout line of the imbalance budget at slow_hot and slow_cold, and the
-rows with mismatch hold at 0.61 dB and 3.80 degrees.
+rows with mismatch hold at 0.61 dB and 4.03 degrees.
 
 The curves below were made by `make corners` (bench sparam, extracted
 core, nominal, IGC 100 uA, at the four corners). The PNG is generated by
@@ -209,6 +220,8 @@ The commands are listed below. Every simulation goes through
 | `make gain-control` | the gain-control row and a sweep of six IGC settings, with doc/figures/gain_control_tt.png |
 | `make readout` | the tester's detector procedure at 6 GHz and -20 dBm (bench testmode) and doc/figures/readout_tt.png |
 | `make gc-readout` | the gain-control range read through the detectors, as the tester does (bench gc_readout) |
+| `make band-check` | RFIN-driven transients of each band step at eight corners against bench det, and again with the step halved at fast_cold; writes the band correction table chuq/band_harmonics.toml, outside CI (75 band_check runs of about 10 CPU-minutes each) |
+| `make screen-crossings` | the band screen over 30 samples at fast_hot and at the wafer test procedure's own supplies on three process sets, outside CI (doc/tester_procedure.rst, section 5) |
 | `make model-mc` | the model's Monte Carlo of 10,000 draws at CORNER, outside CI (doc/model.rst) |
 | `make model-reflection` | the off-state reflection phase sweep of the model, outside CI (doc/model.rst) |
 | `make model-linearity`, `make model-spectra` | compression, intercept, output spectrum and image rejection over the band, outside CI (doc/bad_inputs.rst) |
@@ -246,7 +259,7 @@ The folders are listed below.
 | rtl/ | chuq_ctrl.sv, its self-checking Icarus bench, and the yosys script and writer that turn the routed netlist into SPICE (build/ctrl, not committed) |
 | flow/ | stock OpenROAD flow configuration, constraints and timing script of chuq_ctrl |
 | benches/ | one ngspice deck a bench, named as in signoff/chuq.toml and signoff/chuq_core.toml, and the configurations of the crossings and of the records outside CI |
-| chuq/ | sizer, S-parameter reduction, bench reductions, detector readout and its noise through the meter timing, channel model and Monte Carlo, grid solver and power_grid bench, layout_rules bench, logic and flow runners, records, plots |
+| chuq/ | sizer, S-parameter reduction, bench reductions, detector readout and its noise through the meter timing, band screen (screen.py, bandcheck.py, passlimits.py) and its correction table band_harmonics.toml, which `make band-check` generates, channel model and Monte Carlo, grid solver and power_grid bench, layout_rules bench, logic and flow runners, records, plots |
 | signoff/ | chuq.toml, chuq_core.toml, the locked limits files, pending |
 | tests/ | pytest cases, own test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | datasheet, tester procedure, design review table, model and bad-input records, crossings, design failure notes, figures |
