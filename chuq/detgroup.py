@@ -82,43 +82,52 @@ def band_figures(folder, powers, corner, limits=PASS_LIMITS, table=None):
     return result
 
 
-def check_figures(folder):
-    """Readout of one band step driven from RFIN, against the whole
-    circuit's S-parameters at that step."""
+def _readout(folder, reference):
+    """(values of the log's measures, reference imbalance (dB, deg)) of a
+    run folder, the reference from its two-pin file."""
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
         raise FileNotFoundError(f"{log}: no log")
     values = measures(log.read_text(errors="replace"), OFFSETS + READINGS + EARLY)
-    sp_amp_db, sp_phase_deg = reference_imbalance(folder / "sp.dat")
+    return values, reference_imbalance(folder / reference)
+
+
+def _drifts(values, powers):
+    """Each code's corrected reading (mV), drift (V) and drift against
+    the reading (%)."""
+    figures = {}
+    for code in readout.CODES:
+        drift = values["on_" + code] - values["early_" + code]
+        figures[code] = (1e3 * powers[code], drift, 100.0 * abs(drift) / powers[code])
+    return figures
+
+
+def check_figures(folder):
+    """Readout of one band step driven from RFIN, against the whole
+    circuit's S-parameters at that step."""
+    values, (sp_amp_db, sp_phase_deg) = _readout(folder, "sp.dat")
     result, powers = readout_figures(values, sp_amp_db, sp_phase_deg)
     result["sp_amp_db"] = sp_amp_db
     result["sp_phase_deg"] = readout.fold_phase(sp_phase_deg)
     result["phase_error_signed_deg"] = result["det_phase_deg"] - result["sp_phase_deg"]
-    for code in readout.CODES:
-        drift = values["on_" + code] - values["early_" + code]
-        result[f"p_{code}_mv"] = 1e3 * powers[code]
-        result[f"drift_{code}_pct"] = 100.0 * abs(drift) / powers[code]
+    for code, (reading_mv, _, drift_pct) in _drifts(values, powers).items():
+        result[f"p_{code}_mv"] = reading_mv
+        result[f"drift_{code}_pct"] = drift_pct
     return result
 
 
 def readings(folder):
     """Readout at the pin drive and det's model readings over the band,
     without the screen; with the readings of each code."""
-    folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise FileNotFoundError(f"{log}: no log")
-    values = measures(log.read_text(errors="replace"), OFFSETS + READINGS + EARLY)
-    pin_amp_db, pin_phase_deg = reference_imbalance(folder / "pins.dat")
+    values, (pin_amp_db, pin_phase_deg) = _readout(folder, "pins.dat")
     result, powers = readout_figures(values, pin_amp_db, pin_phase_deg)
     result["pin_amp_db"] = pin_amp_db
     result["pin_phase_deg"] = pin_phase_deg
-    for code in readout.CODES:
-        drift = values["on_" + code] - values["early_" + code]
-        result[f"p_{code}_mv"] = 1e3 * powers[code]
+    for code, (reading_mv, drift, drift_pct) in _drifts(values, powers).items():
+        result[f"p_{code}_mv"] = reading_mv
         result[f"drift_{code}_uv"] = 1e6 * drift
-        result[f"drift_{code}_pct"] = 100.0 * abs(drift) / powers[code]
+        result[f"drift_{code}_pct"] = drift_pct
     return result, powers
 
 

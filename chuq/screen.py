@@ -128,31 +128,39 @@ def noise_error_bound(powers, sigmas, draws, seed, share=0.95):
     return max(amp_bounds), max(phase_bounds)
 
 
-def harmonics(corner, path=None):
-    """(shift dB, shift degrees, correction dB, correction degrees), one
-    a band step: the corner's RFIN-driven readings less det's, and the
-    table that the wafer test procedure takes off each reading."""
+def load_table(path=None):
+    """The harmonics table as a dict, from HARMONICS_FILE unless given."""
     path = Path(HARMONICS_FILE if path is None else path)
     if not path.is_file():
         raise ScreenError(f"{path}: no band harmonics table; make band-check writes it")
     try:
-        table = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ScreenError(f"{path}: {error}") from error
+
+
+def _step_values(path, part, key, name):
+    """One finite number a band step from part[key] of the table."""
+    values = np.asarray(part.get(key, []), dtype=float)
+    if values.shape != (len(BAND_STEPS_GHZ),) or not np.all(np.isfinite(values)):
+        raise ScreenError(f"{path}: {key} of {name} is not one number a step")
+    return values
+
+
+def harmonics(corner, path=None):
+    """(shift dB, shift degrees, correction dB, correction degrees), one
+    a band step: the corner's RFIN-driven readings less det's, and the
+    table that the wafer test procedure takes off each reading."""
+    path, table = load_table(path)
     steps = table.get("steps_ghz")
     if steps is None or not np.allclose(steps, BAND_STEPS_GHZ, rtol=0, atol=1e-9):
         raise ScreenError(f"{path}: steps_ghz must be the band steps {BAND_STEPS_GHZ}")
     corners = table.get("corner", {})
     if corner not in corners:
         raise ScreenError(f"{path}: no band harmonics at corner {corner!r}; run make band-check there")
-    arrays = []
-    for part in (corners[corner], table.get("correction", {})):
-        for key in ("amp_db", "phase_deg"):
-            values = np.asarray(part.get(key, []), dtype=float)
-            if values.shape != (len(BAND_STEPS_GHZ),) or not np.all(np.isfinite(values)):
-                raise ScreenError(f"{path}: {key} of {corner!r} or of the correction is not one number a step")
-            arrays.append(values)
-    return tuple(arrays)
+    return tuple(_step_values(path, part, key, name)
+                 for part, name in ((corners[corner], repr(corner)), (table.get("correction", {}), "correction"))
+                 for key in ("amp_db", "phase_deg"))
 
 
 def reading_shift(corner, amp_db, phase_deg, path=None):
@@ -162,24 +170,18 @@ def reading_shift(corner, amp_db, phase_deg, path=None):
     correction. At any other corner it is the mean shift less the
     correction, each reading moved the shift's spread further from zero,
     the worst that the table's corners allow."""
-    path = Path(HARMONICS_FILE if path is None else path)
     try:
         shift_amp, shift_phase, fix_amp, fix_phase = harmonics(corner, path)
         return shift_amp - fix_amp, shift_phase - fix_phase, True
     except ScreenError as error:
         if "no band harmonics at corner" not in str(error):
             raise
-    table = tomllib.loads(path.read_text())
+    path, table = load_table(path)
     spreads = [table.get(key) for key in ("shift_residual_amp_db", "shift_residual_phase_deg")]
     if any(not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0 for value in spreads):
         raise ScreenError(f"{path}: shift_residual_amp_db and shift_residual_phase_deg must be numbers not under zero")
-    arrays = []
-    for part in ("mean_shift", "correction"):
-        for key in ("amp_db", "phase_deg"):
-            values = np.asarray(table.get(part, {}).get(key, []), dtype=float)
-            if values.shape != (len(BAND_STEPS_GHZ),) or not np.all(np.isfinite(values)):
-                raise ScreenError(f"{path}: {key} of {part} is not one number a step")
-            arrays.append(values)
+    arrays = [_step_values(path, table.get(part, {}), key, part)
+              for part in ("mean_shift", "correction") for key in ("amp_db", "phase_deg")]
     shift_amp, shift_phase = arrays[0] - arrays[2], arrays[1] - arrays[3]
     sign = lambda values: np.where(np.asarray(values, dtype=float) < 0, -1.0, 1.0)
     return (shift_amp + sign(amp_db + shift_amp) * spreads[0],
@@ -188,13 +190,7 @@ def reading_shift(corner, amp_db, phase_deg, path=None):
 
 def correction_at(step_ghz, path=None):
     """(dB, degrees) of the procedure's correction at one band step."""
-    path = Path(HARMONICS_FILE if path is None else path)
-    if not path.is_file():
-        raise ScreenError(f"{path}: no band harmonics table; make band-check writes it")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ScreenError(f"{path}: {error}") from error
+    path, table = load_table(path)
     steps = list(table.get("steps_ghz", []))
     fix = table.get("correction", {})
     matches = [index for index, step in enumerate(steps) if abs(step - step_ghz) < 1e-9]
