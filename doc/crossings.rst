@@ -344,5 +344,6 @@ The following items are also open:
 - The collector drops are no longer printed at the crossings. The
   stage-2 figure at vtest_off_cold is an estimate from its current.
 - The imbalance and detector mismatch rows were run without mismatch
-  samples, and the testmode readout was run at fast_hot only.
+  samples, except the band screen at the four corners of section 3.7,
+  and the testmode readout was run at fast_hot only.
 - The hybrid and the mux gates are run on the schematic only.

@@ -541,8 +541,9 @@ The screen cannot see the sign of the quadrature.
 
 signoff/pending lists what is not met. At this revision it holds the
 two project rows of section 6 that stay unmet after their recorded
-attempts and the misses of the corner crossings run outside CI
-(doc/crossings.rst). The HBT arrays have no dummy units and no common
+attempts, the misses of the corner crossings run outside CI
+(doc/crossings.rst), and the CPU time of CI, 121 CPU-minutes against
+its budget of 100. The HBT arrays have no dummy units and no common
 centroid, and the core has no guard rings. The hybrid's capacitors and
 termination are not drawn yet, so the hybrid is simulated as its
 schematic. Every row of the specification is met on the

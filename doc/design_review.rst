@@ -526,28 +526,32 @@ at the four corners on the extracted core of this revision.
 The whole CI of this revision was measured as `/usr/bin/time -v bash
 .ci/run` in a clean clone, with an empty HOME and only PATH, PDK_ROOT,
 PYTHON_EXE, FLOW_HOME and CI in the environment, on 8 cores with nothing
-else running: 3504 s user and 121 s system CPU, 60.4 CPU-minutes in all,
-and 10 min 18 s of wall time, with the Python environment built by make
-inside it. pytest passed 666 tests, signoff/chuq.toml ended SIGNOFF OPEN
-on its two pending rows (44 of 46 items met, 5 of 5 faults caught),
+else running: 7095 s user and 165 s system CPU, 121 CPU-minutes in all,
+and 19 min 51 s of wall time, with the Python environment built by make
+inside it. pytest passed 736 tests, signoff/chuq.toml ended SIGNOFF OPEN
+on its two pending rows (46 of 48 items met, 5 of 5 faults caught),
 signoff/chuq_core.toml ended SIGNOFF PASS, and the run exited 0. The
-same run of the commit before, whose benches differ only in the pass
-limits of the testmode post, took 55.9 CPU-minutes and 9 min 40 s, so
-the spread between two runs on this machine is about 8 %. The revision
-before the detector bias change took 47.1 CPU-minutes with one `make
-crossings` beside it. testmode, with its new noise runs, took 35 to 55 s
-more ngspice time a corner than before, the noise runs and the machine's
-load not separated, and the rest of the rise was not traced. The
-review's run of an earlier revision read 67 CPU-minutes where this
-machine read 55, so these runs would read about 68 to 74 CPU-minutes
-there if the ratio holds, over the 60 CPU-minutes of P3, which was not
-measured. The table below counts the runs. The rows marked as this
-revision's were read from this run's logs, and the others were counted
-on an earlier revision and not measured again. CPU seconds a run are
-ngspice's own totals from the run logs where the bench prints them, the
-figure that the flow script prints for itself, and otherwise one
-`signoff sim` call of that bench on one core, which includes about 3 s
-of signoff's own set-up.
+revision before took 60.4 CPU-minutes and 10 min 18 s. The rise is
+mostly det, which now runs every sample at the full test level with
+trapezoidal integration, the DET noise at three codes and the band AC
+of the whole circuit, and whose post draws the band screen: its 124
+runs took 3109 s of ngspice's elapsed time against 1142 s of CPU before,
+and its post about 9 s a run. testmode read 1872 s of ngspice elapsed
+time over its four runs against 1021 s, with the machine's load not
+separated, and the rest was not traced. On 2 cores the same run would
+take about an hour. The run is over the 100 CPU-minutes of the
+architecture and the 60 of P3, and stays listed in signoff/pending
+(ci_cpu). det's transient takes about 25 s of ngspice a run on one core
+at tt; a 15 ps or 20 ps maximum step took as long, because the
+truncation error then sets the step, and moved the readings by 0.14
+degrees at fast_cold, and reltol 1e-3 took 15 % off a run at fast_cold
+and moved them by 0.008 degrees. The table below counts the runs. The rows marked as
+this revision's were read from this run's logs, and the others were
+counted on an earlier revision and not measured again. CPU seconds a
+run are ngspice's own totals from the run logs where the bench prints
+them, the figure that the flow script prints for itself, and otherwise
+one `signoff sim` call of that bench on one core, which includes about
+3 s of signoff's own set-up.
 
 .. list-table::
    :header-rows: 1
@@ -560,14 +564,14 @@ of signoff's own set-up.
      - 124
      - 2.2 inside the run, 5.6 alone
      - about 280
-   * - det, 30 samples at 4 corners (this revision)
-     - 120
-     - 9.5
-     - 1142
+   * - det, nominal and 30 samples at 4 corners, band screen (this revision)
+     - 124
+     - 25 in ngspice (elapsed), about 9 in the post
+     - about 4200
    * - testmode, with the 300 ns wait under RF, 12.5 ps steps and the DET noise runs (this revision)
      - 4
-     - 246 to 273, ngspice's elapsed time
-     - 1021
+     - 443 to 511, ngspice's elapsed time
+     - 1872
    * - sparam_pins and stability_pins with three ground pins, bias_pins (this revision)
      - 12
      - 8.9, 7.8 and 5.9

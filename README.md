@@ -240,7 +240,8 @@ the packages of requirements.txt, and `signoff`, the project's sign-off
 command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. This commit ends `SIGNOFF OPEN` on signoff/chuq.toml, because of
 the items in signoff/pending: two project rows unmet after three
-recorded attempts and the misses of the corner crossings outside CI.
+recorded attempts, the misses of the corner crossings outside CI, and
+the CPU time of CI, 121 CPU-minutes against a budget of 100.
 signoff/chuq_core.toml, which judges the drawn core alone, ends
 `SIGNOFF PASS`.
 The two commands `make` and `make check` work in a fresh clone with an
