@@ -19,7 +19,6 @@ over the band steps (band_noise_amp_db, band_noise_phase_deg of det).
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -57,7 +56,9 @@ def mismatch_rms(nominal, samples):
 
 
 def spec_limits(path=screen.LIMITS_FILE):
-    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    """The specification's imbalance limits, from the rows that the
+    screen reads as well."""
+    rows = screen.good_limits(path)
     try:
         return {key: float(rows[name]["max"]) for key, name in SPEC_ROWS.items()}
     except KeyError as error:
@@ -111,12 +112,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m chuq.passlimits")
     parser.add_argument("folders", nargs="+", help="det run folders, OUT/spec/det")
     args = parser.parse_args(argv)
-    table = tomllib.loads(Path(screen.HARMONICS_FILE).read_text())
+    path, table = screen.load_table()
     try:
         residual = (table["residual_amp_db"] + table["step_gap_amp_db"],
                     table["residual_phase_deg"] + table["step_gap_phase_deg"])
     except KeyError as error:
-        raise PassLimitError(f"{screen.HARMONICS_FILE}: no {error}") from error
+        raise PassLimitError(f"{path}: no {error}") from error
     corners = {}
     for folder in args.folders:
         corners.update(corner_parts(folder))

@@ -90,13 +90,9 @@ def passes(amp_db, phase_deg, limits):
         return (np.abs(amp_db) <= amp_limit) & (np.abs(phase_deg) <= phase_limit)
 
 
-def band_pass_share(powers, sigmas, limits, draws, seed, shift=(0.0, 0.0)):
-    """Percent of noise draws in which the die passes at every band step.
-
-    Every step is read anew, so each draws its own noise with the
-    sigma of its code. shift (dB, degrees), a number or one a step, is
-    added to every drawn imbalance before the limits are applied.
-    """
+def _drawn_imbalance(powers, sigmas, draws, seed):
+    """(amplitude dB, phase degrees), one row a band step and one column
+    a draw: each step read anew with the sigma of each code."""
     _codes("powers", powers)
     spreads = {code: float(sigmas[code]) for code in _codes("sigmas", sigmas)}
     if any(not math.isfinite(value) or value < 0 for value in spreads.values()):
@@ -106,7 +102,16 @@ def band_pass_share(powers, sigmas, limits, draws, seed, shift=(0.0, 0.0)):
     rng = np.random.default_rng(int(seed))
     drawn = {code: np.asarray(powers[code], dtype=float)[:, None]
              + spreads[code] * rng.standard_normal((len(powers[code]), int(draws))) for code in CODES}
-    amp_db, phase_deg = meternoise.imbalance(drawn["i"], drawn["q"], drawn["s"])
+    return meternoise.imbalance(drawn["i"], drawn["q"], drawn["s"])
+
+
+def band_pass_share(powers, sigmas, limits, draws, seed, shift=(0.0, 0.0)):
+    """Percent of noise draws in which the die passes at every band step.
+
+    shift (dB, degrees), a number or one a step, is added to every drawn
+    imbalance before the limits are applied.
+    """
+    amp_db, phase_deg = _drawn_imbalance(powers, sigmas, draws, seed)
     amp_shift, phase_shift = (np.broadcast_to(np.asarray(value, dtype=float), (len(amp_db),))[:, None]
                               for value in shift)
     every = np.all(passes(amp_db + amp_shift, phase_deg + phase_shift, limits), axis=0)
@@ -117,10 +122,7 @@ def noise_error_bound(powers, sigmas, draws, seed, share=0.95):
     """(dB, degrees): the largest over the band steps of the share bound
     of the noisy imbalance less the noise-free one."""
     amp_clean, phase_clean = band_imbalance(powers)
-    rng = np.random.default_rng(int(seed))
-    drawn = {code: np.asarray(powers[code], dtype=float)[:, None]
-             + float(sigmas[code]) * rng.standard_normal((len(powers[code]), int(draws))) for code in CODES}
-    amp_db, phase_deg = meternoise.imbalance(drawn["i"], drawn["q"], drawn["s"])
+    amp_db, phase_deg = _drawn_imbalance(powers, sigmas, draws, seed)
     amp_bounds = [meternoise.error_bound(np.nan_to_num(row - clean, nan=np.inf), share)
                   for row, clean in zip(amp_db, amp_clean)]
     phase_bounds = [meternoise.error_bound(np.nan_to_num(row - clean, nan=np.inf), share)
@@ -147,20 +149,30 @@ def _step_values(path, part, key, name):
     return values
 
 
+def _band_table(path=None):
+    """The harmonics table, its steps checked against the band steps."""
+    path, table = load_table(path)
+    steps = table.get("steps_ghz")
+    if steps is None or np.shape(steps) != (len(BAND_STEPS_GHZ),) \
+            or not np.allclose(steps, BAND_STEPS_GHZ, rtol=0, atol=1e-9):
+        raise ScreenError(f"{path}: steps_ghz must be the band steps {BAND_STEPS_GHZ}")
+    return path, table
+
+
+def _pair(path, part, name):
+    """(dB, degrees) arrays, one number a band step, of one table part."""
+    return tuple(_step_values(path, part, key, name) for key in ("amp_db", "phase_deg"))
+
+
 def harmonics(corner, path=None):
     """(shift dB, shift degrees, correction dB, correction degrees), one
     a band step: the corner's RFIN-driven readings less det's, and the
     table that the wafer test procedure takes off each reading."""
-    path, table = load_table(path)
-    steps = table.get("steps_ghz")
-    if steps is None or not np.allclose(steps, BAND_STEPS_GHZ, rtol=0, atol=1e-9):
-        raise ScreenError(f"{path}: steps_ghz must be the band steps {BAND_STEPS_GHZ}")
+    path, table = _band_table(path)
     corners = table.get("corner", {})
     if corner not in corners:
         raise ScreenError(f"{path}: no band harmonics at corner {corner!r}; run make band-check there")
-    return tuple(_step_values(path, part, key, name)
-                 for part, name in ((corners[corner], repr(corner)), (table.get("correction", {}), "correction"))
-                 for key in ("amp_db", "phase_deg"))
+    return _pair(path, corners[corner], repr(corner)) + _pair(path, table.get("correction", {}), "correction")
 
 
 def reading_shift(corner, amp_db, phase_deg, path=None):
@@ -170,19 +182,16 @@ def reading_shift(corner, amp_db, phase_deg, path=None):
     correction. At any other corner it is the mean shift less the
     correction, each reading moved the shift's spread further from zero,
     the worst that the table's corners allow."""
-    try:
+    path, table = _band_table(path)
+    if corner in table.get("corner", {}):
         shift_amp, shift_phase, fix_amp, fix_phase = harmonics(corner, path)
         return shift_amp - fix_amp, shift_phase - fix_phase, True
-    except ScreenError as error:
-        if "no band harmonics at corner" not in str(error):
-            raise
-    path, table = load_table(path)
     spreads = [table.get(key) for key in ("shift_residual_amp_db", "shift_residual_phase_deg")]
     if any(not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0 for value in spreads):
         raise ScreenError(f"{path}: shift_residual_amp_db and shift_residual_phase_deg must be numbers not under zero")
-    arrays = [_step_values(path, table.get(part, {}), key, part)
-              for part in ("mean_shift", "correction") for key in ("amp_db", "phase_deg")]
-    shift_amp, shift_phase = arrays[0] - arrays[2], arrays[1] - arrays[3]
+    mean_amp, mean_phase = _pair(path, table.get("mean_shift", {}), "mean_shift")
+    fix_amp, fix_phase = _pair(path, table.get("correction", {}), "correction")
+    shift_amp, shift_phase = mean_amp - fix_amp, mean_phase - fix_phase
     sign = lambda values: np.where(np.asarray(values, dtype=float) < 0, -1.0, 1.0)
     return (shift_amp + sign(amp_db + shift_amp) * spreads[0],
             shift_phase + sign(phase_deg + shift_phase) * spreads[1], False)
@@ -190,13 +199,12 @@ def reading_shift(corner, amp_db, phase_deg, path=None):
 
 def correction_at(step_ghz, path=None):
     """(dB, degrees) of the procedure's correction at one band step."""
-    path, table = load_table(path)
-    steps = list(table.get("steps_ghz", []))
-    fix = table.get("correction", {})
-    matches = [index for index, step in enumerate(steps) if abs(step - step_ghz) < 1e-9]
-    if len(matches) != 1 or len(fix.get("amp_db", [])) != len(steps) or len(fix.get("phase_deg", [])) != len(steps):
+    path, table = _band_table(path)
+    matches = [index for index, step in enumerate(BAND_STEPS_GHZ) if abs(step - step_ghz) < 1e-9]
+    if len(matches) != 1:
         raise ScreenError(f"{path}: no single correction at {step_ghz:g} GHz")
-    return float(fix["amp_db"][matches[0]]), float(fix["phase_deg"][matches[0]])
+    fix_amp, fix_phase = _pair(path, table.get("correction", {}), "correction")
+    return float(fix_amp[matches[0]]), float(fix_phase[matches[0]])
 
 
 # ======================================================================
